@@ -1,0 +1,78 @@
+# Cerulean-wake build and tests.
+#   make            = make all: the sequencer's Icarus image and its kit-cell netlist
+#   make test-rtl   the Icarus smoke bench of the sequencer (fails on a mismatch or any x/z output)
+#   make test-cosim the d_cosim smoke deck (ngspice)
+#   make test-py    the Python tests (pytest)
+#   make test       all of the above tests
+#   make sizing     the ACM sizing table (python3 sizing/acm.py)
+#   make wake       the main job: the wake-up transient of the whole circuit at tt (signoff sim)
+#   make signoff    signoff run, whole, on every configuration in signoff/
+#   make clean      removes build/
+
+PDK_ROOT ?= /opt/pdk
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+PYTHON    ?= python3
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+YOSYS     ?= yosys
+
+SEQ_PORTS := VDD VSS EN MODE CLK CNT3 CNT2 CNT1 CNT0 BIAS_OK FC MODE_Q READY
+
+.PHONY: all test test-rtl test-cosim test-py sizing wake signoff clean
+
+all: build/rtl/lna_seq.vvp build/rtl/lna_seq_gates.spice
+
+# RTL image that cells/lna_seq_cosim.spice runs through d_cosim (Icarus).
+build/rtl/lna_seq.vvp: rtl/lna_seq.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -Wall -o $@ rtl/lna_seq.sv
+
+# Gate-level view: Yosys onto the kit's cells (abc needs a short TMPDIR and a TERM), then SPICE
+# with the kit subcircuits' pin order.
+build/rtl/lna_seq_gates.json: rtl/lna_seq.sv rtl/synth.tcl
+	mkdir -p build/rtl
+	TMPDIR=/tmp TERM=xterm PDK_ROOT=$(PDK_ROOT) OUT=build/rtl \
+	  $(YOSYS) -q -l build/rtl/synth.log -c rtl/synth.tcl
+
+build/rtl/lna_seq_gates.spice: build/rtl/lna_seq_gates.json rtl/yosys2spice.py
+	$(PYTHON) rtl/yosys2spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@ --top lna_seq \
+	  --ports "$(SEQ_PORTS)" \
+	  --header "lna_seq on SG13G2 standard cells: written by rtl/yosys2spice.py from Yosys (rtl/synth.tcl)"
+
+build/rtl/tb_lna_seq.vvp: rtl/lna_seq.sv tests/rtl/tb_lna_seq.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -Wall -o $@ rtl/lna_seq.sv tests/rtl/tb_lna_seq.sv
+
+test-rtl: build/rtl/tb_lna_seq.vvp
+	$(VVP) -n build/rtl/tb_lna_seq.vvp | tee build/rtl/tb_lna_seq.log
+	grep -q "^lna_seq_smoke: [0-9]* passed, 0 failed" build/rtl/tb_lna_seq.log
+
+test-py:
+	$(PYTHON) -m pytest -q tests
+
+test: test-py test-rtl test-cosim
+
+sizing:
+	$(PYTHON) sizing/acm.py
+
+wake: all
+	signoff sim signoff/lna.toml wake --corner tt
+
+signoff: all
+	for cfg in signoff/*.toml; do case $$cfg in *.limits.toml) ;; *) signoff run $$cfg || exit 1 ;; esac; done
+
+clean:
+	rm -rf build
+
+# d_cosim smoke deck: the cell and the deck with $ROOT replaced (as signoff does in its decks). ngspice
+# lowercases the .vvp path in a .model line, so the image is copied beside the deck and named relatively.
+test-cosim: build/rtl/lna_seq.vvp
+	mkdir -p build/cosim
+	cp build/rtl/lna_seq.vvp build/cosim/lna_seq.vvp
+	sed -e 's#\$$ROOT/build/rtl/lna_seq.vvp#lna_seq.vvp#' -e 's#\$$ROOT#$(CURDIR)#g' \
+	  cells/lna_seq_cosim.spice > build/cosim/lna_seq_cosim.spice
+	sed -e 's#\$$ROOT/cells/#$(CURDIR)/build/cosim/#' -e 's#\$$ROOT#$(CURDIR)#g' \
+	  tests/cases/seq_cosim_smoke.sp > build/cosim/seq_cosim_smoke.sp
+	cd build/cosim && ngspice -b seq_cosim_smoke.sp > seq_cosim_smoke.log 2>&1
+	grep "^seq_cosim_smoke: " build/cosim/seq_cosim_smoke.log
+	grep -q "^seq_cosim_smoke: 9 passed, 0 failed" build/cosim/seq_cosim_smoke.log

@@ -1,0 +1,55 @@
+"""Edwards-Sinsky stability factor of the differential two-port from the `stability` bench's tables.
+
+Each table (ngspice wrdata, single scale, named complex vectors) holds `frequency s11 s21 s12 s22`, the
+S-parameters of the amplifier between its 100 Ohm differential ports for one mode. For each frequency
+    mu = (1 - |S11|^2) / (|S22 - D * conj(S11)| + |S12 * S21|),   D = S11 S22 - S12 S21,
+and mu > 1 everywhere is unconditional stability. The figure is the least mu over the table.
+Usage: python3 benches/mu.py TABLE [TABLE ...]   (default: $SIGNOFF_DIR/stab_high.dat stab_low.dat)
+prints `mu_min = X` once for each table, in the order given.
+"""
+import os
+import sys
+
+import numpy as np
+
+try:
+    from benches import wrdata
+except ImportError:
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import wrdata
+
+
+def mu(s11, s21, s12, s22):
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def mu_min(table):
+    f, s11, s21, s12, s22 = wrdata.need(table, ["frequency", "s11", "s21", "s12", "s22"])
+    for name, s in (("s11", s11), ("s21", s21), ("s12", s12), ("s22", s22)):
+        if not np.iscomplexobj(s):
+            raise ValueError(f"{name} is not complex (one column where two were expected)")
+    m = mu(s11, s21, s12, s22)
+    i = int(np.argmin(m))
+    return float(m[i]), float(np.real(f[i]))
+
+
+def main(argv):
+    d = os.environ.get("SIGNOFF_DIR", ".")
+    paths = argv[1:] or [os.path.join(d, "stab_high.dat"), os.path.join(d, "stab_low.dat")]
+    out = []
+    try:
+        for p in paths:
+            out.append(mu_min(wrdata.read(p)))
+    except ValueError as e:
+        print(f"mu: {e}", file=sys.stderr)
+        return 1
+    for m, f in out:
+        print(f"mu_min = {m:.4f}")
+    for m, f in out:
+        print(f"mu_min_at_ghz = {f / 1e9:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

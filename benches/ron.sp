@@ -1,0 +1,86 @@
+* ron: on-resistance of the fast-charge switch per side at the operating VB, and the gate nodes' leakage
+* with the switches open. bias_gen, power_down and fast_charge as in lna_rf, EN, FC and MODE_Q through
+* the kit inverter buffers (each from a 50 ohm source with 100 ps edges); high mode (highest VB).
+* Each gate carries 2 pF standing for Cin + Cgs. A bench current of +1 uA into GP and -1 uA into GN
+* (their sum into VB is zero) is stepped on with the switches closed (FC = 1) and again with them open:
+*   R_on_par  = dV(G - VB) / 1 uA with FC = 1  (Rb in parallel with the switch)
+*   R_off_par = dV(G - VB) / 1 uA with FC = 0  (Rb in parallel with the open switch)
+*   ron_ohm   = 1 / (1/R_on_par - 1/R_off_par), one line per side (GP, then GN)
+*   rb_kohm   = R_off_par, one line per side
+*   offset_uv = V(G) - V(VB) with FC = 0 and no bench current: the gate node's leakage times Rb (GP, GN)
+* Timeline: FC = 1 from the start; bench current on at 0.4 us; FC falls at 1 us with the current off;
+* current on again at 2.5 us; samples at 0.39, 0.79, 2.49 and 3.99 us.
+.include sg13g2_stdcell.spice
+VDD vdd 0 {vdd}
+VEN en_s 0 {vdd}
+REN en_s en 50
+VFC fc_s 0 PWL(0 {vdd} 1u {vdd} 1.0001u 0)
+RFC fc_s fc 50
+RMQ vdd mq 50
+XI1 enb en vdd 0 sg13g2_inv_1
+XI2 eni enb vdd 0 sg13g2_inv_1
+XI3 fcb fc vdd 0 sg13g2_inv_1
+XI4 fci fcb vdd 0 sg13g2_inv_1
+XI5 mqb mq vdd 0 sg13g2_inv_1
+XI6 mqi mqb vdd 0 sg13g2_inv_1
+XBG vdd 0 eni enb mqi fci vb bok pg ng vcas bias_gen
+XPD eni enb gp gn vb vcas pg ng vdd 0 power_down
+XFC vb gp gn fci fcb 0 vdd fast_charge
+XI7 bokb bok vdd 0 sg13g2_inv_1
+CGP gp 0 2p
+CGN gn 0 2p
+CVC vcas 0 2p
+* bench currents: +1 uA into GP, -1 uA into GN
+IGP 0 gp PWL(0 0 0.4u 0 0.4001u 1u 1u 1u 1.0001u 0 2.5u 0 2.5001u 1u)
+IGN gn 0 PWL(0 0 0.4u 0 0.4001u 1u 1u 1u 1.0001u 0 2.5u 0 2.5001u 1u)
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(gp) v(gn) v(vb)
+tran 1n 4u 0 5n
+let dp = v(gp) - v(vb)
+let dn = v(gn) - v(vb)
+let ok = 1
+let p0 = -9
+let p1 = -9
+let p2 = -9
+let p3 = -9
+let n0 = -9
+let n1 = -9
+let n2 = -9
+let n3 = -9
+meas tran p0 find dp at=0.39u
+meas tran p1 find dp at=0.79u
+meas tran p2 find dp at=2.49u
+meas tran p3 find dp at=3.99u
+meas tran n0 find dn at=0.39u
+meas tran n1 find dn at=0.79u
+meas tran n2 find dn at=2.49u
+meas tran n3 find dn at=3.99u
+let vbop = -9
+meas tran vbop find v(vb) at=0.39u
+if p0 = -9 | p1 = -9 | p2 = -9 | p3 = -9 | n0 = -9 | n1 = -9 | n2 = -9 | n3 = -9 | vbop = -9
+  echo a measure failed: p0 $&p0 p1 $&p1 p2 $&p2 p3 $&p3 n0 $&n0 n1 $&n1 n2 $&n2 n3 $&n3 vb $&vbop
+  let ok = 0
+end
+if ok = 1
+  let ronp_par = (p1 - p0)/1e-6
+  let roffp_par = (p3 - p2)/1e-6
+  let ronn_par = (n0 - n1)/1e-6
+  let roffn_par = (n2 - n3)/1e-6
+  let ronp = 1/(1/ronp_par - 1/roffp_par)
+  let ronn = 1/(1/ronn_par - 1/roffn_par)
+  let rbp = roffp_par/1e3
+  let rbn = roffn_par/1e3
+  let offp = p2*1e6
+  let offn = n2*1e6
+  echo vb_v = $&vbop
+  echo ron_ohm = $&ronp
+  echo ron_ohm = $&ronn
+  echo rb_kohm = $&rbp
+  echo rb_kohm = $&rbn
+  echo offset_uv = $&offp
+  echo offset_uv = $&offn
+end
+.endc
+.end

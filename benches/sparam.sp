@@ -1,0 +1,34 @@
+* sparam: S21 (least over 2.40-2.48 GHz) and S11 (greatest, at the package plane PKG) of lna_rf, each mode
+* S21 = 2 V(RFOUT_P - RFOUT_N) / Vs and S11 = 2 V(PKG_P - PKG_N) / Vs - 1, Vs the EMF across 100 Ohm (R4).
+.include $ROOT/benches/rf_harness.spice
+Vs VS 0 dc 0 ac 1
+Vo VO 0 dc 0 ac 0
+.control
+set num_threads=1
+foreach m 1 0
+  alterparam modeq=$m
+  reset
+  op
+  * R8: FC open through its buffer, and the gate at VB (no drop across Rb)
+  let fc_v = v(FC)
+  let gate_vb_mv = 1000*(v(xdut.g_p) - v(xdut.vb))
+  let vb_v = v(xdut.vb)
+  let op_idd_ma = -1000*i(VDD)
+  echo "op_idd_ma = $&op_idd_ma"
+  echo "fc_v = $&fc_v"
+  echo "gate_vb_mv = $&gate_vb_mv"
+  echo "vb_v = $&vb_v"
+  ac lin 81 2.40G 2.48G
+  let s21 = db(2*mag(v(RFOUT_P)-v(RFOUT_N)))
+  let s11 = db(mag(2*(v(PKG_P)-v(PKG_N)) - 1) + 1e-12)
+  let s21_min = vecmin(s21)
+  let s11_max = vecmax(s11)
+  if $m = 1
+    echo "s21_high_db = $&s21_min"
+  else
+    echo "s21_low_db = $&s21_min"
+  end
+  echo "s11_db = $&s11_max"
+end
+.endc
+.end

@@ -1,0 +1,77 @@
+"""Input IP3 of the `iip3` bench from its two-tone transient table.
+
+The deck writes (ngspice wrdata, single scale, named vectors) `time vs vout`: the source EMF across the
+100 Ohm differential port (two equal tones at F1 and F2) and the differential output, sampled uniformly over a
+whole number of periods of every tone and product (the last 200 ns: a 5 MHz grid). A DFT at each frequency gives the amplitudes; the available input power of
+one tone is Vs^2 / (8 * 100 Ohm). With P1 the mean output of the two fundamentals and P3 the larger of the two
+third-order products (2F1 - F2 and 2F2 - F1, the worse side),
+    IIP3 [dBm] = Pin [dBm] + (P1 - P3) [dB] / 2.
+Usage: python3 benches/twotone.py [TABLE]   (default: $SIGNOFF_DIR/iip3.dat)
+"""
+import os
+import sys
+
+import numpy as np
+
+try:
+    from benches import wrdata
+except ImportError:
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import wrdata
+
+F1 = 2.435e9
+F2 = 2.445e9
+R_PORT = 100.0
+WINDOW = 200e-9      # the last 200 ns of the table: whole periods of F1, F2 and both products
+
+
+def amplitude(t, v, f):
+    """Amplitude of the component of v at f, over the whole window (a whole number of periods of f)."""
+    span = t[-1] - t[0] + (t[1] - t[0])
+    periods = f * span
+    if abs(periods - round(periods)) > 1e-3:
+        raise ValueError(f"the window of {span * 1e9:.3f} ns holds {periods:.4f} periods of {f:g} Hz")
+    return 2.0 * abs(np.mean(v * np.exp(-2j * np.pi * f * t)))
+
+
+def iip3(table, f1=F1, f2=F2):
+    t, vs, vout = wrdata.need(table, ["time", "vs", "vout"])
+    dt = np.diff(t)
+    if np.max(np.abs(dt - dt[0])) > 1e-3 * dt[0]:
+        raise ValueError("time is not uniformly sampled")
+    if t[-1] - t[0] + dt[0] < WINDOW * (1 - 1e-6):
+        raise ValueError(f"the table spans less than the {WINDOW * 1e9:.0f} ns window")
+    keep = t > t[-1] - WINDOW + dt[0] / 2
+    t, vs, vout = t[keep], vs[keep], vout[keep]
+    a_in = 0.5 * (amplitude(t, vs, f1) + amplitude(t, vs, f2))
+    if a_in <= 0:
+        raise ValueError("no input tone")
+    fund = 0.5 * (amplitude(t, vout, f1) + amplitude(t, vout, f2))
+    im3 = max(amplitude(t, vout, 2 * f1 - f2), amplitude(t, vout, 2 * f2 - f1))
+    if fund <= 0 or im3 <= 0:
+        raise ValueError("no output tone or no third-order product")
+    pin_dbm = 10 * np.log10(a_in ** 2 / (8 * R_PORT) / 1e-3)
+    return {
+        "pin_dbm": pin_dbm,
+        "gain_db": 20 * np.log10(2 * fund / a_in),
+        "im3_dbc": 20 * np.log10(im3 / fund),
+        "iip3_dbm": pin_dbm + 20 * np.log10(fund / im3) / 2,
+    }
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "iip3.dat")
+    try:
+        r = iip3(wrdata.read(path))
+    except ValueError as e:
+        print(f"twotone: {e}", file=sys.stderr)
+        return 1
+    print(f"iip3_high_dbm = {r['iip3_dbm']:.2f}")
+    print(f"tone_pin_dbm = {r['pin_dbm']:.2f}")
+    print(f"tone_gain_db = {r['gain_db']:.2f}")
+    print(f"im3_dbc = {r['im3_dbc']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
