@@ -75,4 +75,4 @@ test-cosim: build/rtl/lna_seq.vvp
 	  tests/cases/seq_cosim_smoke.sp > build/cosim/seq_cosim_smoke.sp
 	cd build/cosim && ngspice -b seq_cosim_smoke.sp > seq_cosim_smoke.log 2>&1
 	grep "^seq_cosim_smoke: " build/cosim/seq_cosim_smoke.log
-	grep -q "^seq_cosim_smoke: 9 passed, 0 failed" build/cosim/seq_cosim_smoke.log
+	grep -q "^seq_cosim_smoke: 11 passed, 0 failed" build/cosim/seq_cosim_smoke.log

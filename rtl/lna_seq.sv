@@ -2,14 +2,18 @@
 //
 // EN low resets everything asynchronously (FC = 0, MODE_Q = 0, READY = 0) and stops the clock
 // (CLK AND EN at the clock root, one kit AND cell in the gate-level netlist).
-// FC = EN & ~done, so FC rises with EN before any clock edge; READY = done.
-// BIAS_OK and MODE pass two flip-flops each. The BIAS_OK synchroniser, the counter and done are
-// also reset asynchronously while BIAS_OK is low, so flops that power up with done = 1 after a
+// FC = EN & ~done, so FC rises with EN before any clock edge. READY is a flip-flop that follows
+// done one clock edge later: the gain settles about 2 ns after the fast-charge switches open
+// (their charge injection; with FC = 1 the gain is about 8 dB low), so READY rises one CLK cycle
+// after FC falls, when the gain it promises is there.
+// BIAS_OK and MODE pass two flip-flops each. The BIAS_OK synchroniser, the counter, done and READY
+// are also reset asynchronously while BIAS_OK is low, so flops that power up with done = 1 after a
 // supply ramp still give FC = 1, READY = 0 until the bias is up.
-// Once BIAS_OK is synchronised, max(CNT, 1) clock edges later done = 1 (FC = 0, READY = 1).
+// Once BIAS_OK is synchronised, max(CNT, 1) clock edges later done = 1 (FC = 0), and one edge after
+// that READY = 1.
 // Whenever the synchronised MODE differs from MODE_Q (during the hold or after it), one clock edge
-// loads MODE_Q, restarts the count from zero and clears done (FC = 1, READY = 0), so the bias
-// never moves while READY = 1 and a late MODE change gets a full hold of its own.
+// loads MODE_Q, restarts the count from zero and clears done and READY (FC = 1, READY = 0), so the
+// bias never moves while READY = 1 and a late MODE change gets a full hold of its own.
 `timescale 1ns/1ps
 
 module lna_seq (
@@ -33,7 +37,8 @@ module lna_seq (
   assign gclk = CLK & EN;
 `endif
 
-  // Asynchronous resets: EN alone; EN and BIAS_OK for the bias synchroniser, counter and done.
+  // Asynchronous resets: EN alone; EN and BIAS_OK for the bias synchroniser, counter, done and
+  // READY.
   logic rst_en_n, rst_bias_n;
   assign rst_en_n   = EN;
   assign rst_bias_n = EN & BIAS_OK;
@@ -70,21 +75,26 @@ module lna_seq (
   assign target = (CNT == 4'd0) ? 4'd1 : CNT;
 
   logic [3:0] count;
-  logic       done;
+  logic       done, ready_q;
   always_ff @(posedge gclk or negedge rst_bias_n)
     if (!rst_bias_n) begin
-      count <= 4'd0;
-      done  <= 1'b0;
+      count   <= 4'd0;
+      done    <= 1'b0;
+      ready_q <= 1'b0;
     end else if (mode_chg) begin
-      count <= 4'd0;           // a new mode gets a full hold of its own
-      done  <= 1'b0;
-    end else if (bias_s2 && !done) begin
-      count <= count + 4'd1;
-      done  <= ({1'b0, count} + 5'd1 >= {1'b0, target});
+      count   <= 4'd0;         // a new mode gets a full hold of its own
+      done    <= 1'b0;
+      ready_q <= 1'b0;         // READY falls on the edge where MODE_Q loads
+    end else begin
+      ready_q <= done;         // one edge after FC falls: the gain has settled
+      if (bias_s2 && !done) begin
+        count <= count + 4'd1;
+        done  <= ({1'b0, count} + 5'd1 >= {1'b0, target});
+      end
     end
 
   assign FC     = EN & ~done;
-  assign READY  = done;
+  assign READY  = ready_q;
   assign MODE_Q = mode_q;
 
 endmodule

@@ -1,5 +1,7 @@
 // Icarus smoke bench for rtl/lna_seq.sv: directed wakes with the expected clock edge of every
-// output change, and a monitor that fails on any x/z output after the first reset.
+// output change, and a monitor that fails on any x/z output after the first reset. READY rises
+// one clock edge after FC falls in every case; it falls with FC rising (MODE_Q load) or at once
+// (EN or BIAS_OK low).
 // Prints "lna_seq_smoke: N passed, N failed" and calls $fatal on a failure.
 `timescale 1ns/1ps
 
@@ -62,10 +64,11 @@ module tb_lna_seq;
   // Wake with the given mode and count; BIAS_OK rises bias_edges edges after EN. Checks every
   // edge until the expected READY edge plus two. hold = max(CNT, 1).
   // Edge 1 is the first after EN. MODE_Q = mode from edge 3. BIAS_OK before edge b:
-  // synchroniser out at b+1, count edges b+2 .. b+1+hold, READY at edge b+1+hold,
-  // later if a mode load (edge 3 when mode = 1) restarts the count after the synchroniser.
+  // synchroniser out at b+1, count edges b+2 .. b+1+hold, FC falls at edge b+1+hold (later if a
+  // mode load, edge 3 when mode = 1, restarts the count after the synchroniser), READY one edge
+  // after FC falls.
   task automatic wake(input logic mode, input logic [3:0] cnt, input int bias_edges);
-    int hold, b, rdy_edge, e;
+    int hold, b, fc_edge, rdy_edge, e;
     hold = (cnt == 0) ? 1 : cnt;
     CNT = cnt;
     MODE = mode;
@@ -75,30 +78,33 @@ module tb_lna_seq;
     #0.5;
     expect3(1'b1, 1'b0, 1'b0, "FC rises with EN before any clock");
     b = bias_edges + 1;
-    rdy_edge = b + 1 + hold;
-    if (mode && 3 > b + 1) rdy_edge = 3 + hold;   // a mode load after the synchroniser restarts
+    fc_edge = b + 1 + hold;
+    if (mode && 3 > b + 1) fc_edge = 3 + hold;    // a mode load after the synchroniser restarts
+    rdy_edge = fc_edge + 1;
     for (e = 1; e <= rdy_edge + 2; e++) begin
       if (e == bias_edges + 1) begin
         // raise BIAS_OK between edge e-1 and edge e
         #10 BIAS_OK = 1'b1;
       end
       tick();
-      expect3(e < rdy_edge, e >= rdy_edge, (e >= 3) ? mode : 1'b0,
-              $sformatf("wake mode=%0b CNT=%0d edge %0d (READY due at %0d)", mode, cnt, e, rdy_edge));
+      expect3(e < fc_edge, e >= rdy_edge, (e >= 3) ? mode : 1'b0,
+              $sformatf("wake mode=%0b CNT=%0d edge %0d (FC falls at %0d, READY at %0d)",
+                        mode, cnt, e, fc_edge, rdy_edge));
     end
   endtask
 
-  // MODE change while READY = 1: READY falls within three edges, MODE_Q loads on that edge,
-  // the count restarts and READY returns hold edges later.
+  // MODE change while READY = 1: READY falls within three edges, MODE_Q loads and FC rises on
+  // that edge, the count restarts, FC falls hold edges later and READY returns one edge after.
   task automatic mode_change_after_ready(input logic newmode, input int hold);
     int e;
     @(negedge CLK);
     #5;
     MODE = newmode;
-    for (e = 1; e <= 3 + hold + 1; e++) begin
+    for (e = 1; e <= 3 + hold + 2; e++) begin
       tick();
-      // MODE before edge 1: s1 at 1, s2 at 2, MODE_Q and restart at 3, READY again at 3 + hold
-      expect3(e >= 3 && e < 3 + hold, e < 3 || e >= 3 + hold, (e >= 3) ? newmode : ~newmode,
+      // MODE before edge 1: s1 at 1, s2 at 2, MODE_Q and restart at 3, FC falls at 3 + hold,
+      // READY again at 3 + hold + 1
+      expect3(e >= 3 && e < 3 + hold, e < 3 || e > 3 + hold, (e >= 3) ? newmode : ~newmode,
               $sformatf("MODE->%0b after READY, edge %0d", newmode, e));
     end
   endtask
@@ -121,7 +127,7 @@ module tb_lna_seq;
     wake(1'b0, 4'd4, 3);
     power_down();
     // High mode, CNT = 4, BIAS_OK before edge 1: synchroniser out at 2, count from 3, but the
-    // mode load at edge 3 restarts it (READY at 7, not 6).
+    // mode load at edge 3 restarts it (FC falls at 7, not 6; READY at 8).
     wake(1'b1, 4'd4, 0);
     // 2. MODE change after READY, both ways.
     mode_change_after_ready(1'b0, 4);
@@ -140,23 +146,25 @@ module tb_lna_seq;
     power_down();
 
     // 4. A MODE change landing in each cycle of a hold (CNT = 5) restarts the count from its
-    // load edge L; MODE set before edge L - 2. Without it READY comes at edge 7 (hold edges
-    // 3..7); L = 3..7 lands in the hold, L = 8, 9 after READY (READY falls at L again).
-    for (k = 0; k < 7; k++) begin
+    // load edge L; MODE set before edge L - 2. Without it FC falls at edge 7 (hold edges 3..7)
+    // and READY rises at 8; L = 3..7 lands in the hold, L = 8 on the edge READY would rise
+    // (READY stays 0), L = 9, 10 after READY (READY falls at L). With the load, FC falls at
+    // L + 5 and READY rises at L + 6.
+    for (k = 0; k < 8; k++) begin
       CNT = 4'd5;
       hold = 5;
       MODE = 1'b0;
       restart = 3 + k;
       @(negedge CLK); #3; EN = 1'b1;
       #10 BIAS_OK = 1'b1;                // before edge 1: synchroniser out at edge 2
-      for (e = 1; e <= restart + hold + 1; e++) begin
+      for (e = 1; e <= restart + hold + 2; e++) begin
         if (e == restart - 2) begin
           @(negedge CLK);
           MODE = 1'b1;
         end
         tick();
         expect3(!((e >= 7 && e < restart) || e >= restart + hold),
-                (e >= 7 && e < restart) || e >= restart + hold, (e >= restart) ? 1'b1 : 1'b0,
+                (e >= 8 && e < restart) || e > restart + hold, (e >= restart) ? 1'b1 : 1'b0,
                 $sformatf("MODE load at edge %0d, edge %0d", restart, e));
       end
       power_down();
@@ -171,6 +179,7 @@ module tb_lna_seq;
     @(negedge CLK);
     force dut.done = 1'b1;
     #1;
+    expect3(1'b0, 1'b0, 1'b0, "done forced to 1 with BIAS_OK low: READY stays 0");
     release dut.done;                    // RTL keeps the forced 1 until the next clock edge
     tick();
     expect3(1'b1, 1'b0, 1'b0, "done forced to 1 with BIAS_OK low: cleared at the first edge");
@@ -178,10 +187,10 @@ module tb_lna_seq;
       tick();
       expect3(1'b1, 1'b0, 1'b0, "done forced to 1: held while BIAS_OK is low");
     end
-    @(negedge CLK); BIAS_OK = 1'b1;      // synchroniser out at edge 2, READY at edge 2 + 3
-    for (e = 1; e <= 7; e++) begin
+    @(negedge CLK); BIAS_OK = 1'b1;      // synchroniser out at edge 2, FC falls at 2 + 3, READY at 6
+    for (e = 1; e <= 8; e++) begin
       tick();
-      expect3(e < 5, e >= 5, 1'b0, $sformatf("after forced done, edge %0d", e));
+      expect3(e < 5, e >= 6, 1'b0, $sformatf("after forced done, edge %0d", e));
     end
     // 6. BIAS_OK dropping while READY = 1 restarts the hold (the reset of done).
     #3 BIAS_OK = 1'b0;

@@ -14,3 +14,56 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   is `rfport noisy=0` in the noise runs; the pad reads NF = 3.000 dB and S21 = -3.000 dB at tt, ss_hot and ff_cold.
 - **`db()` of an exact match.** A 100 Ohm device gives S11 = 0 exactly and ngspice's `db` stops the run
   ("argument out of range"). Fix: S11 is `db(mag(...) + 1e-12)`, a -240 dB floor.
+
+## Bias (bias_gen, power_down)
+
+- **Replica drain-voltage error.** With the cascode gates at VDD, the diode replica ran at VDS = VB (0.4-0.55 V)
+  while M1 sat at VDD - VGS(M2) (0.53-0.78 V); DIBL at L = 0.13 um made M1 carry 17% (high mode) and 39% (low
+  mode) more than 16 x the replica (stand-in core, tt, scratch), a mode ratio of about 0.40 against 0.30-0.37.
+  A cascode with its gate at VDD cannot sit on a diode-connected replica (its source would be above the
+  diode's drain). Fix: a second replica stack in bias_gen, M1/16 and M2/16 both diode-connected and fed by
+  three more mirror units, sets VCAS = VB + VGS(M2), so M1's drain sits at VB as the replica's; power_down no
+  longer ties VCAS to VDD (it pulls VCAS down in power-down and holds its decoupling). Mode ratio then
+  0.354-0.369 over the five corners (`sparam`, supply current at the operating point).
+- **Mode ratio near its upper limit.** 0.354-0.369 with three equal mirror units. Cause: in low mode VB is
+  lower, so the unit PMOS (L = 0.5 um) has more VSD and carries more. Fix: unit 1 (always on) at 9 fingers
+  and units 2 and 3 at 10: 0.331-0.345 over the corners; `current` at tt: 0.338.
+- **Start-up judged on a current that is meant to fall.** With the VCAS stack, bias_gen's whole supply
+  current at ss_cold is 180 uA against 440 uA at tt, because the stack runs short of headroom there (VCAS
+  stops 31 mV under VDD) as designed; judged against half of 440 uA, `startup` printed the run's length at
+  ss_cold. Fix: the figure follows the current that the start-up must establish, the bias mirror's current
+  into the replica (XMREP's drain current), against its 200 uA design value: 118 uA at ss_cold, start-up
+  85 ns. The stack's current is printed apart (ibias_ua).
+- **Planted replica fault of the plan moves power the wrong way.** A replica drawn at W_M1a/8 at the same
+  mirror current sets a lower VB: the core current halves (2.09 mA against 3.74 mA per side at tt, stand-in
+  core), so power_high cannot fail. The planted slip is the replica's width typed as its finger count
+  (11u for 11 fingers: W_M1a/32), which doubles the core current.
+- **Start-up detector tripped before the PMOS side was on** (110 ns at ss_cold): the start-up pushed current
+  from PGATE into NGATE. Fix: MST pulls PGATE towards VSS through the EN switch (15 ns).
+- **Slow settling tail on PGATE**: mirror and reference PMOS at L = 1 um put about 1 pF on PGATE. Fix: L = 0.5 um,
+  about 0.3 pF.
+- **Reference current moved 24% from 1.02 to 1.26 V** (DIBL in the wide NMOS whose drain follows VDD). Fix:
+  NMOS at L = 2 um in strong inversion: 17%.
+- **Fast-charge switch at 981 Ohm at ss_cold** with NMOS 10 um + PMOS 30 um: at ss_cold VB is 0.54-0.59 V, not
+  the 0.63 V of the plan, and there the NMOS conducts more than the body-tied PMOS. Fix: NMOS 40 um + PMOS
+  30 um (`ron`: 575 Ohm at ss_cold with the final bias_gen, 78 Ohm at tt).
+
+## Sizing and the RF path
+
+- **Tank Q of 3 with the script's Rd of 1.9 kOhm**: the cascode's output and the port load the drain more than
+  the script models. Fix: Rd = 3.9 kOhm and the tap re-set on the bench (loaded Q 4.9-5.0).
+- **Lg far above 7 nH when the match is sized on Cgs alone**: overlap and Miller Cgd dominate the gate
+  capacitance at L = 0.13 um. Fix: the script counts Miller Cgd, the fast-charge switch (0.12 pF) and Cin;
+  Lg lands at the 7 nH ceiling (no margin: recorded).
+
+## Sequencer
+
+- **READY x in Icarus at start**: an edge-triggered reset misses a reset input that simply starts at 0. Fix:
+  the bench drives EN and BIAS_OK from x to 0 at 0.5 ns; in d_cosim the outputs read 0 from t = 0 with EN low.
+- **A d_cosim image that cannot be opened only warns** ("mismatched input counts") and holds the outputs at 0.
+  Fix: the smoke deck checks the times of output changes, so it fails then.
+- **ngspice lowercases a path in a .model line** (d_cosim sim_args). Fix: `make test-cosim` copies the image
+  beside the deck and names it relatively; signoff links it into each run folder.
+- **Sequencer leakage at ff_hot is 0.32 uA** (gate netlist, static CLK), over the plan's 0.2 uA share; leakage of
+  ten flip-flops is about half. Not fixed: the whole IP's power-down current is 0.79 uA at ff_hot (`current`),
+  inside the 2 uA limit.
