@@ -143,9 +143,8 @@ def report(results):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wake.dat")
     try:
-        results = analyse(wrdata.read(path))
+        results = analyse(wrdata.read(wrdata.table_path(argv, "wake.dat")))
     except ValueError as e:
         print(f"envelope: {e}", file=sys.stderr)
         return 1

@@ -60,9 +60,8 @@ def iip3(table, f1=F1, f2=F2):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "iip3.dat")
     try:
-        r = iip3(wrdata.read(path))
+        r = iip3(wrdata.read(wrdata.table_path(argv, "iip3.dat")))
     except ValueError as e:
         print(f"twotone: {e}", file=sys.stderr)
         return 1

@@ -48,6 +48,11 @@ def read(path):
     return out
 
 
+def table_path(argv, default_name):
+    """The table named on the command line, else default_name in the run folder ($SIGNOFF_DIR)."""
+    return argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), default_name)
+
+
 def need(table, names, path="table"):
     """The named vectors, or ValueError naming the first one missing."""
     missing = [n for n in names if n not in table]

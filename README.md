@@ -34,8 +34,8 @@ is simulated as a transient of the whole circuit, transistors and sequencer toge
 | EN | in | 1 = on; 0 = power-down, at once and asynchronously; also the sequencer's reset and clock gate |
 | MODE | in | 1 = high sensitivity, 0 = low power (one third of the high-mode current); applied through the sequencer |
 | CLK | in | bench clock, 32 MHz; must run while EN = 1 |
-| CNT[3:0] | in | fast-charge hold, in CLK cycles after the bias is up (0 means 1); default 4 |
-| READY | out | 1 once the hold has ended after EN rose or MODE changed: the gain is then within 1 dB. After a MODE change READY stays 1 for up to three CLK cycles before it falls (two synchroniser stages and the load): ignore READY for three CLK cycles after changing MODE, and hold MODE until READY has risen again |
+| CNT[3:0] | in | fast-charge hold, in CLK cycles after the bias is up (0 means 1); default 2, the least that keeps READY after the gain at ss_cold |
+| READY | out | 1 one CLK cycle after the hold has ended (FC falls) after EN rose or MODE changed: the gain is then within 1 dB. After a MODE change READY stays 1 for up to three CLK cycles before it falls (two synchroniser stages and the load): ignore READY for three CLK cycles after changing MODE, and hold MODE until READY has risen again |
 
 ## Results (schematic, kit models, ngspice)
 
@@ -53,9 +53,10 @@ met at some corner stand in `signoff/pending` with their worst figure.
 | mode current ratio | 0.30–0.37 | 0.338 | same |
 | power-down current | ≤ 2 µA | 0.021 µA | same |
 | least stability factor μ, 0.1–10 GHz | ≥ 1 | 1.003 (at 10 GHz, 1/\|S22\|) | `signoff sim signoff/lna.toml stability --corner tt` |
-| bias start-up, from power-down / from a supply ramp | ≤ 300 ns | see `startup` | `signoff sim signoff/lna.toml startup --corner tt` |
+| bias start-up, from power-down / from a supply ramp | ≤ 300 ns | 13.7 / 17.3 ns | `signoff sim signoff/lna.toml startup --corner tt` |
 | high-mode IIP3 (stretch) | ≥ −10 dBm | −0.8 dBm | `signoff sim signoff/lna.toml iip3 --corner tt` |
-| wake-up, EN to S21 within 1 dB and READY | ≤ 500 ns | see `wake` | `signoff sim signoff/lna.toml wake --corner tt` |
+| wake-up, EN to S21 within 1 dB and READY (CNT = 2, both modes, two EN phases) | ≤ 500 ns | 155.5–157.5 ns | `signoff sim signoff/lna.toml wake --corner tt` |
+| high-mode gain from the wake transient, after READY | ≥ 10 dB | 14.4 dB | same |
 
 ## Commands
 

@@ -58,6 +58,16 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
 
 ## Sequencer
 
+- **READY 2 ns before the gain** (`wake` at tt and ss_cold, CNT = 4: READY at 186.8-188.8 ns, gain within 1 dB
+  at 188.4-190.4 ns, so wake_ns printed the segment's length, 560 ns). Cause: with FC = 1 the closed switches
+  tie both gates to VB and the gain is about 8 dB low; it can only settle after the switches open, and READY
+  rose on the same edge. Fix: READY is a flip-flop that follows `done` one CLK cycle after FC falls; the
+  gain settles 2 ns after the switches open (charge injection).
+- **Default CNT.** `wake --corner ss_cold --at cnt=1,2,4`: CNT = 1 opens the switches before the gates are
+  charged in high mode (READY 124-126 ns, gain settled 231-240 ns through Rb: a failed wake); CNT = 2 gives
+  155.5-157.5 ns with the gain settled at 125-134 ns at all five corners. Default CNT = 2 (22 ns of margin at
+  ss_cold, low mode).
+
 - **READY x in Icarus at start**: an edge-triggered reset misses a reset input that simply starts at 0. Fix:
   the bench drives EN and BIAS_OK from x to 0 at 0.5 ns; in d_cosim the outputs read 0 from t = 0 with EN low.
 - **A d_cosim image that cannot be opened only warns** ("mismatched input counts") and holds the outputs at 0.

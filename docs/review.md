@@ -11,7 +11,7 @@ corner); the whole sign-off (`signoff run signoff/lna.toml`) repeats them at eve
 | R3 the model's gain with the real Zin | row model_s21 | not built yet (the model is a later part): on the pending list |
 | R4 S11 plane and NF formula | `rfcheck` known answers (`signoff sim signoff/lna.toml rfcheck --corner ss_hot`), rows ka_r100_s11, ka_pad_s21, ka_pad_nf | 100 Ω device: S11 −240 dB (the formula's floor); 3 dB pad: S21 −3.000 dB, NF 3.000 dB at tt, ss_hot and ff_cold. Two failures of the formula were found and fixed on the way (docs/notes.md) |
 | R5 power-down current with the clocked sequencer | `current` i_pd_ua, the sequencer as its synthesised kit-cell netlist on VDD, CLK running | 0.021 µA at tt, 0.79 µA at ff_hot (limit 2); the sequencer alone leaks 0.32 µA at ff_hot (gate netlist, static CLK), over the plan's 0.2 µA share of the budget |
-| R6 hold counted from the bias | `wake` wake_ns, one line per mode and EN phase, with READY judged against the gain; RTL smoke bench (`make test-rtl`) | see the wake rows of the sign-off; the RTL holds FC until BIAS_OK is synchronised and then max(CNT,1) cycles (smoke bench: 185 passed, 0 failed) |
+| R6 hold counted from the bias | `wake` wake_ns, one line per mode and EN phase, with READY judged against the gain; RTL smoke bench (`make test-rtl`) | with the default CNT = 2: 155.5–157.5 ns at each of the five corners, both modes and both EN phases (`signoff sim signoff/lna.toml wake --corner C --at cnt=2`), READY 22–30 ns after the gain is within 1 dB; CNT = 1 fails at ss_cold (READY before the gain). The RTL holds FC until BIAS_OK is synchronised and then max(CNT,1) cycles, and raises READY one cycle after FC falls (smoke bench: 219 passed, 0 failed) |
 | R7 start-up from the zero-current state | `startup` time_ns from the forced power-down state and from a supply ramp; fault `tests/faults/startup_open.patch` | 17.3 ns at tt, 85.3 ns at ss_cold, 50.0 ns at ff_hot (limit 300); the replica current is judged against its 200 µA design value |
 | R8 small-signal benches with FC defined | `sparam` prints fc_v and gate_vb_mv at the operating point | fc_v = 0, gate_vb_mv = −0.001 mV at tt (both modes) |
 | R9 MODE through the sequencer | RTL smoke bench: MODE changes in every cycle of a hold and after READY; a monitor fails on any MODE_Q change while READY = 1 | passes (`make test-rtl`); the logic's self-checking bench with a stopped clock is a later part (pending) |
