@@ -2,7 +2,9 @@
 
 The deck writes one table (ngspice wrdata, single scale, named vectors) with
   time  vs (source EMF, V)  vout (RFOUT_P - RFOUT_N, V)  en  mode  ready
-over several wake-ups: each EN rising edge opens a segment that ends at the next EN falling edge.
+over several wake-ups: each EN rising edge opens a segment that ends at the next EN falling edge, and a MODE
+edge while EN is high ends the segment before it and opens a mode-change segment (mode_ns, judged the same
+way from the MODE edge, READY being its rise after it has fallen).
 
 For each segment the 2.44 GHz tone is demodulated (I/Q over a whole number of RF cycles), giving the gain
 S21(t) = 2 |Vout(t)| / |Vs(t)| in dB. The final gain is the median over the segment's last `tail` ns. Then
@@ -59,28 +61,42 @@ def edges(t, x, level, rising=True):
     return out
 
 
-def segments(t, en, level):
-    """(t_on, t_off) for each EN-high stretch that starts inside the table."""
+def segments(t, en, mode, level):
+    """Stretches to judge, in time order: each EN-high stretch that starts inside the table opens a wake-up
+    ("wake", from EN rising); each MODE edge while EN is high ends the stretch before it and opens a mode
+    change ("mode", from the MODE edge). Each is (kind, t_on, t_off)."""
     ons = edges(t, en, level, rising=True)
     offs = edges(t, en, level, rising=False)
+    flips = sorted(edges(t, mode, level, rising=True) + edges(t, mode, level, rising=False))
     out = []
     for t_on in ons:
         later = [x for x in offs if x > t_on]
-        out.append((t_on, later[0] if later else t[-1]))
+        t_off = later[0] if later else t[-1]
+        starts = [("wake", t_on)] + [("mode", x) for x in flips if t_on < x < t_off]
+        for k, (kind, start) in enumerate(starts):
+            end = starts[k + 1][1] if k + 1 < len(starts) else t_off
+            out.append((kind, start, end))
     return out
 
 
-def judge_segment(t, gain_db, ready, level, t_on, t_off, guard):
-    """Figures of one wake-up: dict with settle_ns, ready_ns (None if none), wake_ns, final_db, length_ns."""
+def judge_segment(t, gain_db, ready, level, t_on, t_off, guard, kind="wake"):
+    """Figures of one stretch: dict with settle_ns, ready_ns (None if none), wake_ns, final_db, length_ns.
+    For a wake-up READY is its first rising edge after EN (READY already high at EN counts as 0). For a mode
+    change READY is the first rising edge after READY has fallen (READY may stay 1 for up to three CLK
+    cycles after the MODE edge, which users ignore); READY that never falls, or never rises again, is none."""
     inside = (t >= t_on) & (t <= t_off - guard)
     if np.count_nonzero(inside) < 10:
         raise ValueError(f"segment at {t_on * 1e9:.1f} ns is too short")
     length = t_off - t_on
     if length < TAIL + guard:
         raise ValueError(f"segment at {t_on * 1e9:.1f} ns is shorter than the final-gain window")
+    high_at_start = ready[np.searchsorted(t, t_on)] > level
     ups = [x for x in edges(t, ready, level, rising=True) if t_on <= x < t_off]
+    if kind == "mode" and high_at_start:
+        downs = [x for x in edges(t, ready, level, rising=False) if t_on <= x < t_off]
+        ups = [x for x in ups if downs and x > downs[0]]
     t_ready = ups[0] - t_on if ups else None
-    if ready[np.searchsorted(t, t_on)] > level:
+    if kind == "wake" and high_at_start:
         t_ready = 0.0           # READY already high when EN rose: it promises a gain that is not there
     tail_start = t_off - guard - TAIL
     if t_ready is not None:
@@ -115,30 +131,35 @@ def analyse(table):
         raise ValueError("no source tone")
     gain_db = 20 * np.log10(2 * np.maximum(a_o, 1e-30) / np.maximum(a_s, 1e-30))
     guard = n * float(np.median(np.diff(t)))
-    segs = segments(t, en, level)
+    segs = segments(t, en, mode, level)
     if not segs:
         raise ValueError("no EN rising edge in the table")
     results = []
-    for t_on, t_off in segs:
-        r = judge_segment(t, gain_db, ready, level, t_on, t_off, guard)
-        r["high"] = bool(mode[np.searchsorted(t, t_on)] > level)
+    for kind, t_on, t_off in segs:
+        r = judge_segment(t, gain_db, ready, level, t_on, t_off, guard, kind)
+        r["kind"] = kind
+        r["high"] = bool(mode[min(np.searchsorted(t, t_on + guard), len(t) - 1)] > level)
         results.append(r)
-    if not any(r["high"] for r in results):
-        raise ValueError("no high-mode segment: gain_db cannot be taken")
+    if not any(r["high"] and r["kind"] == "wake" for r in results):
+        raise ValueError("no high-mode wake-up: gain_db cannot be taken")
     return results
 
 
 def report(results):
+    """wake_ns for each wake-up and mode_ns for each mode change, in time order; then the parts of each, and
+    the gain after READY (gain_db: high-mode wake-ups; gain_low_db: low-mode ones)."""
     lines = []
     for r in results:
-        lines.append(f"wake_ns = {r['wake_ns']:.2f}")
+        name = "wake_ns" if r["kind"] == "wake" else "mode_ns"
+        lines.append(f"{name} = {r['wake_ns']:.2f}")
     for r in results:
-        tag = "high" if r["high"] else "low"
+        tag = ("high" if r["high"] else "low") + ("" if r["kind"] == "wake" else "_mode")
+        ready = r["ready_ns"] if r["ready_ns"] is not None else r["length_ns"]
         lines.append(f"settle_{tag}_ns = {r['settle_ns']:.2f}")
-        lines.append(f"ready_{tag}_ns = {r['ready_ns'] if r['ready_ns'] is not None else r['length_ns']:.2f}")
+        lines.append(f"ready_{tag}_ns = {ready:.2f}")
     for r in results:
-        name = "gain_db" if r["high"] else "gain_low_db"
-        lines.append(f"{name} = {r['final_db']:.3f}")
+        if r["kind"] == "wake":
+            lines.append(f"{'gain_db' if r['high'] else 'gain_low_db'} = {r['final_db']:.3f}")
     return lines
 
 

@@ -1,12 +1,14 @@
-* bias_gen: constant-gm (beta-multiplier) reference on rppd with start-up, a PMOS mirror of three
-* 67 uA units (two switched off by MODE_Q = 0), the diode-connected replica of one M1 that sets VB, and a
-* replica stack of M1 and M2 that sets the cascode gate VCAS so that M1's drain sits at VB, as the replica's.
+* bias_gen: constant-gm (beta-multiplier) reference on rppd with start-up, a PMOS mirror of three units
+* of 9, 10 and 10 fingers (about 60, 67 and 67 uA at tt; the last two off when MODE_Q = 0), the
+* diode-connected replica of one M1 that sets VB, and a replica stack of M1 and M2 that sets the cascode
+* gate VCAS so that M1's drain sits at VB, as the replica's.
 * Ports: VDD VSS EN ENB MODE_Q FC VB BIAS_OK PGATE NGATE VCAS
 *   EN, ENB  enable and its complement (kit inverter buffers in lna_rf)
-*   MODE_Q   1 = high mode: 3 units, 200 uA into the replica (3.2 mA per M1); 0 = low mode: 1 unit, 67 uA
-*   FC       fast-charge hold. Agreed design decision: the mirror follows MODE_Q only, also while FC = 1,
-*            so VB's target during the hold is already the mode's final one. FC does nothing in this
-*            block; the port stays for the fixed interface.
+*   MODE_Q   1 = high mode: 3 units, 193 uA into the replica at tt (about 3.1 mA per M1); 0 = low mode:
+*            the 9-finger unit alone, about 60 uA (a third of high mode, the mode ratio)
+*   FC       fast-charge hold. The mirror follows MODE_Q only, also while FC = 1 (no all-units boost), so
+*            VB's target during the hold is already the mode's final one and opening the switches moves
+*            nothing (review case 1). FC does nothing in this block; the port stays for the fixed interface.
 *   VB       replica gate = M1a/b gate bias (reaches the gates through Rb in fast_charge)
 *   BIAS_OK  1 = reference running (start-up detector low), through a kit inverter
 *   PGATE    PMOS gate line of reference and mirror: power_down pulls it to VDD while EN = 0

@@ -30,4 +30,5 @@ the plan; all five held for the plan as written. What the design does about each
 5. **READY stays 1 for up to three CLK cycles after a MODE change.** *Stated* in the pin table of
    ``README.md``: READY falls within three CLK cycles of a MODE change; ignore it until then and hold MODE
    until READY has risen again. The smoke bench checks that READY falls within three cycles and that MODE_Q
-   never changes while READY = 1. The datasheet (a later part) carries the same sentence.
+   never changes while READY = 1; ``wake``'s mode_ns judges READY's new rise against the gain (case 2). The
+   datasheet (a later part) carries the same sentence.

@@ -120,3 +120,53 @@ def test_low_mode_only_fails(tmp_path):
     sig = wake_signal([(100e-9, 800e-9, False, 8.0, 40e-9, 150e-9)])
     with pytest.raises(ValueError, match="high-mode"):
         envelope.analyse(wrdata.read(write_table(tmp_path / "w.dat", sig)))
+
+
+def mode_change_signal(ready_fall, ready_rise, tau=30e-9):
+    """High-mode wake at 100 ns (READY 250 ns after EN); MODE falls at 600 ns; the gain moves from 15 dB to
+    9 dB from 650 ns with tau (within 1 dB of 9 dB 2.1 tau later, at 713 ns: 113 ns after the MODE edge);
+    READY falls at ready_fall and rises again at ready_rise (None: never)."""
+    vs_amp = 8.94e-3
+    t = np.arange(0, 1350e-9, DT)
+    en = np.where((t >= 100e-9) & (t < 1300e-9), VDD, 0.0)
+    mode = np.where(t < 600e-9, VDD, 0.0)
+    a15, a9 = 10 ** (15 / 20) * vs_amp / 2, 10 ** (9 / 20) * vs_amp / 2
+    amp = a15 * (1 - np.exp(-(t - 100e-9) / 20e-9))
+    late = t >= 650e-9
+    amp[late] = a9 + (a15 - a9) * np.exp(-(t[late] - 650e-9) / tau)
+    vout = np.where(en > 0, amp * np.sin(2 * np.pi * F0 * t), 0.0)
+    ready = np.where((t >= 350e-9) & (t < 1300e-9), VDD, 0.0)
+    if ready_fall is not None:
+        ready[(t >= ready_fall) & ((ready_rise is None) | (t < (ready_rise or 0)))] = 0.0
+    return {"time": t, "vs": vs_amp * np.sin(2 * np.pi * F0 * t), "vout": vout, "en": en,
+            "mode": mode, "ready": ready}
+
+
+def test_mode_change_known_times(tmp_path):
+    sig = mode_change_signal(680e-9, 800e-9)
+    res = envelope.analyse(wrdata.read(write_table(tmp_path / "m.dat", sig)))
+    assert [r["kind"] for r in res] == ["wake", "mode"]
+    wake, mode = res
+    assert wake["high"] and not mode["high"]
+    assert wake["wake_ns"] == pytest.approx(250.0, abs=0.5)
+    assert wake["final_db"] == pytest.approx(15.0, abs=0.1)
+    assert mode["settle_ns"] == pytest.approx(50 + 2.1 * 30, abs=3.0)
+    assert mode["wake_ns"] == pytest.approx(200.0, abs=0.5)
+    assert mode["final_db"] == pytest.approx(9.0, abs=0.1)
+    lines = envelope.report(res)
+    assert "mode_ns = 200.00" in lines
+    assert [x for x in lines if x.startswith("gain")] == ["gain_db = 15.000"]
+
+
+def test_mode_change_ready_never_falls(tmp_path):
+    sig = mode_change_signal(None, None)
+    mode = envelope.analyse(wrdata.read(write_table(tmp_path / "m.dat", sig)))[1]
+    assert mode["ready_ns"] is None
+    assert mode["wake_ns"] == pytest.approx(700.0, abs=0.5)
+
+
+def test_mode_change_ready_back_before_gain(tmp_path):
+    sig = mode_change_signal(680e-9, 700e-9)
+    mode = envelope.analyse(wrdata.read(write_table(tmp_path / "m.dat", sig)))[1]
+    assert mode["ready_ns"] == pytest.approx(100.0, abs=0.5)
+    assert mode["wake_ns"] == pytest.approx(700.0, abs=0.5)

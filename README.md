@@ -56,6 +56,7 @@ met at some corner stand in `signoff/pending` with their worst figure.
 | bias start-up, from power-down / from a supply ramp | ≤ 300 ns | 13.7 / 17.3 ns | `signoff sim signoff/lna.toml startup --corner tt` |
 | high-mode IIP3 (stretch) | ≥ −10 dBm | −0.8 dBm | `signoff sim signoff/lna.toml iip3 --corner tt` |
 | wake-up, EN to S21 within 1 dB and READY (CNT = 2, both modes, two EN phases) | ≤ 500 ns | 155.5–157.5 ns | `signoff sim signoff/lna.toml wake --corner tt` |
+| MODE change while READY = 1, MODE edge to READY again with S21 within 1 dB (high→low / low→high) | ≤ 500 ns (own row mode_change) | 161.5 / 167.8 ns | same |
 | high-mode gain from the wake transient, after READY | ≥ 10 dB | 14.4 dB | same |
 
 ## Commands

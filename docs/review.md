@@ -14,5 +14,5 @@ corner); the whole sign-off (`signoff run signoff/lna.toml`) repeats them at eve
 | R6 hold counted from the bias | `wake` wake_ns, one line per mode and EN phase, with READY judged against the gain; RTL smoke bench (`make test-rtl`) | with the default CNT = 2: 155.5–157.5 ns at each of the five corners, both modes and both EN phases (`signoff sim signoff/lna.toml wake --corner C --at cnt=2`), READY 22–30 ns after the gain is within 1 dB; CNT = 1 fails at ss_cold (READY before the gain). The RTL holds FC until BIAS_OK is synchronised and then max(CNT,1) cycles, and raises READY one cycle after FC falls (smoke bench: 219 passed, 0 failed) |
 | R7 start-up from the zero-current state | `startup` time_ns from the forced power-down state and from a supply ramp; fault `tests/faults/startup_open.patch` | 17.3 ns at tt, 85.3 ns at ss_cold, 50.0 ns at ff_hot (limit 300); the replica current is judged against its 200 µA design value |
 | R8 small-signal benches with FC defined | `sparam` prints fc_v and gate_vb_mv at the operating point | fc_v = 0, gate_vb_mv = −0.001 mV at tt (both modes) |
-| R9 MODE through the sequencer | RTL smoke bench: MODE changes in every cycle of a hold and after READY; a monitor fails on any MODE_Q change while READY = 1 | passes (`make test-rtl`); the logic's self-checking bench with a stopped clock is a later part (pending) |
+| R9 MODE through the sequencer | RTL smoke bench: MODE changes in every cycle of a hold and after READY; a monitor fails on any MODE_Q change while READY = 1; `wake` mode_ns (own row mode_change): MODE changed twice while READY = 1 on the whole circuit | smoke bench passes (`make test-rtl`); mode_ns 161.5 ns (to low) and 167.8 ns (to high) at tt (`signoff sim signoff/lna.toml wake --corner tt`), READY 29.3 and 29.5 ns after the gain is within 1 dB; the logic's self-checking bench with a stopped clock is a later part (pending) |
 | R10 fast-charge switch at ss_cold | `ron` ron_ohm (row fc_ron, project's own); `wake` at ss_cold | 575 Ω at ss_cold, 78 Ω at tt (limit 1000); the NMOS carries more than the PMOS at ss_cold because VB there is 0.54–0.59 V, not 0.63 V |
