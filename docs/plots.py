@@ -52,7 +52,8 @@ def wake(run, out):
     gain = 20 * np.log10(2 * np.maximum(a_o, 1e-30) / a_s)
     level = 0.5 * np.max(t["en"])
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for k, (t_on, t_off) in enumerate(envelope.segments(time, t["en"], level)):
+    wakes = [(a, b) for kind, a, b in envelope.segments(time, t["en"], t["mode"], level) if kind == "wake"]
+    for k, (t_on, t_off) in enumerate(wakes[:4]):      # the four wake-ups: two modes, two EN phases
         sel = (time >= t_on - 20e-9) & (time <= t_on + 400e-9)
         high = t["mode"][np.searchsorted(time, t_on)] > level
         ax.plot((time[sel] - t_on) * 1e9, gain[sel], f"C{k}", lw=1,
