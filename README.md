@@ -59,6 +59,12 @@ met at some corner stand in `signoff/pending` with their worst figure.
 | MODE change while READY = 1, MODE edge to READY again with S21 within 1 dB (high→low / low→high) | ≤ 500 ns (own row mode_change) | 161.5 / 167.8 ns | same |
 | high-mode gain from the wake transient, after READY | ≥ 10 dB | 14.4 dB | same |
 
+Plots (schematic, tt, from the CI run of `signoff run signoff/lna.toml` at commit 363a156, drawn by
+`python3 docs/plots.py build/signoff/lna`): `docs/sparams.png`, S21 and S11 of `lna_rf` in both modes from the
+stability bench's 0.1–10 GHz sweep (its points are coarse: the in-band figures above come from the `sparam`
+bench); `docs/wake.png`, the gain at 2.44 GHz after EN rises for the four wake-ups of the `wake` bench, with
+READY dotted.
+
 ## Commands
 
 - The main job, the wake-up transient of the whole circuit at tt (transistors with the sequencer's RTL in
