@@ -77,3 +77,11 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
 - **Sequencer leakage at ff_hot is 0.32 uA** (gate netlist, static CLK), over the plan's 0.2 uA share; leakage of
   ten flip-flops is about half. Not fixed: the whole IP's power-down current is 0.79 uA at ff_hot (`current`),
   inside the 2 uA limit.
+- **The gain still creeps after READY at ss_cold** (open, not a failure). In the CI run of `signoff run
+  signoff/lna.toml` at commit 363a156 (schematic), the fifth wake-up of `wake` (high mode, judged over a
+  306 ns stretch before the first MODE change) gives gain_db 12.527 dB at ss_cold, against 12.689 dB for the
+  high-mode wake-ups judged over 560 ns; at tt the two differ by 0.002 dB. So at ss_cold the gain rises by
+  about 0.16 dB between 300 and 560 ns after EN: a slow node is still moving after the switches open. It is
+  well inside the 1 dB of the wake row and the 10 dB of function, but the "final" gain of a short stretch is
+  not final there. Next: a longer high-mode wake at ss_cold, with VB, VCAS and the gate voltages saved, to find
+  the node and its time constant.
