@@ -9,7 +9,8 @@
 * replica XMREP, which sets VB and so the core current) lies outside 5% of its final value (the mean of
 * the last 50 ns). Judged against the design current, 200 uA in high mode: a final current under half of
 * it prints time_ns = the run's length (1500), a figure that fails; so does a measure that finds nothing.
-* Also printed: ibias_ua, bias_gen's whole supply current at the end (reference, replica and the VCAS
+* Also printed: irep_ua, case a's final replica current (the figure's reference, 200 uA by design in high
+* mode); ibias_ua, bias_gen's whole supply current at the end (reference, replica and the VCAS
 * stack, whose current falls where it runs short of headroom at ss_cold), and i_pd_ua, the whole bias
 * path's supply current in power-down (case a, EN low, 100-200 ns).
 .include sg13g2_stdcell.spice
