@@ -13,7 +13,7 @@ tran 100p 2912.5n 0 1n
 meas tran ihigh avg i(VDD) from=700n to=1012.5n
 meas tran ilow avg i(VDD) from=1700n to=2012.5n
 meas tran ipd avg i(VDD) from=2600n to=2912.5n
-meas tran vsup avg v(VDD) from=700n to=1012.5n
+meas tran vsup avg v(VDD_PKG) from=700n to=1012.5n
 let p_high_mw = -ihigh*vsup*1e3
 let i_ratio = ilow/ihigh
 let i_pd_ua = -ipd*1e6

@@ -1,10 +1,10 @@
-"""Edwards-Sinsky stability factor of the differential two-port from the `stability` bench's tables.
+"""Edwards-Sinsky stability factor from the `stability` bench's tables.
 
 Each table (ngspice wrdata, single scale, named complex vectors) holds `frequency s11 s21 s12 s22`, the
-S-parameters of the amplifier between its 100 Ohm differential ports for one mode. For each frequency
+S-parameters of one two-port (differential, 100 Ohm, or common mode, 25 Ohm) in one mode. For each frequency
     mu = (1 - |S11|^2) / (|S22 - D * conj(S11)| + |S12 * S21|),   D = S11 S22 - S12 S21,
 and mu > 1 everywhere is unconditional stability. The figure is the least mu over the table.
-Usage: python3 benches/mu.py TABLE [TABLE ...]   (default: $SIGNOFF_DIR/stab_high.dat stab_low.dat)
+Usage: python3 benches/mu.py TABLE [TABLE ...]   (default: $SIGNOFF_DIR/stab_{high,low}_{dm,cm}.dat)
 prints `mu_min = X` once for each table, in the order given.
 """
 import os
@@ -36,7 +36,8 @@ def mu_min(table):
 
 def main(argv):
     d = os.environ.get("SIGNOFF_DIR", ".")
-    paths = argv[1:] or [os.path.join(d, "stab_high.dat"), os.path.join(d, "stab_low.dat")]
+    tables = ["stab_high_dm.dat", "stab_high_cm.dat", "stab_low_dm.dat", "stab_low_cm.dat"]
+    paths = argv[1:] or [os.path.join(d, t) for t in tables]
     out = []
     try:
         for p in paths:

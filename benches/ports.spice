@@ -1,16 +1,17 @@
-* Bench ports and package, shared by the RF benches (bench elements, outside the IP).
-* rfport: the EMF V(E) across a 100 Ohm differential port, through an ideal centre-tapped balun; the two
-* 50 Ohm halves are held at 290 K (16.85 C) at every corner, so that NF = inoise^2 / (4 k 290 K 100 Ohm).
-* ngspice 45 reads a resistor's instance temp as an offset from tnom (27 C) in its noise: temp=-10.15 gives
-* 16.85 C at every .temp (docs/notes.md); benches/rfcheck.sp holds this to a known answer at every corner.
-* With V(E) = 0 the port is a 100 Ohm differential load (25 Ohm common mode), as at the output; the load of a
-* noise figure is noiseless (noisy=0), as the definition of the noise factor takes it.
+* Bench ports and package
+* The port halves sit at 290 K through temp=-10.15: ngspice 45 takes a resistor's instance temp in its
+* noise as an offset from tnom (27 C).
 .subckt rfport E P N noisy=1
-Ep ep 0 E 0 0.5
-En en 0 E 0 -0.5
+X1 E 0 P N rfport_ct noisy={noisy}
+.ends rfport
+
+* rfport_ct: the same port with its centre tap at CT, a common-mode EMF through the two halves (25 Ohm)
+.subckt rfport_ct E CT P N noisy=1
+Ep ep CT E 0 0.5
+En en CT E 0 -0.5
 Rp ep P 50 temp=-10.15 noisy={noisy}
 Rn en N 50 temp=-10.15 noisy={noisy}
-.ends rfport
+.ends rfport_ct
 
 * bondwires: 1 nH with 0.2 Ohm per side, from the package plane PKG (the S11 reference) to the die pins.
 .subckt bondwires PKG_P PKG_N RFIN_P RFIN_N
@@ -19,3 +20,11 @@ Rp bp RFIN_P 0.2
 Ln PKG_N bn 1n
 Rn bn RFIN_N 0.2
 .ends bondwires
+
+* supply_pkg: 1 nH with 0.2 Ohm in each of VDD and VSS, from the bench supply to the die pins
+.subckt supply_pkg VDD_PKG VDD VSS
+Lvdd VDD_PKG bvdd 1n
+Rvdd bvdd VDD 0.2
+Lvss 0 bvss 1n
+Rvss bvss VSS 0.2
+.ends supply_pkg

@@ -1,18 +1,18 @@
-* Top-level harness shared by the transient benches of lna_top (wake, current): supply, bench ports with the
-* package bondwires, the next stage (mixer_load, LO at DC), and the sequencer's pins. The clock and the
-* digital pins come through 100 Ohm from sources with 100 ps edges; CLK is 32 MHz from t = 5 ns.
-* The deck sets EN and MODE (sources VENS, VMODES) and includes one view of lna_seq.
+* Top-level harness for transients
 .include $ROOT/cells/lna_top.spice
 .include $ROOT/cells/lna_rf.spice
 .include $ROOT/cells/ind_q10.spice
 .include $ROOT/cells/mixer_load.spice
 .include $ROOT/benches/ports.spice
+
+* Supply, clock and pins through 100 Ohm, 100 ps edges
 * The default fast-charge hold CNT = 2: the least that keeps READY after the gain is within 1 dB at ss_cold
 * (`signoff sim signoff/lna.toml wake --corner ss_cold --at cnt=1,2,4`): CNT = 1 let READY come at 124-126 ns
 * while the gain settled at 231-240 ns (high mode) and 170-186 ns (low); CNT = 2 gives READY at 155.5-157.5 ns
 * after settling at 125-134 ns, at every corner.
 .param cnt=2
-VDD VDD 0 {vdd}
+VDD VDD_PKG 0 {vdd}
+XSUP VDD_PKG VDD VSS supply_pkg
 VCLK clks 0 pulse(0 {vdd} 5n 100p 100p 15.525n 31.25n)
 RCLK clks CLK 100
 RENS ens EN 100
@@ -21,8 +21,8 @@ VC3 CNT3 0 {vdd*floor(cnt/8)}
 VC2 CNT2 0 {vdd*(floor(cnt/4)-2*floor(cnt/8))}
 VC1 CNT1 0 {vdd*(floor(cnt/2)-2*floor(cnt/4))}
 VC0 CNT0 0 {vdd*(cnt-2*floor(cnt/2))}
-XTOP VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N EN MODE CLK CNT3 CNT2 CNT1 CNT0 READY lna_top
+XTOP VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N EN MODE CLK CNT3 CNT2 CNT1 CNT0 READY lna_top
 XBW PKG_P PKG_N RFIN_P RFIN_N bondwires
 XPI VS PKG_P PKG_N rfport
 XPO 0 RFOUT_P RFOUT_N rfport
-XMIX RFOUT_P RFOUT_N IFP IFN VDD 0 0 mixer_load
+XMIX RFOUT_P RFOUT_N IFP IFN VDD VSS VSS mixer_load

@@ -70,7 +70,9 @@ XMOFF PGS MODE_Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * ---- replica: one M1a at W/16, diode-connected; VB = its gate ----
 * M1a = 176 fingers x 2 um, L = 0.13u (cells/lna_core.spice) -> 11 fingers x 2 um, L = 0.13u: at the same
 * current density as M1, 200 uA (high) / 67 uA (low) here give 3.2 / 1.07 mA per M1 (R1: per side).
-XMREP VB VB VSS VSS sg13_lv_nmos w=22u l=0.13u ng=11
+XMREP VB VB SREP VSS sg13_lv_nmos w=22u l=0.13u ng=11
+* 32 x the tail inductor's 3.07 Ohm (M1 carries 32 x this current through it): VB follows the tail's drop
+XRSREP SREP VSS VSS rsil w=1u l=12.8u
 
 * ---- cascode bias: a replica stack of M1 and M2 at the same density, fed by three more mirror units ----
 * The diode replica runs at VDS = VB (0.4-0.55 V over the corners). With the cascode gate at VDD, M1's
@@ -84,5 +86,6 @@ XMU4 VCAS PGATE VDD VDD sg13_lv_pmos w=9u l=0.5u ng=9
 XMU5 VCAS PGS VDD VDD sg13_lv_pmos w=10u l=0.5u ng=10
 XMU6 VCAS PGS VDD VDD sg13_lv_pmos w=10u l=0.5u ng=10
 XMC2 VCAS VCAS XC VSS sg13_lv_nmos w=22u l=0.13u ng=11
-XMC1 XC XC VSS VSS sg13_lv_nmos w=22u l=0.13u ng=11
+XMC1 XC XC SC1 VSS sg13_lv_nmos w=22u l=0.13u ng=11
+XRSC1 SC1 VSS VSS rsil w=1u l=12.8u
 .ends bias_gen

@@ -5,7 +5,7 @@
 * .ac/.noise bench (see each line). MIM sides: C = 1.5 fF/um^2 x area + 40 aF/um x perimeter (tt).
 * Needs: lna_core, bias_gen, fast_charge, power_down, ind_q10, sg13g2_inv_1 (kit stdcell spice).
 .subckt lna_rf VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N EN FC MODE_Q BIAS_OK
-+ lg=7.0n ls=0.8n ld=4.2n cin_s=45u cd1_s=25u cd2_s=42u rd_l=15u
++ lg=7.0n ls=0.8n lcm=2n ld=4.2n cin_s=45u cd1_s=25u cd2_s=42u rd_l=15u
 * --- digital lines: two kit inverters each (true and complement from the same buffer chain)
 XIEN1 ENB_I EN VDD VSS sg13g2_inv_1
 XIEN2 EN_I ENB_I VDD VSS sg13g2_inv_1
@@ -28,8 +28,11 @@ XLGN RFIN_N LG_N ind_q10 l={lg}
 XCINP LG_P G_P cap_cmim w={cin_s} l={cin_s}
 XCINN LG_N G_N cap_cmim w={cin_s} l={cin_s}
 * --- source degeneration: Ls sets Re Zin = wT*Ls + losses (about 55 Ohm high mode, 32 Ohm low)
-XLSP S_P VSS ind_q10 l={ls}
-XLSN S_N VSS ind_q10 l={ls}
+XLSP S_P S_CM ind_q10 l={ls}
+XLSN S_N S_CM ind_q10 l={ls}
+* --- common-mode tail: 2 nH from the joined sources to VSS, no differential current through it. With the
+* package's VSS bondwire the pair's common mode had mu < 0 near 0.9 GHz; this lowers its gain (3 mV of DC drop).
+XLCM S_CM VSS ind_q10 l={lcm}
 * --- output tank: Ld = 4.2 nH (script: 1.5 x the least Ld that reaches the gain) resonates the drain +
 * tap capacitance; Rd = 3.9 kOhm (rppd 1 um x 15 um) sets the loaded Q to 4.9 (bench, drain/gate
 * transfer); the script's 1.9 kOhm gave Q = 3 because the cascode output and port load the tank more
@@ -43,9 +46,12 @@ XCD1P D_P RFOUT_P cap_cmim w={cd1_s} l={cd1_s}
 XCD1N D_N RFOUT_N cap_cmim w={cd1_s} l={cd1_s}
 XCD2P RFOUT_P VSS cap_cmim w={cd2_s} l={cd2_s}
 XCD2N RFOUT_N VSS cap_cmim w={cd2_s} l={cd2_s}
-* --- supply decoupling: 2 x 9.6 pF MIM (80 um x 80 um)
-XCDEC1 VDD VSS cap_cmim w=80u l=80u
-XCDEC2 VDD VSS cap_cmim w=80u l=80u
+* --- supply decoupling: 2 x 9.6 pF MIM (80 um x 80 um) behind 15 Ohm
+* Damp the decoupling's resonance with the supply bondwires (0.8-1.2 GHz): undamped, die VSS turns
+* capacitive there and the pair's common mode sees negative input resistance.
+XRDEC VDD DEC VSS rsil w=4u l=7.5u
+XCDEC1 DEC VSS cap_cmim w=80u l=80u
+XCDEC2 DEC VSS cap_cmim w=80u l=80u
 * --- estimated wire loads on the RF nodes (until drawn)
 XWGP G_P VSS cparasitic c=20f
 XWGN G_N VSS cparasitic c=20f

@@ -1,0 +1,363 @@
+# Bias generator layout
+import os
+
+import klayout.db as db
+
+import kit
+
+# Finger order of the mirror row: A = MU1, B = MU2/MU3 (into VB), C = MU4, D = MU5/MU6 (into VCAS).
+# Each half is one diffusion; the two drains at the inner ends stand alone, as 29 fingers per drain
+# net is odd. The order was searched so that the four centroids fall within 0.08 finger of the centre.
+MIRROR_ORDER = "CDBBDDBACDABBACDBBDDABDDDDBABCBBCCBADDDCDDBABABBBBCCDDDDBA"
+
+BUS_PITCH = 0.5
+BUS_WIDTH = 0.26
+TRUNK_PITCH = 0.6
+TRUNK_WIDTH = 0.3
+SEGMENT_GAP = 0.5
+
+EXTRA_LAYERS = {"nBuLay": (32, 0)}
+STDCELL_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+
+class Block:
+    """The top cell with its buses and trunks."""
+
+    def __init__(self, ly):
+        self.ly = ly
+        self.top = ly.create_cell("bias_gen")
+        self.buses = {}        # (region, net) -> [y, xmin, xmax]
+        self.trunk_points = {}  # net -> list of y where a bus or strip meets the trunk
+        self.trunk_x = {}
+
+    def box(self, name, x1, y1, x2, y2):
+        x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+        if name in EXTRA_LAYERS:
+            index = self.ly.layer(*EXTRA_LAYERS[name])
+            self.top.shapes(index).insert(db.Box(kit.um(x1), kit.um(y1), kit.um(x2), kit.um(y2)))
+        else:
+            kit.box(self.top, name, x1, y1, x2, y2)
+
+    # Vias, each with its own enclosures
+    def via1(self, x, y):
+        self.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box("Metal1", x - 0.105, y - 0.155, x + 0.105, y + 0.155)
+        self.box("Metal2", x - 0.155, y - 0.13, x + 0.155, y + 0.13)
+
+    def via2(self, x, y):
+        self.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box("Metal2", x - 0.155, y - 0.13, x + 0.155, y + 0.13)
+        self.box("Metal3", x - 0.15, y - 0.155, x + 0.15, y + 0.155)
+
+    # A lone stack from Metal1 to Metal3, its Metal2 large enough on its own
+    def stack(self, x, y):
+        self.via1(x, y)
+        self.via2(x, y)
+        self.box("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    # Buses: horizontal Metal2, one level per net in a region
+    def bus_region(self, region, nets, y0, step):
+        for index, net in enumerate(nets):
+            self.buses[(region, net)] = [y0 + step * index, None, None]
+
+    def bus_y(self, region, net):
+        return self.buses[(region, net)][0]
+
+    def touch(self, region, net, x):
+        bus = self.buses[(region, net)]
+        bus[1] = x if bus[1] is None else min(bus[1], x)
+        bus[2] = x if bus[2] is None else max(bus[2], x)
+
+    def finish(self):
+        # Draw buses out to their trunks
+        for (region, net), (y, xmin, xmax) in self.buses.items():
+            if xmin is None:
+                continue
+            xt = self.trunk_x[net]
+            self.box("Metal2", min(xmin, xt) - 0.2, y - BUS_WIDTH / 2,
+                     max(xmax, xt) + 0.2, y + BUS_WIDTH / 2)
+            self.via2(xt, y)
+            self.trunk_points.setdefault(net, []).append(y)
+        # Draw trunks
+        for net, ys in self.trunk_points.items():
+            xt = self.trunk_x[net]
+            self.box("Metal3", xt - TRUNK_WIDTH / 2, min(ys) - 0.2, xt + TRUNK_WIDTH / 2, max(ys) + 0.2)
+
+    # A pin on Metal1 taken down or up to a bus through Metal3
+    def pin_to_bus(self, x, y, region, net):
+        self.stack(x, y)
+        yb = self.bus_y(region, net)
+        self.box("Metal3", x - 0.15, y, x + 0.15, yb)
+        self.via2(x, yb)
+        self.touch(region, net, x)
+
+
+def shape_boxes(cell, name):
+    ly = cell.layout()
+    boxes = set()
+    it = cell.begin_shapes_rec(kit.layer(ly, name))
+    while not it.at_end():
+        if not it.shape().is_text():
+            b = it.shape().bbox().transformed(it.trans())
+            boxes.add((b.left, b.bottom, b.right, b.top))
+        it.next()
+    return sorted(boxes)
+
+
+def draw_row(block, kind, x0, y0, segments, gate_region, sd_region, gates_up, rails):
+    """Segments of one MOS row from the kit's PCell, with gate contacts and strips to the buses.
+
+    A segment is (l, finger width, strip nets, gate nets); its fingers share diffusion.
+    Strips of a rail net run straight on Metal1 to the tap strip at rails[net].
+    """
+    ly = block.ly
+    x = x0
+    fingers = {}
+    tallest = 0.0
+    for l, wf, strips, gates in segments:
+        ng = len(gates)
+        assert len(strips) == ng + 1
+        cell = kit.pcell(ly, kind, w=f"{round(wf * ng, 3)}u", l=f"{l}u", ng=str(ng))
+        activ = [b for b in shape_boxes(cell, "Activ")]
+        ax1 = min(b[0] for b in activ) / 1000
+        ax2 = max(b[2] for b in activ) / 1000
+        ay1 = min(b[1] for b in activ) / 1000
+        ay2 = max(b[3] for b in activ) / 1000
+        kit.place(block.top, cell, x - ax1, y0 - ay1)
+        dx, dy = x - ax1, y0 - ay1
+        ybot, ytop = y0, y0 + (ay2 - ay1)
+        metal = sorted({(b[0], b[2]) for b in shape_boxes(cell, "Metal1")})
+        poly = sorted({(b[0], b[2]) for b in shape_boxes(cell, "GatPoly")})
+        assert len(metal) == ng + 1 and len(poly) == ng, (metal, poly)
+
+        # Take each strip to its bus or rail
+        for (m1, m2), net in zip(metal, strips):
+            sx = dx + (m1 + m2) / 2000
+            if net is None:
+                continue
+            edge = ybot + 0.3 if gates_up else ytop - 0.3
+            if net in rails:
+                far = rails[net]
+            elif (sd_region, net) in block.buses:
+                far = block.bus_y(sd_region, net)
+                block.via1(sx, far)
+                block.touch(sd_region, net, sx)
+                far = far - 0.155 if gates_up else far + 0.155
+            else:
+                continue
+            block.box("Metal1", sx - 0.105, edge, sx + 0.105, far)
+
+        # Contact each gate and take it to its bus
+        for (g1, g2), net in zip(poly, gates):
+            gx1, gx2 = dx + g1 / 1000, dx + g2 / 1000
+            gc = (gx1 + gx2) / 2
+            s = 1 if gates_up else -1
+            base = ytop if gates_up else ybot
+            if gx2 - gx1 >= 0.3:
+                block.box("GatPoly", gx1, base, gx2, base + s * 0.46)
+            else:
+                block.box("GatPoly", gx1, base, gx2, base + s * 0.2)
+                block.box("GatPoly", gc - 0.15, base + s * 0.16, gc + 0.15, base + s * 0.46)
+            block.box("Cont", gc - 0.08, base + s * 0.23, gc + 0.08, base + s * 0.39)
+            yb = block.bus_y(gate_region, net)
+            block.box("Metal1", gc - 0.105, base + s * 0.18, gc + 0.105, yb + s * 0.155)
+            block.via1(gc, yb)
+            block.touch(gate_region, net, gc)
+            fingers.setdefault(net, []).append(gc)
+        tallest = max(tallest, ay2 - ay1)
+        x += (ax2 - ax1) + SEGMENT_GAP
+
+    # Join the PMOS implant across the gaps between segments
+    if kind == "pmos":
+        block.box("pSD", x0 - 0.18, y0 - 0.3, x - SEGMENT_GAP + 0.18, y0 + tallest + 0.3)
+    return x, fingers
+
+
+def dummy(l, wf, rail):
+    return (l, wf, [rail, rail], [rail])
+
+
+def replica_segments():
+    """MREP, MC1 and MC2 interleaved: blocks of MC1-MC2-MC2-MC1 and MREP pairs, singles at the ends."""
+    strips, gates = ["VB", "VSS"], ["VB"]
+    for _ in range(5):
+        strips += ["XC", "VCAS", "XC", "VSS"]
+        gates += ["XC", "VCAS", "VCAS", "XC"]
+        strips += ["VB", "VSS"]
+        gates += ["VB", "VB"]
+    strips += ["XC", "VCAS"]
+    gates += ["XC", "VCAS"]
+    assert gates.count("VB") == 11 and gates.count("XC") == 11 and gates.count("VCAS") == 11
+    return [dummy(0.13, 2.0, "VSS"), (0.13, 2.0, strips, gates), dummy(0.13, 2.0, "VSS")]
+
+
+def reference_nmos_segments():
+    """MNA at a fifth of the row's fingers either side of centre inside MNB; MDET at the end."""
+    pair = (2.0, 1.0, ["NSRC", "PGATE", "NSRC"], ["NGATE"] * 2)
+    quad = (2.0, 1.0, ["NSRC", "PGATE", "NSRC", "PGATE", "NSRC"], ["NGATE"] * 4)
+    return [dummy(2.0, 1.0, "VSS"), pair,
+            (2.0, 1.0, ["NGATE", "VSS"], ["NGATE"]), quad,
+            (2.0, 1.0, ["VSS", "NGATE"], ["NGATE"]), pair,
+            (2.0, 1.0, ["VX", "VSS", "VSS"], ["NGATE", "VSS"])]
+
+
+def startup_segments():
+    # MTN, MST and MEN share diffusion: PGS | PGATE | NST | VSS
+    return [(0.13, 1.0, ["PGS", "PGATE", None, "VSS"], ["MODE_Q", "VX", "EN"])]
+
+
+def mirror_segments():
+    drain = {"A": "VB", "B": "VB", "C": "VCAS", "D": "VCAS"}
+    gate = {"A": "PGATE", "B": "PGS", "C": "PGATE", "D": "PGS"}
+    assert len(MIRROR_ORDER) == 58
+    for unit, count in (("A", 9), ("B", 20), ("C", 9), ("D", 20)):
+        assert MIRROR_ORDER.count(unit) == count
+    left, right = MIRROR_ORDER[:29], MIRROR_ORDER[29:]
+    # Left half: VDD | pairs around shared drains | single drain at the inner end
+    strips, gates = ["VDD", "VDD"], ["VDD"]
+    for index, unit in enumerate(left):
+        strips.append(drain[unit] if index % 2 == 0 else "VDD")
+        gates.append(gate[unit])
+        if index % 2 == 1:
+            assert drain[left[index - 1]] == drain[unit]
+    segments = [(0.5, 1.0, strips, gates)]
+    strips, gates = [drain[right[0]]], []
+    for index, unit in enumerate(right):
+        strips.append("VDD" if index % 2 == 0 else drain[unit])
+        gates.append(gate[unit])
+        if index % 2 == 0 and index > 0:
+            assert drain[right[index - 1]] == drain[unit]
+    strips.append("VDD")
+    gates.append("VDD")
+    segments.append((0.5, 1.0, strips, gates))
+    return segments
+
+
+def reference_pmos_segments():
+    # MPA (drain NGATE) and MPB (drain PGATE) as A B B A A B
+    pair = (0.5, 1.0, ["NGATE", "VDD", "PGATE", "VDD", "NGATE", "VDD", "PGATE"], ["PGATE"] * 6)
+    return [dummy(0.5, 1.0, "VDD"), pair, dummy(0.5, 1.0, "VDD"),
+            (5.0, 0.15, ["VX", "VDD"], ["VSS"]),
+            (0.13, 1.0, ["PGS", "PGATE"], ["MQB"]),
+            (0.13, 0.5, ["PGS", "VDD"], ["MODE_Q"])]
+
+
+def inverter_cell(ly):
+    """The kit's sg13g2_inv_1, read from its GDS without its labels."""
+    source = db.Layout()
+    source.read(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELL_GDS))
+    cell = ly.create_cell("sg13g2_inv_1")
+    cell.copy_tree(source.cell("sg13g2_inv_1"))
+    # Drop its texts: two instances would otherwise give two nets the names A and Y
+    for index in ly.layer_indexes():
+        texts = [s for s in cell.shapes(index).each() if s.is_text()]
+        for s in texts:
+            cell.shapes(index).erase(s)
+    return cell
+
+
+def draw(ly):
+    block = Block(ly)
+    top = block.top
+
+    # Trunk columns on Metal3 at the left
+    nets = ["VSS", "VDD", "FC", "ENB", "EN", "MODE_Q", "MQB", "BIAS_OK", "VX", "NSRC", "XC",
+            "NGATE", "PGATE", "PGS", "VB", "VCAS"]
+    for index, net in enumerate(nets):
+        block.trunk_x[net] = 0.5 + index * TRUNK_PITCH
+    x0 = 0.5 + len(nets) * TRUNK_PITCH + 0.6
+
+    # NMOS row: strips below to the substrate tie strip, gates above
+    ptap_y = 0.5
+    sd_nets = ["PGS", "NSRC", "VX", "PGATE", "NGATE", "XC", "VCAS", "VB"]
+    y = 1.0 + 0.5
+    block.bus_region("nsd", sd_nets, y, BUS_PITCH)
+    nrow_y = y + len(sd_nets) * BUS_PITCH + 0.3
+    gate_nets = ["VB", "VCAS", "XC", "NGATE", "VSS", "VX", "EN", "MODE_Q", "NSRC", "BIAS_OK", "MQB"]
+    gate_y = nrow_y + 2.0 + 0.75
+    block.bus_region("ngate", gate_nets, gate_y, BUS_PITCH)
+    segments = reference_nmos_segments() + startup_segments() + replica_segments()
+    nrow_end, _ = draw_row(block, "nmos", x0, nrow_y, segments, "ngate", "nsd", True,
+                           {"VSS": ptap_y})
+    y = gate_y + len(gate_nets) * BUS_PITCH
+
+    # Reference resistor, lying along the row
+    ntap_y = y + 4.5
+    res = kit.pcell(ly, "rppd", w="1u", l="30.5u")
+    rb = res.bbox()
+    res_y = y + 0.8
+    tx, ty = x0 + 0.7 + rb.top / 1000, res_y - rb.left / 1000
+    kit.place(top, res, tx, ty, rotation=1)
+    ends = sorted((tx - (b[1] + b[3]) / 2000, ty + (b[0] + b[2]) / 2000)
+                  for b in shape_boxes(res, "Metal1"))
+    block.pin_to_bus(ends[0][0], ends[0][1], "ngate", "NSRC")
+    block.pin_to_bus(ends[1][0], ends[1][1], "ngate", "VSS")
+
+    # Inverters hang from the NWell's tie strip, their own tie abutting its lower edge
+    inv = inverter_cell(ly)
+    inv_y = ntap_y - 4.13
+    inv_x = x0 + 34.0
+    for index, (a_net, y_net) in enumerate((("VX", "BIAS_OK"), ("MODE_Q", "MQB"))):
+        ix = inv_x + index * 1.44
+        kit.place(top, inv, ix, inv_y)
+        block.pin_to_bus(ix + 0.46, inv_y + 1.685, "ngate", a_net)
+        block.pin_to_bus(ix + 1.0, inv_y + 0.9, "ngate", y_net)
+    block.box("Metal1", inv_x - 0.6, inv_y - 0.22, inv_x + 0.04, inv_y + 0.22)
+    block.pin_to_bus(inv_x - 0.35, inv_y, "ngate", "VSS")
+
+    # PMOS reference row: strips below, gates above
+    psd_nets = ["PGS", "VX", "PGATE", "NGATE"]
+    y = ntap_y + 0.5 + 0.5
+    block.bus_region("psd", psd_nets, y, BUS_PITCH)
+    prow_y = y + len(psd_nets) * BUS_PITCH + 0.3
+    pgate_nets = ["PGATE", "VDD", "MQB", "MODE_Q", "VSS"]
+    pgate_y = prow_y + 1.0 + 0.75
+    block.bus_region("pgate", pgate_nets, pgate_y, BUS_PITCH)
+    prow_end, _ = draw_row(block, "pmos", x0, prow_y, reference_pmos_segments(), "pgate", "psd",
+                           True, {"VDD": ntap_y})
+
+    # Mirror row, upside down: gates below, strips above to the top tie strip
+    mgate_nets = ["VDD", "PGS", "PGATE"]
+    mgate_y = pgate_y + len(pgate_nets) * BUS_PITCH
+    block.bus_region("mgate", mgate_nets, mgate_y, BUS_PITCH)
+    mrow_y = mgate_y + (len(mgate_nets) - 1) * BUS_PITCH + 0.75
+    msd_nets = ["VB", "VCAS"]
+    msd_y = mrow_y + 1.0 + 0.55
+    block.bus_region("msd", msd_nets, msd_y, BUS_PITCH)
+    top_tap_y = msd_y + len(msd_nets) * BUS_PITCH + 0.3
+    mrow_end, _ = draw_row(block, "pmos", x0, mrow_y, mirror_segments(), "mgate", "msd", False,
+                           {"VDD": top_tap_y + 0.5})
+
+    # Tie strips over the full width, the NWell's lower one broken for the inverters' own tie
+    width = max(nrow_end, prow_end, mrow_end, x0 + 40.0) + 0.3
+    gap = (inv_x - 0.3, inv_x + 2 * 1.44 + 0.3)
+    for name, yy, x1, x2 in (("ptap1", ptap_y, 0, width), ("ntap1", ntap_y, 0, gap[0]),
+                             ("ntap1", ntap_y, gap[1], width),
+                             ("ntap1", top_tap_y + 0.5, 0, width)):
+        kit.place(top, kit.pcell(ly, name, w=f"{x2 - x1:.2f}u", l="1u"), x1, yy - 0.5)
+    block.box("Metal1", gap[0] - 0.2, inv_y + 3.56, gap[1] + 0.2, inv_y + 4.0)
+
+    # Fill the buried layer over the inverters: the deck grows one from their NWell, which left a
+    # notch against the tie strips' own
+    block.box("nBuLay", inv_x - 0.24, ntap_y - 0.74, inv_x + 2 * 1.44 + 0.24, ntap_y + 0.74)
+    for net, yy in (("VSS", ptap_y), ("VDD", ntap_y), ("VDD", top_tap_y + 0.5)):
+        block.stack(block.trunk_x[net], yy)
+        block.trunk_points.setdefault(net, []).append(yy)
+
+    # One NWell over both PMOS rows and their tie strips
+    block.box("NWell", -0.24, ntap_y - 0.74, width + 0.24, top_tap_y + 1.24)
+
+    block.finish()
+
+    # Ports on the trunks; FC and ENB on stubs of their own
+    for net in ["EN", "MODE_Q", "BIAS_OK", "NGATE", "PGATE", "VB", "VCAS"]:
+        xt = block.trunk_x[net]
+        ys = block.trunk_points[net]
+        kit.port(top, net, "Metal3", xt - 0.15, max(ys) - 0.3, xt + 0.15, max(ys) + 0.2)
+    for net in ["FC", "ENB"]:
+        xt = block.trunk_x[net]
+        kit.port(top, net, "Metal3", xt - 0.15, 0.2, xt + 0.15, 1.0)
+    kit.port(top, "VSS", "Metal1", x0, ptap_y - 0.4, x0 + 2.0, ptap_y + 0.4)
+    kit.port(top, "VDD", "Metal1", x0, top_tap_y + 0.1, x0 + 2.0, top_tap_y + 0.9)
+    print(f"bias_gen: rows end at {nrow_end:.2f}, {prow_end:.2f}, {mrow_end:.2f} um", flush=True)
+    return top
