@@ -1,5 +1,6 @@
 # Cerulean-wake build and tests.
-#   make            = make all: the sequencer's Icarus image and its kit-cell netlist
+#   make            = make all: the sequencer's Icarus image, its kit-cell netlist, the leaf layouts
+#   make layout     the four leaf layouts (build/gds/CELL.gds) and their PNGs in doc/ (make layout-png)
 #   make test-rtl   the Icarus smoke bench of the sequencer (fails on a mismatch or any x/z output)
 #   make test-cosim the d_cosim smoke deck (ngspice)
 #   make test-py    the Python tests (pytest)
@@ -15,12 +16,24 @@ PYTHON    ?= python3
 IVERILOG  ?= iverilog
 VVP       ?= vvp
 YOSYS     ?= yosys
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+LEAVES    := lna_core bias_gen fast_charge power_down
+GDS       := $(patsubst %,build/gds/%.gds,$(LEAVES))
 
 SEQ_PORTS := VDD VSS EN MODE CLK CNT3 CNT2 CNT1 CNT0 BIAS_OK FC MODE_Q READY
 
-.PHONY: all test test-rtl test-cosim test-py sizing wake signoff clean
+.PHONY: all layout layout-png test test-rtl test-cosim test-py sizing wake signoff clean
 
-all: build/rtl/lna_seq.vvp build/rtl/lna_seq_gates.spice
+all: build/rtl/lna_seq.vvp build/rtl/lna_seq_gates.spice layout
+
+# Leaf layouts from the kit's PCells
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/kit.py layout/draw.py
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/draw.py build/gds $*
+
+layout-png: $(GDS)
+	$(KLAYOUT_PYTHON) layout/png.py build/gds doc
 
 # RTL image that cells/lna_seq_cosim.spice runs through d_cosim (Icarus).
 build/rtl/lna_seq.vvp: rtl/lna_seq.sv
