@@ -30,5 +30,9 @@ foreach m 1 0
   end
   echo "s11_db = $&s11_max"
 end
+
+* Take the mode ratio at the operating points (op1 high, op2 low)
+let i_ratio_op = op2.op_idd_ma/op1.op_idd_ma
+echo "i_ratio_op = $&i_ratio_op"
 .endc
 .end

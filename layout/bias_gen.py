@@ -1,7 +1,4 @@
 # Bias generator layout
-import os
-
-import klayout.db as db
 
 import kit
 
@@ -15,9 +12,8 @@ BUS_WIDTH = 0.26
 TRUNK_PITCH = 0.6
 TRUNK_WIDTH = 0.3
 SEGMENT_GAP = 0.5
-
-EXTRA_LAYERS = {"nBuLay": (32, 0)}
-STDCELL_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+RSIL_PITCH = 1.4
+RSIL_OFFSET = 0.8
 
 
 class Block:
@@ -31,29 +27,7 @@ class Block:
         self.trunk_x = {}
 
     def box(self, name, x1, y1, x2, y2):
-        x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
-        if name in EXTRA_LAYERS:
-            index = self.ly.layer(*EXTRA_LAYERS[name])
-            self.top.shapes(index).insert(db.Box(kit.um(x1), kit.um(y1), kit.um(x2), kit.um(y2)))
-        else:
-            kit.box(self.top, name, x1, y1, x2, y2)
-
-    # Vias, each with its own enclosures
-    def via1(self, x, y):
-        self.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box("Metal1", x - 0.105, y - 0.155, x + 0.105, y + 0.155)
-        self.box("Metal2", x - 0.155, y - 0.13, x + 0.155, y + 0.13)
-
-    def via2(self, x, y):
-        self.box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box("Metal2", x - 0.155, y - 0.13, x + 0.155, y + 0.13)
-        self.box("Metal3", x - 0.15, y - 0.155, x + 0.15, y + 0.155)
-
-    # A lone stack from Metal1 to Metal3, its Metal2 large enough on its own
-    def stack(self, x, y):
-        self.via1(x, y)
-        self.via2(x, y)
-        self.box("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        kit.box(self.top, name, x1, y1, x2, y2)
 
     # Buses: horizontal Metal2, one level per net in a region
     def bus_region(self, region, nets, y0, step):
@@ -73,10 +47,14 @@ class Block:
         for (region, net), (y, xmin, xmax) in self.buses.items():
             if xmin is None:
                 continue
-            xt = self.trunk_x[net]
+            xt = self.trunk_x.get(net)
+            if xt is None:
+                # Local net: no trunk
+                self.box("Metal2", xmin - 0.2, y - BUS_WIDTH / 2, xmax + 0.2, y + BUS_WIDTH / 2)
+                continue
             self.box("Metal2", min(xmin, xt) - 0.2, y - BUS_WIDTH / 2,
                      max(xmax, xt) + 0.2, y + BUS_WIDTH / 2)
-            self.via2(xt, y)
+            kit.via2(self.top, xt, y)
             self.trunk_points.setdefault(net, []).append(y)
         # Draw trunks
         for net, ys in self.trunk_points.items():
@@ -85,23 +63,11 @@ class Block:
 
     # A pin on Metal1 taken down or up to a bus through Metal3
     def pin_to_bus(self, x, y, region, net):
-        self.stack(x, y)
+        kit.stack13(self.top, x, y)
         yb = self.bus_y(region, net)
         self.box("Metal3", x - 0.15, y, x + 0.15, yb)
-        self.via2(x, yb)
+        kit.via2(self.top, x, yb)
         self.touch(region, net, x)
-
-
-def shape_boxes(cell, name):
-    ly = cell.layout()
-    boxes = set()
-    it = cell.begin_shapes_rec(kit.layer(ly, name))
-    while not it.at_end():
-        if not it.shape().is_text():
-            b = it.shape().bbox().transformed(it.trans())
-            boxes.add((b.left, b.bottom, b.right, b.top))
-        it.next()
-    return sorted(boxes)
 
 
 def draw_row(block, kind, x0, y0, segments, gate_region, sd_region, gates_up, rails):
@@ -118,7 +84,7 @@ def draw_row(block, kind, x0, y0, segments, gate_region, sd_region, gates_up, ra
         ng = len(gates)
         assert len(strips) == ng + 1
         cell = kit.pcell(ly, kind, w=f"{round(wf * ng, 3)}u", l=f"{l}u", ng=str(ng))
-        activ = [b for b in shape_boxes(cell, "Activ")]
+        activ = kit.shape_boxes(cell, "Activ")
         ax1 = min(b[0] for b in activ) / 1000
         ax2 = max(b[2] for b in activ) / 1000
         ay1 = min(b[1] for b in activ) / 1000
@@ -126,13 +92,13 @@ def draw_row(block, kind, x0, y0, segments, gate_region, sd_region, gates_up, ra
         kit.place(block.top, cell, x - ax1, y0 - ay1)
         dx, dy = x - ax1, y0 - ay1
         ybot, ytop = y0, y0 + (ay2 - ay1)
-        metal = sorted({(b[0], b[2]) for b in shape_boxes(cell, "Metal1")})
-        poly = sorted({(b[0], b[2]) for b in shape_boxes(cell, "GatPoly")})
+        metal = kit.columns(cell, "Metal1")
+        poly = kit.columns(cell, "GatPoly")
         assert len(metal) == ng + 1 and len(poly) == ng, (metal, poly)
 
         # Take each strip to its bus or rail
         for (m1, m2), net in zip(metal, strips):
-            sx = dx + (m1 + m2) / 2000
+            sx = dx + (m1 + m2) / 2
             if net is None:
                 continue
             edge = ybot + 0.3 if gates_up else ytop - 0.3
@@ -140,7 +106,7 @@ def draw_row(block, kind, x0, y0, segments, gate_region, sd_region, gates_up, ra
                 far = rails[net]
             elif (sd_region, net) in block.buses:
                 far = block.bus_y(sd_region, net)
-                block.via1(sx, far)
+                kit.via1(block.top, sx, far)
                 block.touch(sd_region, net, sx)
                 far = far - 0.155 if gates_up else far + 0.155
             else:
@@ -149,7 +115,7 @@ def draw_row(block, kind, x0, y0, segments, gate_region, sd_region, gates_up, ra
 
         # Contact each gate and take it to its bus
         for (g1, g2), net in zip(poly, gates):
-            gx1, gx2 = dx + g1 / 1000, dx + g2 / 1000
+            gx1, gx2 = dx + g1, dx + g2
             gc = (gx1 + gx2) / 2
             s = 1 if gates_up else -1
             base = ytop if gates_up else ybot
@@ -161,7 +127,7 @@ def draw_row(block, kind, x0, y0, segments, gate_region, sd_region, gates_up, ra
             block.box("Cont", gc - 0.08, base + s * 0.23, gc + 0.08, base + s * 0.39)
             yb = block.bus_y(gate_region, net)
             block.box("Metal1", gc - 0.105, base + s * 0.18, gc + 0.105, yb + s * 0.155)
-            block.via1(gc, yb)
+            kit.via1(block.top, gc, yb)
             block.touch(gate_region, net, gc)
             fingers.setdefault(net, []).append(gc)
         tallest = max(tallest, ay2 - ay1)
@@ -178,17 +144,20 @@ def dummy(l, wf, rail):
 
 
 def replica_segments():
-    """MREP, MC1 and MC2 interleaved: blocks of MC1-MC2-MC2-MC1 and MREP pairs, singles at the ends."""
-    strips, gates = ["VB", "VSS"], ["VB"]
+    """MREP pairs and MC1-MC2-MC2-MC1 blocks alternating, singles at the ends.
+
+    MREP (source SREP) and MC1 (source SC1) share no net, so each block is a diffusion of its own.
+    Each block puts its MREP or MC1 fingers at its ends, so both see the same diffusion edge.
+    """
+    pair = (0.13, 2.0, ["SREP", "VB", "SREP"], ["VB", "VB"])
+    quad = (0.13, 2.0, ["SC1", "XC", "VCAS", "XC", "SC1"], ["XC", "VCAS", "VCAS", "XC"])
+    segments = [dummy(0.13, 2.0, "VSS"), (0.13, 2.0, ["VB", "SREP"], ["VB"])]
     for _ in range(5):
-        strips += ["XC", "VCAS", "XC", "VSS"]
-        gates += ["XC", "VCAS", "VCAS", "XC"]
-        strips += ["VB", "VSS"]
-        gates += ["VB", "VB"]
-    strips += ["XC", "VCAS"]
-    gates += ["XC", "VCAS"]
+        segments += [quad, pair]
+    segments += [(0.13, 2.0, ["SC1", "XC", "VCAS"], ["XC", "VCAS"]), dummy(0.13, 2.0, "VSS")]
+    gates = [g for segment in segments[1:-1] for g in segment[3]]
     assert gates.count("VB") == 11 and gates.count("XC") == 11 and gates.count("VCAS") == 11
-    return [dummy(0.13, 2.0, "VSS"), (0.13, 2.0, strips, gates), dummy(0.13, 2.0, "VSS")]
+    return segments
 
 
 def reference_nmos_segments():
@@ -242,20 +211,6 @@ def reference_pmos_segments():
             (0.13, 0.5, ["PGS", "VDD"], ["MODE_Q"])]
 
 
-def inverter_cell(ly):
-    """The kit's sg13g2_inv_1, read from its GDS without its labels."""
-    source = db.Layout()
-    source.read(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELL_GDS))
-    cell = ly.create_cell("sg13g2_inv_1")
-    cell.copy_tree(source.cell("sg13g2_inv_1"))
-    # Drop its texts: two instances would otherwise give two nets the names A and Y
-    for index in ly.layer_indexes():
-        texts = [s for s in cell.shapes(index).each() if s.is_text()]
-        for s in texts:
-            cell.shapes(index).erase(s)
-    return cell
-
-
 def draw(ly):
     block = Block(ly)
     top = block.top
@@ -269,7 +224,7 @@ def draw(ly):
 
     # NMOS row: strips below to the substrate tie strip, gates above
     ptap_y = 0.5
-    sd_nets = ["PGS", "NSRC", "VX", "PGATE", "NGATE", "XC", "VCAS", "VB"]
+    sd_nets = ["PGS", "NSRC", "VX", "PGATE", "NGATE", "XC", "VCAS", "VB", "SREP", "SC1"]
     y = 1.0 + 0.5
     block.bus_region("nsd", sd_nets, y, BUS_PITCH)
     nrow_y = y + len(sd_nets) * BUS_PITCH + 0.3
@@ -277,9 +232,25 @@ def draw(ly):
     gate_y = nrow_y + 2.0 + 0.75
     block.bus_region("ngate", gate_nets, gate_y, BUS_PITCH)
     segments = reference_nmos_segments() + startup_segments() + replica_segments()
-    nrow_end, _ = draw_row(block, "nmos", x0, nrow_y, segments, "ngate", "nsd", True,
-                           {"VSS": ptap_y})
+    nrow_end, fingers = draw_row(block, "nmos", x0, nrow_y, segments, "ngate", "nsd", True,
+                                 {"VSS": ptap_y})
     y = gate_y + len(gate_nets) * BUS_PITCH
+    centroids = {net: sum(fingers[net]) / len(fingers[net]) for net in ("VB", "XC", "VCAS")}
+    print("bias_gen: replica centroids " + ", ".join(
+        f"{net} {x:.2f}" for net, x in centroids.items()) + " um", flush=True)
+
+    # Source resistors of MREP and MC1 above the replica row, side by side in one direction
+    rsil = kit.pcell(ly, "rsil", w="1u", l="12.8u")
+    rs_x = (min(fingers["VB"]) + max(fingers["VB"])) / 2 - 6.4
+    for index, net in enumerate(("SREP", "SC1")):
+        # Offset the upper one along its length, so each end's drop to its bus passes the other
+        rx, ry = rs_x + index * RSIL_OFFSET, y + 0.5 + index * RSIL_PITCH
+        kit.place(top, rsil, rx + 12.8, ry, rotation=1)
+        block.pin_to_bus(rx - 0.2, ry + 0.5, "ngate", "VSS")
+        block.pin_to_bus(rx + 13.0, ry + 0.5, "nsd", net)
+
+    # Fill the slit between their EXTBlock (EXTB.b)
+    block.box("EXTBlock", rs_x + RSIL_OFFSET - 0.53, y + 1.5, rs_x + 13.33, y + 0.5 + RSIL_PITCH)
 
     # Reference resistor, lying along the row
     ntap_y = y + 4.5
@@ -289,12 +260,12 @@ def draw(ly):
     tx, ty = x0 + 0.7 + rb.top / 1000, res_y - rb.left / 1000
     kit.place(top, res, tx, ty, rotation=1)
     ends = sorted((tx - (b[1] + b[3]) / 2000, ty + (b[0] + b[2]) / 2000)
-                  for b in shape_boxes(res, "Metal1"))
+                  for b in kit.shape_boxes(res, "Metal1"))
     block.pin_to_bus(ends[0][0], ends[0][1], "ngate", "NSRC")
     block.pin_to_bus(ends[1][0], ends[1][1], "ngate", "VSS")
 
     # Inverters hang from the NWell's tie strip, their own tie abutting its lower edge
-    inv = inverter_cell(ly)
+    inv = kit.stdcell(ly, "sg13g2_inv_1")
     inv_y = ntap_y - 4.13
     inv_x = x0 + 34.0
     for index, (a_net, y_net) in enumerate((("VX", "BIAS_OK"), ("MODE_Q", "MQB"))):
@@ -341,7 +312,7 @@ def draw(ly):
     # notch against the tie strips' own
     block.box("nBuLay", inv_x - 0.24, ntap_y - 0.74, inv_x + 2 * 1.44 + 0.24, ntap_y + 0.74)
     for net, yy in (("VSS", ptap_y), ("VDD", ntap_y), ("VDD", top_tap_y + 0.5)):
-        block.stack(block.trunk_x[net], yy)
+        kit.stack13(block.top, block.trunk_x[net], yy)
         block.trunk_points.setdefault(net, []).append(yy)
 
     # One NWell over both PMOS rows and their tie strips

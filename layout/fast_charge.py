@@ -5,8 +5,6 @@ import kit
 from kit import box, place, port
 
 # Switch and resistor geometry (um)
-FINGER = 0.51             # source/drain pitch of the kit's MOS PCell
-STRIP = 0.16              # its Metal1 strip width
 NMOS_X, NMOS_Y = -5.28, 2.0
 PMOS_X, PMOS_Y = -4.76, 8.2
 FINGER_H = 5.0
@@ -16,33 +14,17 @@ RB_L = 57.0
 TRUNK = 0.5               # half width of the VB trunk on the axis
 
 
-def via1(cell, x, y):
-    """One Via1 centred at (x, y)."""
-    box(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def contact(cell, x, y):
-    box(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+def gate_strap(cell, x0, fingers, y_edge, up):
+    """Strap the gates on their top or bottom end; returns the Metal1 bar's y span."""
+    y0 = y_edge + 0.18 if up else y_edge - 0.54
+    kit.gate_strap(cell, [kit.gate_x(x0, k) for k in range(fingers)], y0, y0 + 0.36)
+    return y0 + 0.05, y0 + 0.31
 
 
 def strip_vias(cell, x0, strips, y0):
-    """Two Via1 on each listed source/drain strip, from y0 up, on a widened Metal1 pad."""
+    """Two Via1 on each listed source/drain strip, from y0 up."""
     for k in strips:
-        xc = x0 + 0.15 + FINGER * k
-        box(cell, "Metal1", xc - 0.125, y0, xc + 0.125, y0 + 0.7)
-        via1(cell, xc, y0 + 0.145)
-        via1(cell, xc, y0 + 0.555)
-
-
-def gate_strap(cell, x0, fingers, y_edge, up):
-    """Poly bar with a contact above each gate, on the top or bottom end of the gates."""
-    y0 = y_edge + 0.18 if up else y_edge - 0.54
-    gates = [x0 + 0.34 + FINGER * k for k in range(fingers)]
-    box(cell, "GatPoly", gates[0] - 0.1, y0, gates[-1] + 0.23, y0 + 0.36)
-    for g in gates:
-        contact(cell, g + 0.065, y0 + 0.18)
-    box(cell, "Metal1", gates[0] - 0.1, y0 + 0.05, gates[-1] + 0.23, y0 + 0.31)
-    return y0 + 0.05, y0 + 0.31
+        kit.strip_pad(cell, kit.strip_x(x0, k), y0 + 0.145, vias=2)
 
 
 def half(ly):
@@ -67,23 +49,23 @@ def half(ly):
     strip_vias(cell, NMOS_X, [0, 2, 4, 6, 8], NMOS_Y + 0.2)
     box(cell, "Metal2", NMOS_X, NMOS_Y + 0.2, 0.0, NMOS_Y + 0.9)
     strip_vias(cell, NMOS_X, [1, 3, 5, 7], NMOS_Y + 4.1)
-    box(cell, "Metal2", STRAP_X, NMOS_Y + 4.1, NMOS_X + 0.15 + 7 * FINGER + 0.2, NMOS_Y + 4.8)
+    box(cell, "Metal2", STRAP_X, NMOS_Y + 4.1, kit.strip_x(NMOS_X, 7) + 0.2, NMOS_Y + 4.8)
 
     # Strap the PMOS drains (GP) low and sources (VB) high
     strip_vias(cell, PMOS_X, [1, 3, 5], PMOS_Y + 0.2)
-    box(cell, "Metal2", STRAP_X, PMOS_Y + 0.2, PMOS_X + 0.15 + 5 * FINGER + 0.2, PMOS_Y + 0.9)
+    box(cell, "Metal2", STRAP_X, PMOS_Y + 0.2, kit.strip_x(PMOS_X, 5) + 0.2, PMOS_Y + 0.9)
     strip_vias(cell, PMOS_X, [0, 2, 4, 6], PMOS_Y + 4.1)
     box(cell, "Metal2", PMOS_X, PMOS_Y + 4.1, 0.0, PMOS_Y + 4.8)
 
     # Join the drains and Rb's lower end (GP)
     box(cell, "Metal2", STRAP_X, NMOS_Y + 4.1, STRAP_X + 0.5, PMOS_Y + 0.9)
     rb_low = RB_Y - 0.28
-    via1(cell, RB_X + 0.25, rb_low)
+    kit.cut(cell, "Via1", RB_X + 0.25, rb_low)
     box(cell, "Metal2", RB_X + 0.1, rb_low - 0.15, STRAP_X + 0.5, rb_low + 0.15)
 
     # Take Rb's upper end (VB) to the axis
     rb_high = RB_Y + RB_L + 0.28
-    via1(cell, RB_X + 0.25, rb_high)
+    kit.cut(cell, "Via1", RB_X + 0.25, rb_high)
     box(cell, "Metal2", RB_X + 0.1, rb_high - 0.15, 0.0, rb_high + 0.15)
     return cell
 
@@ -101,8 +83,8 @@ def draw(ly):
     # Tie the n-well to VB between the PMOS pair
     well_y = PMOS_Y + 2.0
     place(top, kit.pcell(ly, "ntap1", w="1u", l="1u"), -0.5, well_y)
-    via1(top, 0.0, well_y + 0.29)
-    via1(top, 0.0, well_y + 0.71)
+    kit.cut(top, "Via1", 0.0, well_y + 0.29)
+    kit.cut(top, "Via1", 0.0, well_y + 0.71)
     well_x = -PMOS_X + 0.4
     box(top, "NWell", -well_x, PMOS_Y - 0.4, well_x, PMOS_Y + FINGER_H + 0.9)
 

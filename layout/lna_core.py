@@ -3,7 +3,7 @@ import kit
 
 # Finger groups: 8 per device, 22 fingers of 2 um each
 FINGERS = 22
-PITCH = 0.51
+PITCH = kit.FINGER_PITCH
 GROUP_W = FINGERS * PITCH + 0.30
 GAP = 0.60
 DUMMY_FINGERS = 2
@@ -46,33 +46,6 @@ COLLECTOR_ZONE = 0.40 + sum(w for _, w in COLLECTORS) + COLLECTOR_SPACE * (len(C
 
 VIA = 0.19
 VIA_PITCH = 0.48          # 0.29 space keeps any array legal
-ENC = 0.05
-
-
-def vias(cell, name, x1, y1, x2, y2):
-    """Fill a box (its metal) with vias, enclosed by 0.05 on every side."""
-    x1, y1, x2, y2 = x1 + ENC, y1 + ENC, x2 - ENC, y2 - ENC
-    nx = max(1, int((x2 - x1 - VIA) // VIA_PITCH) + 1)
-    ny = max(1, int((y2 - y1 - VIA) // VIA_PITCH) + 1)
-    sx = (x1 + x2 - (nx - 1) * VIA_PITCH - VIA) / 2
-    sy = (y1 + y2 - (ny - 1) * VIA_PITCH - VIA) / 2
-    for i in range(nx):
-        for j in range(ny):
-            x, y = sx + i * VIA_PITCH, sy + j * VIA_PITCH
-            kit.box(cell, name, x, y, x + VIA, y + VIA)
-
-
-def contacts(cell, x1, y1, x2, y2, inset=0.10):
-    """Fill a tie box with contacts."""
-    x1, y1, x2, y2 = x1 + inset, y1 + inset, x2 - inset, y2 - inset
-    nx = max(1, int((x2 - x1 - 0.16) // 0.36) + 1)
-    ny = max(1, int((y2 - y1 - 0.16) // 0.36) + 1)
-    sx = (x1 + x2 - (nx - 1) * 0.36 - 0.16) / 2
-    sy = (y1 + y2 - (ny - 1) * 0.36 - 0.16) / 2
-    for i in range(nx):
-        for j in range(ny):
-            kit.box(cell, "Cont", sx + i * 0.36, sy + j * 0.36,
-                    sx + i * 0.36 + 0.16, sy + j * 0.36 + 0.16)
 
 
 class Pair:
@@ -128,19 +101,13 @@ class Core:
         for x in (self.x0 - GAP - DUMMY_W, self.x_end + GAP):
             kit.place(self.top, self.dummy, x, y)
 
-    def column(self, x0, k):
-        return x0 + 0.07 + k * PITCH + 0.08
-
-    def finger(self, x0, k):
-        return x0 + 0.34 + k * PITCH + 0.065
-
     def stripes_to_trunk(self, pair, x0, active_y, parity, slot, net):
         """Lift every other column on a Metal2 stripe to its Metal3 trunk."""
         # Stripes rather than one Metal2 sheet keep the sheet off the other columns.
         low, high = ROW_SLOTS[slot]
         via2 = active_y + (low + high) / 2 - VIA / 2
         for k in range(parity, FINGERS + 1, 2):
-            cx = self.column(x0, k)
+            cx = kit.strip_x(x0, k)
             pair.box("Metal1", cx - 0.105, active_y, cx + 0.105, active_y + ACTIVE_H)
             pair.box("Metal2", cx - 0.105, active_y + 0.135, cx + 0.105, active_y + ACTIVE_H - 0.135)
             for v in range(4):
@@ -152,14 +119,11 @@ class Core:
 
     def extend_columns(self, pair, x0, y1, y2, parity):
         for k in range(parity, FINGERS + 1, 2):
-            cx = self.column(x0, k)
+            cx = kit.strip_x(x0, k)
             pair.box("Metal1", cx - 0.08, y1, cx + 0.08, y2)
 
-    def gate_strap(self, pair, x1, x2, fingers, strap, cont, bar):
-        pair.box("GatPoly", x1 + 0.25, strap[0], x2 - 0.25, strap[1])
-        for f in fingers:
-            pair.box("Cont", f - 0.08, cont, f + 0.08, cont + 0.16)
-        pair.box("Metal1", x1 + 0.27, bar[0], x2 - 0.27, bar[1])
+    def gate_strap(self, pair, fingers, y1, y2):
+        kit.gate_strap(self.top, fingers, *pair.span(y1, y2))
 
     def draw_pair(self, index):
         spec = PAIRS[index]
@@ -169,7 +133,7 @@ class Core:
         for j, (side, gate_side) in enumerate(zip(spec["sides"], spec["gates"])):
             x0 = self.group_x(j)
             nets = NETS[side]
-            fingers = [self.finger(x0, k) for k in range(FINGERS)]
+            fingers = [kit.gate_x(x0, k) for k in range(FINGERS)]
 
             # Connect M1 sources and M2 drains to their trunks
             slot = spec["order"].index(side)
@@ -188,7 +152,7 @@ class Core:
             self.feed("Metal2", nets["mid"], y1, y2, x0 + 0.3, x0 + GROUP_W - 0.3)
 
             # Strap the M1 gates below the row
-            self.gate_strap(pair, x0, x0 + GROUP_W, fingers, (-0.54, -0.18), -0.44, (-0.50, -0.22))
+            self.gate_strap(pair, fingers, -0.54, -0.18)
             gate = NETS[gate_side]["gate"]
             self.gate_stacks(pair, x0, gate)
 
@@ -198,11 +162,9 @@ class Core:
 
         # Tie the dummies' gates
         for x in (self.x0 - GAP - DUMMY_W, self.x_end + GAP):
-            fingers = [self.finger(x, k) for k in range(DUMMY_FINGERS)]
-            for strap, cont in (((-0.54, -0.18), -0.44), ((R2 + 2.18, R2 + 2.58), R2 + 2.30)):
-                pair.box("GatPoly", x + 0.25, strap[0], x + DUMMY_W - 0.25, strap[1])
-                for f in fingers:
-                    pair.box("Cont", f - 0.08, cont, f + 0.08, cont + 0.16)
+            fingers = [kit.gate_x(x, k) for k in range(DUMMY_FINGERS)]
+            for y1, y2 in ((-0.54, -0.18), (R2 + 2.18, R2 + 2.58)):
+                kit.gate_strap(self.top, fingers, *pair.span(y1, y2), bar=False)
 
     def gate_stacks(self, pair, x0, gate):
         """Via stacks from a Metal1 gate bar to its Metal3 trunk."""
@@ -226,10 +188,9 @@ class Core:
 
     def draw_vcas(self, pair):
         T = R2 + ACTIVE_H
-        fingers = [self.finger(self.group_x(j), k)
+        fingers = [kit.gate_x(self.group_x(j), k)
                    for j in range(self.groups) for k in range(FINGERS)]
-        self.gate_strap(pair, self.x0, self.x_end, fingers, (T + 0.18, T + 0.58), T + 0.30,
-                        (T + 0.25, T + 0.51))
+        self.gate_strap(pair, fingers, T + 0.18, T + 0.58)
         x = self.x0 + 0.60
         while x + VIA <= self.x_end - 0.60:
             pair.box("Via1", x, T + 0.285, x + VIA, T + 0.475)
@@ -251,7 +212,7 @@ class Core:
         for x1, y1, x2, y2 in sides:
             kit.box(self.top, "Activ", x1, y1, x2, y2)
             kit.box(self.top, "Metal1", x1, y1, x2, y2)
-            contacts(self.top, x1, y1, x2, y2)
+            kit.cut_array(self.top, "Cont", x1, y1, x2, y2, inset=0.10)
         kit.box(self.top, "pSD", left - 0.03, low[0] - 0.03, right + 0.03, low[1] + 0.03)
         kit.box(self.top, "pSD", left - 0.03, high[0] - 0.03, right + 0.03, high[1] + 0.03)
         kit.box(self.top, "pSD", left - 0.03, low[0], left + 0.78, high[1])
@@ -285,12 +246,12 @@ class Core:
             x1, x2 = min(x1, cx1), max(x2, cx2)
             kit.box(self.top, metal, x1, y1, x2, y2)
             if metal == "Metal2":
-                vias(self.top, "Via2", cx1, y1, cx2, y2)
+                kit.cut_array(self.top, "Via2", cx1, y1, cx2, y2)
                 ym = (y1 + y2) / 2
                 kit.box(self.top, "Metal3", cx1, ym - 0.18, cx2, ym + 0.18)
-                vias(self.top, "Via3", cx1, ym - 0.18, cx2, ym + 0.18)
+                kit.cut_array(self.top, "Via3", cx1, ym - 0.18, cx2, ym + 0.18)
             else:
-                vias(self.top, "Via3", cx1, y1, cx2, y2)
+                kit.cut_array(self.top, "Via3", cx1, y1, cx2, y2)
             low, high = extent.get(net, (y1, y2))
             extent[net] = (min(low, y1), max(high, y2))
         for net, (y1, y2) in extent.items():
@@ -302,7 +263,7 @@ class Core:
         xc = self.group_x(self.groups // 2) - GAP / 2
         y1 = min(y for y, _ in self.vcas_lines)
         for a, b in self.vcas_lines:
-            vias(self.top, "Via3", xc - 0.25, a, xc + 0.25, b)
+            kit.cut_array(self.top, "Via3", xc - 0.25, a, xc + 0.25, b)
         kit.port(self.top, "VCAS", "Metal4", xc - 0.25, y1, xc + 0.25, self.ring[3])
 
     def draw(self):

@@ -3,7 +3,6 @@ import kit
 from kit import box, place, port
 
 # Switch row below the two VCAS capacitors (um)
-FINGER = 0.51             # source/drain pitch of the kit's MOS PCell
 ROW_Y = 2.0               # Activ bottom of every switch
 GATE_Y = ROW_Y + 1.18     # top end of the 1 um gates
 CAP = 40.0
@@ -17,38 +16,15 @@ PAIR_X = 1.0              # GP and GN pull-downs start this far from the axis
 ACTIV_1U = 0.81           # Activ width of a one-finger switch
 
 
-def via1(cell, x, y):
-    box(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def contact(cell, x, y):
-    box(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-
-def via_stack(ly, bottom, top, **counts):
-    """The kit's via stack; its counts must be integers, so not through kit.pcell."""
-    params = {"b_layer": bottom, "t_layer": top}
-    params.update(counts)
-    return ly.create_cell("via_stack", "SG13_dev", params)
-
-
-def strip_x(x0, k):
-    return x0 + 0.15 + FINGER * k
-
-
 def gate_contacts(cell, x0, fingers):
-    """Poly bar with a contact above each gate; returns the Metal1 bar's x extent."""
-    gates = [x0 + 0.34 + FINGER * k for k in range(fingers)]
-    box(cell, "GatPoly", gates[0] - 0.1, GATE_Y, gates[-1] + 0.23, GATE_Y + 0.36)
-    for g in gates:
-        contact(cell, g + 0.065, GATE_Y + 0.18)
-    return gates[0] - 0.1, gates[-1] + 0.23
+    """Poly strap with a contact on each gate; returns its x span."""
+    gates = [kit.gate_x(x0, k) for k in range(fingers)]
+    return kit.gate_strap(cell, gates, GATE_Y, GATE_Y + 0.36, bar=False)
 
 
 def drain_pad(cell, x):
     """Via1 on a drain strip and a Metal2 pad for its port."""
-    box(cell, "Metal1", x - 0.125, ROW_Y + 0.355, x + 0.125, ROW_Y + 0.645)
-    via1(cell, x, ROW_Y + 0.5)
+    kit.strip_pad(cell, x, ROW_Y + 0.5)
     box(cell, "Metal2", x - 0.15, ROW_Y, x + 0.15, ROW_Y + 1.0)
     return x - 0.15, ROW_Y, x + 0.15, ROW_Y + 1.0
 
@@ -68,26 +44,26 @@ def draw(ly):
     pads = {}
     gp_x = -PAIR_X - ACTIV_1U
     place(top, nmos_1u, gp_x, ROW_Y)
-    pads["GP"] = drain_pad(top, strip_x(gp_x, 0))
-    to_rail(top, strip_x(gp_x, 1))
+    pads["GP"] = drain_pad(top, kit.strip_x(gp_x, 0))
+    to_rail(top, kit.strip_x(gp_x, 1))
     place(top, nmos_1u, PAIR_X, ROW_Y)
-    pads["GN"] = drain_pad(top, strip_x(PAIR_X, 1))
-    to_rail(top, strip_x(PAIR_X, 0))
+    pads["GN"] = drain_pad(top, kit.strip_x(PAIR_X, 1))
+    to_rail(top, kit.strip_x(PAIR_X, 0))
     gate_spans = [gate_contacts(top, gp_x, 1), gate_contacts(top, PAIR_X, 1)]
 
     # Place the VB and NGATE pull-downs to the left
     for name, x0 in (("VB", -4.0), ("NGATE", -6.2)):
         place(top, nmos_1u, x0, ROW_Y)
-        pads[name] = drain_pad(top, strip_x(x0, 0))
-        to_rail(top, strip_x(x0, 1))
+        pads[name] = drain_pad(top, kit.strip_x(x0, 0))
+        to_rail(top, kit.strip_x(x0, 1))
         gate_spans.append(gate_contacts(top, x0, 1))
 
     # Place the VCAS pull-down (two 1 um fingers) to the right
     vcas_x = 2.9
     place(top, nmos_2u, vcas_x, ROW_Y)
-    pads["VCAS"] = drain_pad(top, strip_x(vcas_x, 1))
-    to_rail(top, strip_x(vcas_x, 0))
-    to_rail(top, strip_x(vcas_x, 2))
+    pads["VCAS"] = drain_pad(top, kit.strip_x(vcas_x, 1))
+    to_rail(top, kit.strip_x(vcas_x, 0))
+    to_rail(top, kit.strip_x(vcas_x, 2))
     gate_spans.append(gate_contacts(top, vcas_x, 2))
 
     # Join the NMOS gates (ENB)
@@ -100,8 +76,8 @@ def draw(ly):
 
     # Place the PGATE pull-up over its own VDD well tap
     place(top, pmos_1u, PMOS_X, ROW_Y)
-    pads["PGATE"] = drain_pad(top, strip_x(PMOS_X, 1))
-    to_rail(top, strip_x(PMOS_X, 0))
+    pads["PGATE"] = drain_pad(top, kit.strip_x(PMOS_X, 1))
+    to_rail(top, kit.strip_x(PMOS_X, 0))
     en_x1, en_x2 = gate_contacts(top, PMOS_X, 1)
     en_x1, en_x2 = en_x1 - 0.1, en_x2 + 0.1
     box(top, "Metal1", en_x1, GATE_Y + 0.05, en_x2, GATE_Y + 0.31)
@@ -117,15 +93,15 @@ def draw(ly):
     box(top, "TopMetal1", -CAP / 2 + 0.47, CAP_Y + 0.47, CAP / 2 - 0.47, CAP_Y + CAP_PITCH + CAP - 0.47)
 
     # Take VCAS down to its pull-down
-    vcas_pad_x = strip_x(vcas_x, 1)
+    vcas_pad_x = kit.strip_x(vcas_x, 1)
     stack_y = CAP_Y - 0.6 - 1.0 - 1.05
-    place(top, via_stack(ly, "Metal2", "TopMetal1", vn_columns=2, vn_rows=2,
+    place(top, kit.via_stack(ly, "Metal2", "TopMetal1", vn_columns=2, vn_rows=2,
                          vt1_columns=2, vt1_rows=2), vcas_pad_x, stack_y)
     box(top, "Metal2", vcas_pad_x - 0.35, ROW_Y, vcas_pad_x + 0.35, stack_y)
     box(top, "TopMetal1", vcas_pad_x - 1.05, stack_y, vcas_pad_x + 1.05, CAP_Y + 1.0)
 
     # Take the bottom plates down to the tap row (VSS)
-    place(top, via_stack(ly, "Metal1", "Metal5"), STACK_VSS_X, 0.5)
+    place(top, kit.via_stack(ly, "Metal1", "Metal5"), STACK_VSS_X, 0.5)
     box(top, "Metal5", STACK_VSS_X - 0.4, 0.19, STACK_VSS_X + 0.4, CAP_Y)
 
     # Label the ports
