@@ -62,16 +62,22 @@ CGPB gpb 0 2p
 CGNB gnb 0 2p
 CVCB vcasb 0 2p
 
+* Calibration copy of the replica's source resistor (rsil 1u x 12.8u) at 100 uA: the replica current is
+* V(SREP) / R, read by net name because the extracted bias_gen renumbers its devices.
+ICAL 0 rcal 100u
+XRCAL rcal 0 0 rsil w=1u l=12.8u
+
 .csparam vddc = {vdd}
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save @n.xbga.xmrep.nsg13_lv_nmos[ids] @n.xbgb.xmrep.nsg13_lv_nmos[ids] i(viba) i(vibb) i(vdda) v(vddb) v(ena_s)
+save v(xbga.srep) v(xbgb.srep) v(rcal) i(viba) i(vibb) i(vdda) v(vddb) v(ena_s)
 tran 0.1n 1500n 0 0.5n
 let tend = 1500
 let idesign = 200e-6
 * ---- case a ----
-let ia = @n.xbga.xmrep.nsg13_lv_nmos[ids]
+let rrep = v(rcal)[0]/100e-6
+let ia = v(xbga.srep)/rrep
 let fina = -1
 meas tran fina avg ia from=1450n to=1500n
 let pda = -1
@@ -89,7 +95,7 @@ echo time_ns = $&ta
 let pdua = -pda*1e6
 echo i_pd_ua = $&pdua
 * ---- case b ----
-let ib = @n.xbgb.xmrep.nsg13_lv_nmos[ids]
+let ib = v(xbgb.srep)/rrep
 let finb = -1
 meas tran finb avg ib from=1450n to=1500n
 let t90 = -1
