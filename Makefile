@@ -8,6 +8,8 @@
 #   make sizing     the ACM sizing table (python3 sizing/acm.py)
 #   make wake       the main job: the wake-up transient of the whole circuit at tt (signoff sim)
 #   make signoff    signoff run, whole, on every configuration in signoff/
+#   make crossings  each block's shortest bench at the range crossings: doc/crossings.md (outside CI)
+#   make mc         100 mismatch samples at tt: doc/mc.md (outside CI)
 #   make clean      removes build/
 
 PDK_ROOT ?= /opt/pdk
@@ -22,7 +24,7 @@ GDS       := $(patsubst %,build/gds/%.gds,$(LEAVES))
 
 SEQ_PORTS := VDD VSS EN MODE CLK CNT3 CNT2 CNT1 CNT0 BIAS_OK FC MODE_Q READY
 
-.PHONY: all layout layout-png test test-rtl test-cosim test-py sizing wake signoff clean
+.PHONY: all layout layout-png crossings mc test test-rtl test-cosim test-py sizing wake signoff clean
 
 all: build/rtl/lna_seq.vvp build/rtl/lna_seq_gates.spice layout
 
@@ -73,6 +75,21 @@ wake: all
 
 signoff: all
 	for cfg in signoff/*.toml; do case $$cfg in *.limits.toml) ;; *) signoff run $$cfg || exit 1 ;; esac; done
+
+# Sweeps outside CI: the table is written whatever the verdict, and the verdict goes in with it
+crossings: all
+	signoff run sweeps/crossings.toml --only spec > build/crossings.log 2>&1 || true
+	{ echo "# Range crossings"; echo; \
+	  echo "Written by \`make crossings\` (\`signoff run sweeps/crossings.toml --only spec\`), on the extracted leaves."; \
+	  echo "Verdict: \`$$(tail -n 1 build/crossings.log)\`"; echo; \
+	  cat build/signoff/crossings/spec/table.md; } > doc/crossings.md
+
+mc: all
+	signoff run sweeps/mc.toml --only spec > build/mc.log 2>&1 || true
+	{ echo "# Mismatch, 100 samples at tt"; echo; \
+	  echo "Written by \`make mc\` (\`signoff run sweeps/mc.toml --only spec\`, then sweeps/mcstats.py), on the extracted leaves."; \
+	  echo "The mode ratio is taken at the operating point of the sparam bench. Verdict: \`$$(tail -n 1 build/mc.log)\`"; echo; \
+	  $(PYTHON) sweeps/mcstats.py build/signoff/mc/spec/values.csv sweeps/mc.toml; } > doc/mc.md
 
 clean:
 	rm -rf build

@@ -1,34 +1,76 @@
-Second review of the plan: cases that held
-==========================================
+Design review
+=============
 
-Five cases were raised by reading the plan and the specification (no simulation). Each was checked against
-the plan; all five held for the plan as written. What the design does about each, and where it is shown:
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
 
-1. **Low-mode release at the high-mode gate voltage.** The plan ran all three mirror units while FC = 1, so
-   in low mode the gates sat at the high-mode voltage when the switches opened and then settled through Rb
-   while READY was already 1. *Fixed:* the mirror runs MODE_Q's units at all times (no all-units boost), so
-   VB's target during the hold is the final one for the mode; ``cells/bias_gen.spice`` says so. The gate node
-   (Cin + Cgs, about 3.7 pF a side) still slews in tens of nanoseconds at the low-mode unit current. Shown by
-   ``wake`` in low mode, whose wake_ns fails when READY comes before the gain is within 1 dB (case 3).
-
-2. **A MODE change late in a hold got no hold of its own.** *Fixed in* ``rtl/lna_seq.sv``: whenever the
-   synchronised MODE differs from MODE_Q, during a hold as well as after it, one edge loads MODE_Q, restarts
-   the count and keeps FC = 1, READY = 0. The Icarus smoke bench (``make test-rtl``) changes MODE at each
-   edge of a hold and after READY. The logic's self-checking bench (a later part) carries the rule: a change
-   in every cycle of the hold.
-
-3. **No figure compared READY with the gain.** *Fixed in* ``benches/envelope.py``: for each wake-up at the
-   default CNT it takes the last time the gain is more than 1 dB from final, and prints wake_ns as READY's
-   time when READY comes at or after it, and as the segment's length (over the limit) when READY comes
-   first or never. Its tests (``tests/test_envelope.py``) include an early READY and a missing one.
-
-4. **After a supply ramp with EN high the sequencer was never reset.** *Fixed in* ``rtl/lna_seq.sv``: the
-   BIAS_OK synchroniser, the counter and ``done`` are also reset asynchronously while BIAS_OK is low, so FC =
-   1 and READY = 0 until the bias is up. The smoke bench starts with EN high and ``done`` forced to 1 while
-   BIAS_OK is low. A transient of lna_top from a supply ramp with EN high is not built yet (pending).
-
-5. **READY stays 1 for up to three CLK cycles after a MODE change.** *Stated* in the pin table of
-   ``README.md``: READY falls within three CLK cycles of a MODE change; ignore it until then and hold MODE
-   until READY has risen again. The smoke bench checks that READY falls within three cycles and that MODE_Q
-   never changes while READY = 1; ``wake``'s mode_ns judges READY's new rise against the gain (case 2). The
-   datasheet (a later part) carries the same sentence.
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1: replica at W/16 fed both sides' current, 15.9 mW at tt
+     - high
+     - Everything per side: replica W_M1a/16 at 200 uA
+     - ``current`` p_high_mw (row power_high); fault ``replica_w32``
+   * - R2: match sized on Cgs alone, low-mode S11 -4.5 to -7 dB
+     - high
+     - Resonate Cin with Cgs, Miller Cgd and the switch; minima either side of the band
+     - ``tests/test_acm.py`` two-mode case; ``sparam`` s11_db per mode
+   * - R3: model gain assumed a matched input, 2.2-2.9 dB off
+     - high
+     - Gm from the real Zin per mode
+     - Row model_s21 (pending: the model is not built)
+   * - R4: S11 plane, empty inoise_total, 50 Ohm source
+     - high
+     - S11 at PKG; NF from inoise_spectrum at 2.44 GHz over 100 Ohm at 290 K
+     - ``rfcheck`` known answers (rows ka_r100_s11, ka_pad_s21, ka_pad_nf)
+   * - R5: clocked sequencer in power-down, about 5.9 uA
+     - high
+     - Clock gated by EN at the root; ``current`` carries the gate-level sequencer
+     - ``current`` i_pd_ua (row pd_current)
+   * - R6: hold counted from EN, wake 590-650 ns at ss_cold
+     - high
+     - Hold counted from the synchronised BIAS_OK; default CNT from ``wake`` at ss_cold
+     - ``wake`` wake_ns per mode and EN phase; ``make test-rtl``
+   * - R7: start-up bench could not reach the zero-current state
+     - high
+     - Start from forced power-down and from a supply ramp; judged against 200 uA
+     - ``startup`` time_ns (rows startup, mirror_startup); fault ``startup_open``
+   * - R8: small-signal benches with FC undefined
+     - medium
+     - lna_rf with FC as a port, held open through its buffer
+     - ``sparam`` prints fc_v and gate_vb_mv
+   * - R9: MODE reached the mirror before the sequencer
+     - high
+     - MODE_Q from the sequencer, which sets FC and clears READY in one cycle
+     - ``wake`` mode_ns (row mode_change); ``make test-rtl``
+   * - R10: fast-charge switch off at ss_cold
+     - high
+     - PMOS with its well on VB plus NMOS 40 um
+     - ``ron`` ron_ohm (row fc_ron); ``wake`` at ss_cold
+   * - R11: common mode unstable with 1 nH on VDD and VSS, mu < 0 near 0.9 GHz
+     - high
+     - 2 nH common-mode tail from the joined sources; decoupling behind 15 Ohm; replica source
+       resistors copy the tail's drop
+     - ``stability`` mu_min, both two-ports and modes, 0.1-40 GHz (row stability)
+   * - Second review 1: low-mode release at the high-mode gate voltage
+     - high
+     - Mirror follows MODE_Q during the hold too
+     - ``wake`` in low mode
+   * - Second review 2: a MODE change late in a hold got no hold
+     - high
+     - Any change of the synchronised MODE restarts the count with FC = 1
+     - ``make test-rtl``; ``wake`` mode_ns
+   * - Second review 3: no figure compared READY with the gain
+     - high
+     - ``benches/envelope.py`` fails a READY before the gain settles
+     - ``tests/test_envelope.py``; ``wake`` wake_ns
+   * - Second review 4: no reset after a supply ramp with EN high
+     - medium
+     - Synchroniser, counter and done reset while BIAS_OK is low
+     - ``make test-rtl``; top_supply_ramp (pending until its bench lands)
+   * - Second review 5: READY stays 1 up to three cycles after MODE changes
+     - low
+     - Stated in the pin table: ignore READY for three CLK cycles
+     - ``make test-rtl``; ``wake`` mode_ns

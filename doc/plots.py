@@ -1,10 +1,10 @@
-"""Generator of the datasheet's PNG plots (docs/*.png), from the tables of a sign-off run.
+"""Generator of the datasheet's PNG plots (doc/*.png), from the tables of a sign-off run.
 
 Reads, from the run folder of `signoff run signoff/lna.toml` (default build/signoff/lna) at the typical corner:
-  spec/stability/tt/stab_high.dat, stab_low.dat   S-parameters 0.1-10 GHz of lna_rf, each mode (schematic)
-  spec/wake/tt/wake.dat                           the wake-up transient of lna_top (schematic, RTL in d_cosim)
-and writes docs/sparams.png and docs/wake.png, each titled with the run and the corner it comes from.
-Usage: python3 docs/plots.py [RUN_FOLDER]   (needs matplotlib: python3 -m pip install matplotlib)
+  spec/stability/tt/stab_high_dm.dat, stab_low_dm.dat   differential S-parameters of lna_rf, each mode
+  spec/wake/tt/wake.dat   the wake-up transient of lna_top (RTL in d_cosim)
+and writes doc/sparams.png and doc/wake.png, each titled with the run and the corner it comes from.
+Usage: python3 doc/plots.py [RUN_FOLDER]   (needs matplotlib: python3 -m pip install matplotlib)
 """
 import os
 import sys
@@ -33,7 +33,7 @@ def finish(fig, ax, xlabel, ylabel, title, out):
 def sparams(run, out):
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for mode, style in (("high", "-"), ("low", "--")):
-        t = wrdata.read(os.path.join(run, "spec/stability/tt", f"stab_{mode}.dat"))
+        t = wrdata.read(os.path.join(run, "spec/stability/tt", f"stab_{mode}_dm.dat"))
         f = np.real(t["frequency"]) / 1e9
         ax.plot(f, 20 * np.log10(np.abs(t["s21"])), "C0" + style, label=f"S21, {mode} mode")
         ax.plot(f, 20 * np.log10(np.abs(t["s11"])), "C3" + style, label=f"S11, {mode} mode")
@@ -41,7 +41,7 @@ def sparams(run, out):
     ax.set_xlim(1.0, 4.0)
     ax.set_ylim(-30, 20)
     finish(fig, ax, "frequency (GHz)", "dB",
-           "lna_rf, schematic, tt: stability bench of signoff run signoff/lna.toml", out)
+           "lna_rf, extracted leaves, tt: stability bench of signoff run signoff/lna.toml", out)
 
 
 def wake(run, out):
@@ -64,7 +64,7 @@ def wake(run, out):
             ax.axvline((up[0] - t_on) * 1e9, color=f"C{k}", ls=":", lw=1)
     ax.set_ylim(-10, 20)
     finish(fig, ax, "time after EN rises (ns); dotted: READY", "gain at 2.44 GHz (dB)",
-           "lna_top, schematic, tt: wake bench of signoff run signoff/lna.toml", out)
+           "lna_top, extracted leaves, tt: wake bench of signoff run signoff/lna.toml", out)
 
 
 def main(argv):

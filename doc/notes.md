@@ -85,3 +85,51 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   well inside the 1 dB of the wake row and the 10 dB of function, but the "final" gain of a short stretch is
   not final there. Next: a longer high-mode wake at ss_cold, with VB, VCAS and the gate voltages saved, to find
   the node and its time constant.
+
+## Package and common mode (R11)
+
+- **Common mode unstable with the supply bondwires.** With 1 nH and 0.2 Ohm in VDD and in VSS, `stability`
+  (schematic, tt) gave the common-mode two-port mu = -1.00 at 0.89 GHz in both modes, |S11cc| +1.4 dB and
+  |S22cc| +1.7 dB; the differential two-port stayed at 1.002. Cause: the VSS bondwire is shared by the
+  input's return and the output's, so the common-mode reverse isolation fell from -32 to -14 dB with about
+  10 dB of common-mode gain; between 0.8 and 1.2 GHz the decoupling made die VSS capacitive, which is
+  negative input resistance for a source-degenerated pair. With only the VSS bondwire the pair was unstable,
+  with only the VDD one it was stable. Not enough alone (scratch runs at tt): 2-40 Ohm in series with the
+  decoupling (best mu 0.51), the tap's Cd2 across the outputs instead of to VSS, both together (0.68), a
+  resistor or an inductor in the common supply of the two Ld. Fix: a 2 nH common-mode tail (ind_q10) from the
+  joined Ls to VSS, which the differential signal does not see, with the decoupling behind 15 Ohm (rsil):
+  mu 1.0003-1.0026 over 0.1-40 GHz at the five corners; 2 to 4 nH and 10 to 30 Ohm all held.
+- **The tail's DC drop moved the bias.** The tail's 3.07 Ohm carries both sides' current: 19 mV at M1's
+  sources that the replica did not see. High-mode supply current fell from 6.06 to 4.99 mA at tt and the
+  operating-point mode ratio rose to 0.372 (over 0.37). Fix: 98 Ohm (rsil 1u x 12.8u, 32 x 3.07 Ohm) under
+  the source of the replica and of the VCAS stack's M1 copy: 6.08 mA, ratio 0.336.
+
+## Extracted blocks
+
+- **The extracted core detuned both resonances.** With lna_core, fast_charge and power_down extracted
+  (about 110 fF on each drain, 72 fF on each gate), S21 at tt fell from 14.25 to 11.99 dB (high) and from
+  9.68 to 7.40 dB (low); the output peak moved to 2.30 GHz. Fix: re-centred on the extracted netlists at
+  tt, ss_cold and ff_cold: Ld 3.8 nH, Lg 6.5 nH, Cd1 26 um, Cd2 31 um, Rd 35 um (9 kOhm). Worst low-mode
+  S21 6.90 dB at ss_cold (7.37 dB on the schematic before): the binding row.
+- **Start-up probed a device that the extraction renames.** `startup` read the replica's drain current as
+  @n.xbga.xmrep...[ids]; on the extracted bias_gen (devices renumbered) the run gave no value. Fix: the
+  replica current is V(SREP) over a calibration copy of its rsil in the bench, driven with 100 uA.
+- **A control variable set inside a loop was empty.** `set x = $&v` inside ngspice's foreach/if left the
+  mode ratio's reference empty. Fix: the ratio is taken after the loop from the two op plots.
+
+## Layout
+
+- **Minimum metal area (M2.d, M3.d).** Small pads of stand-alone via stacks in lna_core (150 errors) and
+  bias_gen. Fix: larger pads (0.4 x 0.4 um on Metal2).
+- **Unequal coupling between the sides of the core.** Side A always took the lower trunk slot, so DN-VCAS
+  was 43 fF against 16 fF for DP. Fix: the slot order alternates between row pairs; the extraction is now
+  symmetric to the fF.
+- **INP-INN and XA-XB coupling of 33 and 35 fF.** Neighbouring gate bars of opposite inputs. Fix: the two
+  middle rows take the same pattern, with wider gate and channel spacing: 8.6 and 19.6 fF.
+- **Metal1 area of a one-contact gate bar (M1.d)** in power_down. Fix: the bar is 0.1 um longer at each end.
+- **Kit inverters on the n-well tie strip** in bias_gen: ContBar, Cnt.j and pSD errors and a parasitic pnp in
+  LVS. Fix: the strip breaks around the inverters and is bridged on Metal1 at their VDD rail.
+- **Buried-layer notch (NBL.b)** at that break: the deck grows nBuLay from large n-wells. Fix: a small
+  nBuLay box in the break only; a larger one over the inverters' P+ made Magic extract a pnp.
+- **EXTBlock slit (EXTB.b)** between the two replica resistors, 0.4 um apart. Fix: one EXTBlock box over
+  their common length.
