@@ -1,6 +1,7 @@
 # Cerulean-wake build and tests.
 #   make            = make all: the sequencer's Icarus image, its kit-cell netlist, the leaf layouts
 #   make layout     the four leaf layouts (build/gds/CELL.gds) and their PNGs in doc/ (make layout-png)
+#   make pex        signoff's extraction of each leaf with its parallel fingers merged (build/pex/CELL.spice)
 #   make test-rtl   the Icarus smoke bench of the sequencer (fails on a mismatch or any x/z output)
 #   make test-cosim the d_cosim smoke deck (ngspice)
 #   make test-py    the Python tests (pytest)
@@ -21,18 +22,27 @@ YOSYS     ?= yosys
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LEAVES    := lna_core bias_gen fast_charge power_down
 GDS       := $(patsubst %,build/gds/%.gds,$(LEAVES))
+PEX       := $(patsubst %,build/pex/%.spice,$(LEAVES))
 
 SEQ_PORTS := VDD VSS EN MODE CLK CNT3 CNT2 CNT1 CNT0 BIAS_OK FC MODE_Q READY
 
-.PHONY: all layout layout-png crossings mc test test-rtl test-cosim test-py sizing wake signoff clean
+.PHONY: all layout pex layout-png crossings mc test test-rtl test-cosim test-py sizing wake signoff clean
 
-all: build/rtl/lna_seq.vvp build/rtl/lna_seq_gates.spice layout
+all: build/rtl/lna_seq.vvp build/rtl/lna_seq_gates.spice layout pex
 
 # Leaf layouts from the kit's PCells
 layout: $(GDS)
 
 build/gds/%.gds: layout/%.py layout/kit.py layout/draw.py
 	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/draw.py build/gds $*
+
+# Extracted leaves for simulation: one instance a finger slowed the transients about twentyfold
+pex: $(PEX)
+
+build/pex/%.spice: build/gds/%.gds cells/%.spice layout/merge_fingers.py
+	signoff extract layout/extract.toml $*
+	mkdir -p build/pex
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 layout-png: $(GDS)
 	$(KLAYOUT_PYTHON) layout/png.py build/gds doc

@@ -1,6 +1,6 @@
 * RF path of Cerulean-wake
 .subckt lna_rf VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N EN FC MODE_Q BIAS_OK
-+ lg=6.5n ls=0.8n lcm=2n ld=3.8n cin_s=45u cd1_s=26u cd2_s=31u rd_l=35u
++ lg=7.0n ls=0.8n lcm=2n ld=4.05n cin_s=55u cex_s=8u cd1_s=25u cd2_s=38u rd_l=25u
 
 * Digital line buffers
 XIEN1 ENB_I EN VDD VSS sg13g2_inv_1
@@ -19,11 +19,17 @@ XPD EN_I ENB_I G_P G_N VB VCAS PGATE NGATE VDD VSS power_down
 XCORE G_P G_N S_P S_N D_P D_N VCAS VSS lna_core
 
 * Input match
-* Lg 6.5 nH, Cin 3.05 pF (45 um square): S11 minima either side of the band with the extracted core
+* Lg at its 7 nH ceiling, Cin 4.5 pF (55 um square)
 XLGP RFIN_P LG_P ind_q10 l={lg}
 XLGN RFIN_N LG_N ind_q10 l={lg}
 XCINP LG_P G_P cap_cmim w={cin_s} l={cin_s}
 XCINN LG_N G_N cap_cmim w={cin_s} l={cin_s}
+
+* Gate-source extension
+* The extracted core has less gate capacitance than the schematic's estimate: its S11 minima rose to
+* 2.56 / 2.73 GHz. 0.1 pF across each Cgs brings them back either side of the band, with Lg held at 7 nH.
+XCEXP G_P S_P cap_cmim w={cex_s} l={cex_s}
+XCEXN G_N S_N cap_cmim w={cex_s} l={cex_s}
 
 * Source degeneration
 * Ls 0.8 nH: Re Zin = wT Ls + losses, about 55 Ohm high mode, 32 Ohm low
@@ -36,14 +42,14 @@ XLSN S_N S_CM ind_q10 l={ls}
 XLCM S_CM VSS ind_q10 l={lcm}
 
 * Output tank
-* Ld 3.8 nH centres the tank on the extracted drain; Rd 9 kOhm (rppd 1u x 35u) with the tap sets Q
+* Ld 4.05 nH centres the tank on the extracted drain; Rd 6.5 kOhm (rppd 1u x 25u) with the tap sets Q
 XLDP VDD D_P ind_q10 l={ld}
 XLDN VDD D_N ind_q10 l={ld}
 XRDP VDD D_P VSS rppd w=1u l={rd_l}
 XRDN VDD D_N VSS rppd w=1u l={rd_l}
 
 * Capacitive tap
-* Cd1 1.02 pF, Cd2 1.45 pF: the most low-mode gain at ss_cold that keeps S11 below -13 dB
+* Cd1 0.94 pF, Cd2 2.17 pF: low-mode gain at ss_cold with S11 below -12 dB at tt, ss_cold, ff_cold
 XCD1P D_P RFOUT_P cap_cmim w={cd1_s} l={cd1_s}
 XCD1N D_N RFOUT_N cap_cmim w={cd1_s} l={cd1_s}
 XCD2P RFOUT_P VSS cap_cmim w={cd2_s} l={cd2_s}
