@@ -1,21 +1,48 @@
-* supply_ramp: naive first try (diagnosis)
+* supply_ramp: power-up of lna_top from a supply ramp with EN tied high
+* The bench supply ramps from 0 V to vdd over 1 us; EN and MODE are tied to it (through the harness's
+* 100 Ohm), CNT = 2, CLK runs throughout, the sequencer is its kit-cell netlist.
+* A -40 dBm 2.44 GHz tone (EMF amplitude 8.944 mV across 100 Ohm) starts at 870 ns, 30 ns before the
+* supply reaches 90% (900 ns); the table runs from then to 1410 ns, so that a failed wake-up prints
+* 510 ns, above the 500 ns limit.
+* benches/envelope.py (post) judges the table with `en` = the supply above 90%: wake_ns from the supply
+* at 90% to READY with the gain within 1 dB of final; READY already high then counts as READY at 0 ns.
 .include $ROOT/benches/top_harness.spice
 .include $ROOT/build/rtl/lna_seq_gates.spice
-Vs VS 0 dc 0 sin(0 8.944m 2.44G)
+
+* Tone from 870 ns
+* The tone sets a step near 12 ps wherever it runs; through the whole ramp it made the run hours long.
+Vs VS 0 dc 0 sin(0 8.944m 2.44G 870n)
+
+* Pins tied to the supply
 VENS ens VDD_PKG 0
 VMODES modes VDD_PKG 0
+
+.csparam vddc = {vdd}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-alter @VDD[pwl] = [ 0 0 1u 1.2 ]
-tran 25p 10n 0 25p
+
+* Ramp the harness supply
+* The harness holds VDD at dc {vdd}: give it a ramp from 0 V in place.
+let ramp = vector(4)
+let ramp[1] = 0
+let ramp[2] = 1u
+let ramp[3] = vddc
+alter @VDD[pwl] = ramp
+
+* Run and keep the tone stretch only
+* tmax 1 ns: the tone alone holds the step under 25 ps where it is demodulated.
+save v(VS) v(RFOUT_P) v(RFOUT_N) v(VDD_PKG) v(MODE) v(READY)
+tran 25p 1410n 870n 1n
 linearize
+
+* Write the table
 let vs = v(VS)
 let vout = v(RFOUT_P)-v(RFOUT_N)
-let en = v(EN)
+let en = vddc*(v(VDD_PKG) ge 0.9*vddc)
 let mode = v(MODE)
 let ready = v(READY)
-wrdata supply_ramp.dat vs vout en mode ready v(VDD_PKG)
+wrdata supply_ramp.dat vs vout en mode ready
 .endc
 .end

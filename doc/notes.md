@@ -110,7 +110,19 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   (about 110 fF on each drain, 72 fF on each gate), S21 at tt fell from 14.25 to 11.99 dB (high) and from
   9.68 to 7.40 dB (low); the output peak moved to 2.30 GHz. Fix: re-centred on the extracted netlists at
   tt, ss_cold and ff_cold: Ld 3.8 nH, Lg 6.5 nH, Cd1 26 um, Cd2 31 um, Rd 35 um (9 kOhm). Worst low-mode
-  S21 6.90 dB at ss_cold (7.37 dB on the schematic before): the binding row.
+  S21 6.90 dB at ss_cold (7.37 dB on the schematic before). Superseded by the merged netlist below.
+- **Transients twentyfold slower on the extracted leaves.** Magic writes one transistor a finger: 736 PSP
+  instances in lna_core, 871 in all, against 29 on the schematic. A 300 ns stretch of `current` took 213 s
+  (125 s without the supply bondwires); the whole bench would have taken about 35 minutes a run. Fix:
+  `make pex` merges parallel fingers (same nets, model, w and l) into one instance with ng = N and the summed
+  junction areas (layout/merge_fingers.py, with tests), and both configurations simulate that netlist
+  (`extracted`); signoff checks that it matches the schematic and keeps Magic's capacitance.
+- **The re-centring above was done on the finger-by-finger netlist.** Simulated finger by finger, the core
+  carries more gate capacitance than the kit's multi-finger form (signoff's note: up to 20%). On the merged
+  netlist the S11 minima rose to 2.56 / 2.73 GHz and S11 was -6 dB at tt. Lg was already at its 7 nH
+  ceiling, so a 0.1 pF MIM across each Cgs (lna_rf) lowers the resonance, with Cin 4.5 pF, Ld 4.05 nH, Cd1
+  25 um, Cd2 38 um and Rd 25 um: S11 at most -12.5 dB, S21 at least 13.75 / 8.59 dB over the five corners
+  (`signoff sim signoff/lna.toml sparam`, merged extracted leaves).
 - **Start-up probed a device that the extraction renames.** `startup` read the replica's drain current as
   @n.xbga.xmrep...[ids]; on the extracted bias_gen (devices renumbered) the run gave no value. Fix: the
   replica current is V(SREP) over a calibration copy of its rsil in the bench, driven with 100 uA.
