@@ -16,9 +16,11 @@ is simulated as a transient of the whole circuit, transistors and sequencer toge
                                             │               │ M1 CS      │            Cd2
                                             VB ── VCAS ───► │ M2 cascode │             │
                                             │               └──┬─────────┘            VSS
-                                            │                  Ls ─ VSS
+                                            │       Cex (G_P–S_P), Ls ─ S_CM ─ 2 nH tail ─ VSS
+ VDD ─ 15 Ω ─ 19.2 pF ─ VSS (damped decoupling); the package puts 1 nH + 0.2 Ω in VDD and VSS too
  bias_gen: β-multiplier + start-up → PMOS mirror (3 units, 2 off in low mode) → replica M1/16 → VB,
-           replica stack M1/16 + M2/16 → VCAS (M1's drain at VB, as the replica's)   ──► BIAS_OK
+           replica stack M1/16 + M2/16 → VCAS (M1's drain at VB, as the replica's), each replica on
+           32 × the tail's resistance   ──► BIAS_OK
  power_down: EN = 0 pulls G, VB, VCAS and the reference's gate lines to their off rails
  lna_seq (SystemVerilog): EN MODE CLK CNT[3:0] BIAS_OK ──► FC, MODE_Q, READY
  lna_rf = the four blocks + passives + kit-cell buffers;  lna_top = lna_rf + lna_seq
@@ -37,52 +39,55 @@ is simulated as a transient of the whole circuit, transistors and sequencer toge
 | CNT[3:0] | in | fast-charge hold, in CLK cycles after the bias is up (0 means 1); default 2, the least that keeps READY after the gain at ss_cold |
 | READY | out | 1 one CLK cycle after the hold has ended (FC falls) after EN rose or MODE changed: the gain is then within 1 dB. After a MODE change READY stays 1 for up to three CLK cycles before it falls (two synchroniser stages and the load): ignore READY for three CLK cycles after changing MODE, and hold MODE until READY has risen again |
 
-## Results (schematic, kit models, ngspice)
+## Results (extracted leaves, kit models, ngspice)
 
-Each figure is from the named `signoff sim` run at the typical corner (tt, 1.20 V, 27 C), on the schematic
-(no block is drawn yet). The whole sign-off (`signoff run signoff/lna.toml`) prints every corner; rows not
-met at some corner stand in `signoff/pending` with their worst figure.
+The four leaf blocks are drawn (`layout/`, doc/layout_*.png) and every figure below is simulated with them
+extracted by signoff (Magic, capacitance) and their parallel fingers merged (`make pex`); the passives and
+the wiring between blocks stay schematic. Worst figure over the five locked corners unless the row says tt.
 
-| figure | limit | tt, schematic | run |
-|---|---|---|---|
-| high-mode S21, least in 2.40–2.48 GHz | ≥ 10 dB | 14.3 dB | `signoff sim signoff/lna.toml sparam --corner tt` |
-| low-mode S21, least in band | ≥ 6 dB | 9.7 dB | same |
-| S11, greatest in band (high / low mode) | ≤ −8 dB | −22.6 / −14.5 dB | same |
-| high-mode NF at 2.44 GHz | ≤ 4 dB | 1.59 dB | `signoff sim signoff/lna.toml noise --corner tt` |
-| high-mode supply power | ≤ 10 mW | 7.30 mW | `signoff sim signoff/lna.toml current --corner tt` |
-| mode current ratio | 0.30–0.37 | 0.338 | same |
-| power-down current | ≤ 2 µA | 0.021 µA | same |
-| least stability factor μ, 0.1–10 GHz | ≥ 1 | 1.003 (at 10 GHz, 1/\|S22\|) | `signoff sim signoff/lna.toml stability --corner tt` |
-| bias start-up, from power-down / from a supply ramp | ≤ 300 ns | 13.7 / 17.3 ns | `signoff sim signoff/lna.toml startup --corner tt` |
-| high-mode IIP3 (stretch) | ≥ −10 dBm | −0.8 dBm | `signoff sim signoff/lna.toml iip3 --corner tt` |
-| wake-up, EN to S21 within 1 dB and READY (CNT = 2, both modes, two EN phases) | ≤ 500 ns | 155.5–157.5 ns | `signoff sim signoff/lna.toml wake --corner tt` |
-| MODE change while READY = 1, MODE edge to READY again with S21 within 1 dB (high→low / low→high) | ≤ 500 ns (own row mode_change) | 161.5 / 167.8 ns | same |
-| high-mode gain from the wake transient, after READY | ≥ 10 dB | 14.4 dB | same |
+| figure | limit | worst | where | run |
+|---|---|---|---|---|
+| high-mode S21, least in 2.40–2.48 GHz | ≥ 10 dB | 13.75 dB | ss_cold | `signoff sim signoff/lna.toml sparam --corner C`, each corner |
+| low-mode S21, least in band | ≥ 6 dB | 8.59 dB | ss_cold | same |
+| S11, greatest in band, either mode | ≤ −8 dB | −12.5 dB | ff_cold | same |
+| high-mode NF at 2.44 GHz | ≤ 4 dB | 1.75 dB | ss_hot | `signoff sim signoff/lna.toml noise --corner C` |
+| least μ, differential and common-mode two-ports, 0.1–40 GHz, package on RF pins, VDD and VSS | ≥ 1 | 1.0003 | tt, ff | `signoff sim signoff/lna.toml stability --corner C` |
+| high-mode supply power | ≤ 10 mW at tt | 7.31 mW | tt | `current` in the clean-clone `.ci/run` of commit e1bee79 |
+| mode current ratio | 0.30–0.37 | 0.334–0.348 | ss_cold | same |
+| power-down current | ≤ 2 µA | 0.80 µA | ff_hot | same |
+| bias start-up, from power-down and from a supply ramp | ≤ 300 ns | 36.8 ns | ss_hot | `signoff run signoff/lna_drawn.toml` (SIGNOFF PASS) |
+| bias path power-down current, power_down extracted | ≤ 2 µA | 0.13 µA | ff_hot | same |
+| wake-up, mode change, gain after READY | ≤ 500 ns, ≥ 10 dB | see the CI run | | `wake` in `.ci/run` |
 
-Plots (schematic, tt, from the CI run of `signoff run signoff/lna.toml` at commit 363a156, drawn by
-`python3 docs/plots.py build/signoff/lna`): `docs/sparams.png`, S21 and S11 of `lna_rf` in both modes from the
-stability bench's 0.1–10 GHz sweep (its points are coarse: the in-band figures above come from the `sparam`
-bench); `docs/wake.png`, the gain at 2.44 GHz after EN rises for the four wake-ups of the `wake` bench, with
-READY dotted.
+At the specification's range crossings (`make crossings`, doc/crossings.md) two rows miss at ff, −40 C,
+1.26 V with worst-case passives: low-mode S21 5.24 dB and S11 −7.49 dB. They are on the pending list.
+The plots doc/sparams.png and doc/wake.png are from the schematic run of commit 363a156 (`doc/plots.py`),
+made before the blocks were drawn.
 
 ## Commands
 
 - The main job, the wake-up transient of the whole circuit at tt (transistors with the sequencer's RTL in
   d_cosim): `make wake` (= `make && signoff sim signoff/lna.toml wake --corner tt`).
+- `make` builds the sequencer's views, the four leaf layouts (`make layout`, build/gds) and their
+  extraction with parallel fingers merged (`make pex`, build/pex), which both configurations simulate.
 - The tests: `make test` (pytest, the sequencer's Icarus smoke bench, the d_cosim smoke deck).
-- CI (`.ci/run`) runs the test command: `make && make test && signoff run signoff/lna.toml`, then prints
-  `signoff/pending`.
+- CI (`.ci/run`) runs the test command: `make && make test`, then `signoff run` on `signoff/lna.toml`
+  (every row, whole circuit) and `signoff/lna_drawn.toml` (DRC, LVS and one row on each drawn leaf), then
+  prints `signoff/pending`.
+- Outside CI: `make crossings` (doc/crossings.md), `make mc` (doc/mc.md), `make layout-png` (doc/layout_*.png).
 
 ## Tools it needs
 
-ngspice 45 with XSPICE d_cosim, Icarus Verilog, Yosys, Python 3 with NumPy and pytest, the IHP SG13G2 kit
-under `$PDK_ROOT`, and `signoff`, the project's sign-off tool (`signoff help`). `signoff run` ends with one
+ngspice 45 with XSPICE d_cosim, Icarus Verilog, Yosys, KLayout's Python module (`$PYTHON_EXE`), Python 3 with
+NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff` (which runs the kit's DRC, Magic and Netgen), the project's sign-off tool (`signoff help`). `signoff run` ends with one
 verdict line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
-`cells/` one block a file · `benches/` ngspice decks and their measurement scripts · `rtl/` the sequencer and
-its synthesis · `sizing/` the ACM script · `signoff/` the configuration, the locked limits' copy, the pending
-list · `tests/` pytest, the Icarus bench, `tests/cases/` inputs written here, `tests/faults/` planted faults ·
-`docs/` notes (design failures), review table · `doc/design_review.rst` cases of the plan's second review.
+`cells/` one block a file · `benches/` ngspice decks and their measurement scripts · `layout/` the layout
+script (`draw.py`, one file a leaf, `kit.py`), the finger merge and the PNG writer · `rtl/` the sequencer
+and its synthesis · `sizing/` the ACM script · `sweeps/` crossings and mismatch configurations ·
+`signoff/` the configurations, the locked limits' copies, the pending list · `tests/` pytest, the Icarus
+bench, `tests/cases/` inputs written here, `tests/faults/` planted faults · `doc/` design notes, the review
+table, the sweeps' tables, plots and layout pictures.
