@@ -57,7 +57,7 @@ the wiring between blocks stay schematic. Worst figure over the five locked corn
 | power-down current | ≤ 2 µA | 0.80 µA | ff_hot | same |
 | bias start-up, from power-down and from a supply ramp | ≤ 300 ns | 36.8 ns | ss_hot | `signoff run signoff/lna_drawn.toml` (SIGNOFF PASS) |
 | bias path power-down current, power_down extracted | ≤ 2 µA | 0.13 µA | ff_hot | same |
-| wake-up, mode change, gain after READY | ≤ 500 ns, ≥ 10 dB | see the CI run | | `wake` in `.ci/run` |
+| wake-up, EN to S21 within 1 dB and READY | ≤ 500 ns | 155.5 ns, but 560 ns (a failed wake) once at ss_cold: pending | ss_cold | `wake` in the clean-clone `.ci/run` of commit e1bee79 |
 
 At the specification's range crossings (`make crossings`, doc/crossings.md) two rows miss at ff, −40 C,
 1.26 V with worst-case passives: low-mode S21 5.24 dB and S11 −7.49 dB. They are on the pending list.
