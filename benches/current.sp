@@ -1,7 +1,4 @@
-* current: supply current of the whole IP (lna_top) with the sequencer as its synthesised kit-cell netlist on
-* VDD, CLK running throughout (R5). Averages over ten CLK cycles (312.5 ns) of a transient:
-*   high mode after READY (700-1012.5 ns), low mode after MODE falls and the new hold ends (1700-2012.5 ns),
-*   power-down after EN falls at 2050 ns (2600-2912.5 ns).
+* current: supply current of lna_top, high, low and power-down
 .include $ROOT/benches/top_harness.spice
 .include $ROOT/build/rtl/lna_seq_gates.spice
 Vs VS 0 dc 0

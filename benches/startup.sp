@@ -1,18 +1,4 @@
-* startup: bias path start-up (bias_gen, power_down, fast_charge, lna_rf's kit inverter buffers)
-* Case a: from the forced zero-current state (EN low 200 ns, then EN rising with a 100 ps edge through
-*         50 ohm); case b: supply ramp 0 -> vdd over 1 us with EN, FC and MODE_Q tied high.
-* Both cases run side by side in one transient, each on its own supply. High mode (MODE_Q = 1); FC
-* follows EN as the sequencer drives it (FC = EN before any clock), so VB charges both gates directly.
-* Each gate carries 2 pF standing for Cin + Cgs; VCAS carries 2 pF standing for the two cascode gates.
-* Figure (one line per case, a then b): time_ns = time from EN's edge (a) or from the supply reaching
-* 90% (b) to the last moment that the bias mirror's current into the replica (the drain current of the
-* replica XMREP, which sets VB and so the core current) lies outside 5% of its final value (the mean of
-* the last 50 ns). Judged against the design current, 200 uA in high mode: a final current under half of
-* it prints time_ns = the run's length (1500), a figure that fails; so does a measure that finds nothing.
-* Also printed: irep_ua, case a's final replica current (the figure's reference, 200 uA by design in high
-* mode); ibias_ua, bias_gen's whole supply current at the end (reference, replica and the VCAS
-* stack, whose current falls where it runs short of headroom at ss_cold), and i_pd_ua, the whole bias
-* path's supply current in power-down (case a, EN low, 100-200 ns).
+* startup: bias start-up from power-down and from a supply ramp
 .include sg13g2_stdcell.spice
 
 * ---------------- case a: EN rising from the forced zero-current state ----------------
