@@ -11,6 +11,7 @@
 #   make signoff    signoff run, whole, on every configuration in signoff/
 #   make crossings  each block's shortest bench at the range crossings: doc/crossings.md (outside CI)
 #   make mc         100 mismatch samples at tt: doc/mc.md (outside CI)
+#   make flow       the sequencer through the kit's stock OpenROAD flow (build/flow): slack and route violations
 #   make clean      removes build/
 
 PDK_ROOT ?= /opt/pdk
@@ -26,7 +27,7 @@ PEX       := $(patsubst %,build/pex/%.spice,$(LEAVES))
 
 SEQ_PORTS := VDD VSS EN MODE CLK CNT3 CNT2 CNT1 CNT0 BIAS_OK FC MODE_Q READY
 
-.PHONY: all layout pex layout-png crossings mc test test-rtl test-cosim test-py sizing wake signoff clean
+.PHONY: all layout pex layout-png crossings mc flow test test-rtl test-cosim test-py sizing wake signoff clean
 
 all: build/rtl/lna_seq.vvp build/rtl/lna_seq_gates.spice layout pex
 
@@ -116,3 +117,6 @@ test-cosim: build/rtl/lna_seq.vvp
 	cd build/cosim && ngspice -b seq_cosim_smoke.sp > seq_cosim_smoke.log 2>&1
 	grep "^seq_cosim_smoke: " build/cosim/seq_cosim_smoke.log
 	grep -q "^seq_cosim_smoke: 11 passed, 0 failed" build/cosim/seq_cosim_smoke.log
+
+flow:
+	sh flow/run.sh build/flow
