@@ -123,6 +123,14 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   ceiling, so a 0.1 pF MIM across each Cgs (lna_rf) lowers the resonance, with Cin 4.5 pF, Ld 4.05 nH, Cd1
   25 um, Cd2 38 um and Rd 25 um: S11 at most -12.5 dB, S21 at least 13.75 / 8.59 dB over the five corners
   (`signoff sim signoff/lna.toml sparam`, merged extracted leaves).
+- **The crossings were judged on another netlist.** sweeps/crossings.toml had no `extracted` key, so
+  signoff simulated its own finger-by-finger extraction; at tt that gave S21 12.3 / 7.6 dB and S11 -8.1 dB
+  against 15.2 / 10.4 dB and -12.9 dB on the merged netlist, and ff, -40 C, 1.26 V with worst-case passives
+  missed (low-mode S21 5.24 dB, S11 -7.49 dB). The cause is the kit's PSP model: one M1 as 176 one-finger
+  instances has 498 fF of gate capacitance at 2.44 GHz, as one ng = 176 device 358 fF (a bare-device deck,
+  tt, VGS 0.45 V). Fix: the crossings and the mismatch run read build/pex like signoff/lna.toml; every
+  crossing row is then met (doc/crossings.md). The merged form is the kit's own multi-finger device, as the
+  PCell draws it.
 - **Start-up probed a device that the extraction renames.** `startup` read the replica's drain current as
   @n.xbga.xmrep...[ids]; on the extracted bias_gen (devices renumbered) the run gave no value. Fix: the
   replica current is V(SREP) over a calibration copy of its rsil in the bench, driven with 100 uA.
