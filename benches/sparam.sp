@@ -1,10 +1,11 @@
-* sparam: S21 (least over 2.40-2.48 GHz) and S11 (greatest, at the package plane PKG) of lna_rf, each mode
-* S21 = 2 V(RFOUT_P - RFOUT_N) / Vs and S11 = 2 V(PKG_P - PKG_N) / Vs - 1, Vs the EMF across 100 Ohm (R4).
+* S-parameters of lna_rf in band
 .include $ROOT/benches/rf_harness.spice
 Vs VS 0 dc 0 ac 1
 Vo VO 0 dc 0 ac 0
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 foreach m 1 0
   alterparam modeq=$m
   reset
@@ -18,6 +19,7 @@ foreach m 1 0
   echo "fc_v = $&fc_v"
   echo "gate_vb_mv = $&gate_vb_mv"
   echo "vb_v = $&vb_v"
+  * Take S21 at the outputs and S11 at the package plane, from the EMF Vs across 100 Ohm
   ac lin 81 2.40G 2.48G
   let s21 = db(2*mag(v(RFOUT_P)-v(RFOUT_N)))
   let s11 = db(mag(2*(v(PKG_P)-v(PKG_N)) - 1) + 1e-12)
@@ -25,8 +27,10 @@ foreach m 1 0
   let s11_max = vecmax(s11)
   if $m = 1
     echo "s21_high_db = $&s21_min"
+    wrdata sp_high.dat s21 s11
   else
     echo "s21_low_db = $&s21_min"
+    wrdata sp_low.dat s21 s11
   end
   echo "s11_db = $&s11_max"
 end

@@ -1,11 +1,4 @@
-"""Generator of the datasheet's PNG plots (doc/*.png), from the tables of a sign-off run.
-
-Reads, from the run folder of `signoff run signoff/lna.toml` (default build/signoff/lna) at the typical corner:
-  spec/stability/tt/stab_high_dm.dat, stab_low_dm.dat   differential S-parameters of lna_rf, each mode
-  spec/wake/tt/wake.dat   the wake-up transient of lna_top (RTL in d_cosim)
-and writes doc/sparams.png and doc/wake.png, each titled with the run and the corner it comes from.
-Usage: python3 doc/plots.py [RUN_FOLDER]   (needs matplotlib: python3 -m pip install matplotlib)
-"""
+"""Datasheet plots"""
 import os
 import sys
 
@@ -19,33 +12,52 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+SOURCE = "extracted leaves, tt, signoff run signoff/lna.toml"
 
-def finish(fig, ax, xlabel, ylabel, title, out):
+
+def finish(fig, ax, xlabel, ylabel, title, out, legend="lower right"):
     ax.set_xlabel(xlabel)
     ax.set_ylabel(ylabel)
     ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7, loc="lower right")
+    ax.legend(fontsize=7, loc=legend)
     ax.set_title(title, fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
+    plt.close(fig)
+    print(f"plots: wrote {out}", flush=True)
 
 
-def sparams(run, out):
+def table(run, bench, name):
+    return wrdata.read(os.path.join(run, "spec", bench, "tt", name))
+
+
+# S21 and S11 in band, both modes
+def sparams(run, label, out):
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for mode, style in (("high", "-"), ("low", "--")):
-        t = wrdata.read(os.path.join(run, "spec/stability/tt", f"stab_{mode}_dm.dat"))
+        t = table(run, "sparam", f"sp_{mode}.dat")
         f = np.real(t["frequency"]) / 1e9
-        ax.plot(f, 20 * np.log10(np.abs(t["s21"])), "C0" + style, label=f"S21, {mode} mode")
-        ax.plot(f, 20 * np.log10(np.abs(t["s11"])), "C3" + style, label=f"S11, {mode} mode")
+        ax.plot(f, np.real(t["s21"]), "C0" + style, label=f"S21, {mode} mode")
+        ax.plot(f, np.real(t["s11"]), "C3" + style, label=f"S11, {mode} mode")
+    ax.set_ylim(-25, 20)
+    finish(fig, ax, "frequency (GHz)", "dB", f"lna_rf S-parameters: {SOURCE} ({label})", out,
+           "center right")
+
+
+# Noise figure against frequency, both modes
+def noise(run, label, out):
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for mode, style in (("high", "-"), ("low", "--")):
+        t = table(run, "noise", f"nf_{mode}.dat")
+        ax.plot(np.real(t["frequency"]) / 1e9, np.real(t["nf"]), "C2" + style, label=f"NF, {mode} mode")
     ax.axvspan(2.40, 2.48, color="0.9")
-    ax.set_xlim(1.0, 4.0)
-    ax.set_ylim(-30, 20)
-    finish(fig, ax, "frequency (GHz)", "dB",
-           "lna_rf, extracted leaves, tt: stability bench of signoff run signoff/lna.toml", out)
+    ax.set_ylim(0, 4)
+    finish(fig, ax, "frequency (GHz)", "NF (dB)", f"lna_rf noise figure, .noise: {SOURCE} ({label})", out)
 
 
-def wake(run, out):
-    t = wrdata.read(os.path.join(run, "spec/wake/tt/wake.dat"))
+# Gain at 2.44 GHz after EN, four wake-ups
+def wake(run, label, out):
+    t = table(run, "wake", "wake.dat")
     time = t["time"]
     a_s, _ = envelope.demodulate(time, t["vs"])
     a_o, _ = envelope.demodulate(time, t["vout"])
@@ -53,25 +65,28 @@ def wake(run, out):
     level = 0.5 * np.max(t["en"])
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     wakes = [(a, b) for kind, a, b in envelope.segments(time, t["en"], t["mode"], level) if kind == "wake"]
-    for k, (t_on, t_off) in enumerate(wakes[:4]):      # the four wake-ups: two modes, two EN phases
+    for k, (t_on, t_off) in enumerate(wakes[:4]):
         sel = (time >= t_on - 20e-9) & (time <= t_on + 400e-9)
         high = t["mode"][np.searchsorted(time, t_on)] > level
         ax.plot((time[sel] - t_on) * 1e9, gain[sel], f"C{k}", lw=1,
                 label=f"{'high' if high else 'low'} mode, EN phase {k % 2}")
-        up = envelope.edges(time, t["ready"], level)
-        up = [x for x in up if t_on <= x < t_off]
+        up = [x for x in envelope.edges(time, t["ready"], level) if t_on <= x < t_off]
         if up:
             ax.axvline((up[0] - t_on) * 1e9, color=f"C{k}", ls=":", lw=1)
     ax.set_ylim(-10, 20)
     finish(fig, ax, "time after EN rises (ns); dotted: READY", "gain at 2.44 GHz (dB)",
-           "lna_top, extracted leaves, tt: wake bench of signoff run signoff/lna.toml", out)
+           f"lna_top wake-up, CNT = 2: {SOURCE} ({label})", out)
 
 
 def main(argv):
-    run = argv[1] if len(argv) > 1 else "build/signoff/lna"
+    if len(argv) != 3:
+        print("usage: python3 doc/plots.py RUN_FOLDER LABEL", file=sys.stderr)
+        return 2
+    run, label = argv[1], argv[2]
     here = os.path.dirname(os.path.abspath(__file__))
-    sparams(run, os.path.join(here, "sparams.png"))
-    wake(run, os.path.join(here, "wake.png"))
+    sparams(run, label, os.path.join(here, "sparams.png"))
+    noise(run, label, os.path.join(here, "nf.png"))
+    wake(run, label, os.path.join(here, "wake.png"))
     return 0
 
 
