@@ -128,9 +128,12 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   against 15.2 / 10.4 dB and -12.9 dB on the merged netlist, and ff, -40 C, 1.26 V with worst-case passives
   missed (low-mode S21 5.24 dB, S11 -7.49 dB). The cause is the kit's PSP model: one M1 as 176 one-finger
   instances has 498 fF of gate capacitance at 2.44 GHz, as one ng = 176 device 358 fF (a bare-device deck,
-  tt, VGS 0.45 V). Fix: the crossings and the mismatch run read build/pex like signoff/lna.toml; every
-  crossing row is then met (doc/crossings.md). The merged form is the kit's own multi-finger device, as the
-  PCell draws it.
+  tt, VGS 0.45 V). The kit's parameter file sets the outer fringe capacitance as cfrw = 2e-16 / ng (rfmode
+  0), so each one-finger instance carries a whole finger's fringe while a 176-finger device carries one.
+  Fix: the crossings and the mismatch run read build/pex like signoff/lna.toml; every crossing row is then
+  met (doc/crossings.md). The merged form is the kit's multi-finger device as the schematic and the PCell
+  give it; the 140 fF a side that the one-finger form adds stays an open sensitivity of the match (S11
+  -8.1 dB at tt on that form), stated in the datasheet.
 - **Start-up probed a device that the extraction renames.** `startup` read the replica's drain current as
   @n.xbga.xmrep...[ids]; on the extracted bias_gen (devices renumbered) the run gave no value. Fix: the
   replica current is V(SREP) over a calibration copy of its rsil in the bench, driven with 100 uA.
