@@ -11,6 +11,7 @@
 #   make signoff    signoff run, whole, on every configuration in signoff/
 #   make crossings  each block's shortest bench at the range crossings: doc/crossings.md (outside CI)
 #   make mc         100 mismatch samples at tt: doc/mc.md (outside CI)
+#   make model-params  the model's parameters at tt from the extracted blocks (model/lna_model_tt.params)
 #   make flow       the sequencer through the kit's stock OpenROAD flow (build/flow): slack and route violations
 #   make clean      removes build/
 
@@ -27,7 +28,7 @@ PEX       := $(patsubst %,build/pex/%.spice,$(LEAVES))
 
 SEQ_PORTS := VDD VSS EN MODE CLK CNT3 CNT2 CNT1 CNT0 BIAS_OK FC MODE_Q READY
 
-.PHONY: all layout pex layout-png crossings mc flow test test-rtl test-cosim test-py sizing wake signoff clean
+.PHONY: all layout pex layout-png crossings mc flow model-params test test-rtl test-cosim test-py sizing wake signoff clean
 
 all: build/rtl/lna_seq.vvp build/rtl/lna_seq_gates.spice layout pex
 
@@ -120,3 +121,7 @@ test-cosim: build/rtl/lna_seq.vvp
 
 flow:
 	sh flow/run.sh build/flow
+
+model-params: all
+	signoff sim signoff/lna.toml model --corner tt --out build/sim_model_tt
+	cp build/sim_model_tt/spec/model/tt/lna_model.params model/lna_model_tt.params

@@ -1,7 +1,6 @@
-* iip3: high-mode input IP3 of lna_rf from a two-tone transient, 2.435 and 2.445 GHz, -30 dBm each
-* (EMF amplitude 28.28 mV per tone across 100 Ohm: A^2 / (8 * 100 Ohm) = 1 uW). benches/twotone.py (post)
-* takes the last 200 ns, whole periods of both tones and both third-order products.
+* Input IP3 of lna_rf, two tones
 .include $ROOT/benches/rf_harness.spice
+* Tones at 2.435 and 2.445 GHz, -30 dBm each: 28.28 mV EMF across 100 Ohm
 Vs1 VS vs2 dc 0 sin(0 28.28m 2.435G)
 Vs2 vs2 0 dc 0 sin(0 28.28m 2.445G)
 Vo VO 0 dc 0

@@ -1,13 +1,10 @@
-* rfcheck: known answers for the RF benches' formulas (design review R4), with the same ports
-* (a) a 100 Ohm resistor as the device at the package plane: S11 < -40 dB
-* (b) a matched 3 dB resistive pad, 50 Ohm T per side, at 290 K: S21 = -3.0 dB and NF = 3.0 dB
-*     (its resistors use the ports' temp=-10.15, i.e. 290 K: see benches/ports.spice)
+* Known answers for the RF benches' formulas
 .include $ROOT/benches/ports.spice
-* (a)
+* 100 Ohm at the package plane: S11 below -40 dB
 Va ea 0 dc 0 ac 1
 XPa ea PA_P PA_N rfport
 Rdut PA_P PA_N 100
-* (b) K = 10^(3/20): series 50(K-1)/(K+1) = 8.549 Ohm, shunt 100K/(K^2-1) = 141.9 Ohm
+* Matched 3 dB pad at 290 K: S21 -3.0 dB, NF 3.0 dB; K = 10^(3/20): series 50(K-1)/(K+1) = 8.549 Ohm, shunt 100K/(K^2-1) = 141.9 Ohm
 Vs es 0 dc 0 ac 1
 XPs es PKG_P PKG_N rfport
 XPo 0 RFOUT_P RFOUT_N rfport noisy=0

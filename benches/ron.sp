@@ -1,16 +1,8 @@
-* ron: on-resistance of the fast-charge switch per side at the operating VB, and the gate nodes' leakage
-* with the switches open. bias_gen, power_down and fast_charge as in lna_rf, EN, FC and MODE_Q through
-* the kit inverter buffers (each from a 50 ohm source with 100 ps edges); high mode (highest VB).
-* Each gate carries 2 pF standing for Cin + Cgs. A bench current of +1 uA into GP and -1 uA into GN
-* (their sum into VB is zero) is stepped on with the switches closed (FC = 1) and again with them open:
-*   R_on_par  = dV(G - VB) / 1 uA with FC = 1  (Rb in parallel with the switch)
-*   R_off_par = dV(G - VB) / 1 uA with FC = 0  (Rb in parallel with the open switch)
-*   ron_ohm   = 1 / (1/R_on_par - 1/R_off_par), one line per side (GP, then GN)
-*   rb_kohm   = R_off_par, one line per side
-*   offset_uv = V(G) - V(VB) with FC = 0 and no bench current: the gate node's leakage times Rb (GP, GN)
-* Timeline: FC = 1 from the start; bench current on at 0.4 us; FC falls at 1 us with the current off;
-* current on again at 2.5 us; samples at 0.39, 0.79, 2.49 and 3.99 us.
+* Fast-charge switch on-resistance
 .include sg13g2_stdcell.spice
+
+* Each gate carries 2 pF for Cin + Cgs. +1 uA into GP and -1 uA into GN is stepped on with FC = 1, then
+* with FC = 0: ron = 1 / (1/R_on_par - 1/R_off_par), and offset_uv is the gate's leakage times Rb.
 VDD vdd 0 {vdd}
 VEN en_s 0 {vdd}
 REN en_s en 50

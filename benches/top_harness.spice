@@ -6,11 +6,8 @@
 .include $ROOT/benches/ports.spice
 
 * Supply, clock and pins through 100 Ohm, 100 ps edges
-* The default fast-charge hold CNT = 2: the least that keeps READY after the gain is within 1 dB at ss_cold
-* (`signoff sim signoff/lna.toml wake --corner ss_cold --at cnt=1,2,4`): CNT = 1 let READY come at 124-126 ns
-* while the gain settled at 231-240 ns (high mode) and 170-186 ns (low); CNT = 2 gives READY at 155.5-157.5 ns
-* after settling at 125-134 ns, at every corner.
-.param cnt=2
+* Fast-charge hold: with CNT = 2 the switches opened while VB still slewed (low mode, ss_cold)
+.param cnt=4
 VDD VDD_PKG 0 {vdd}
 XSUP VDD_PKG VDD VSS supply_pkg
 VCLK clks 0 pulse(0 {vdd} 5n 100p 100p 15.525n 31.25n)

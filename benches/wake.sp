@@ -1,16 +1,12 @@
-* wake: enable to S21 within 1 dB of final, whole circuit (lna_top) as transistors with the sequencer's RTL
-* through d_cosim. A -40 dBm 2.44 GHz tone (EMF amplitude 8.944 mV across 100 Ohm) runs throughout.
-* Four wake-ups, each after at least 120 ns in power-down (more than three CLK cycles), MODE set at least
-* 100 ns before EN: high mode, EN 1 ns after a CLK rising edge (t = 193.5 ns); high mode, EN 1 ns before one
-* (879 ns); low mode, 1 ns after (1568.5 ns); low mode, 1 ns before (2254 ns). Each stays on for 560 ns, so
-* that a wake-up that fails prints more than the 500 ns limit. Then a fifth wake-up in high mode (2943.5 ns)
-* with MODE changes while READY = 1: to low at 3250 ns and back to high at 3650 ns (mode_ns, R9), EN off at
-* 4100 ns.
-* benches/envelope.py (post) demodulates the tone and prints wake_ns for each wake-up, mode_ns for each MODE
-* change, and gain_db after READY.
+* Wake-up of lna_top with the sequencer's RTL
 .include $ROOT/benches/top_harness.spice
 .include $ROOT/cells/lna_seq_cosim.spice
+
+* Tone at -40 dBm: 8.944 mV EMF across 100 Ohm
 Vs VS 0 dc 0 sin(0 8.944m 2.44G)
+
+* Four wakes of 560 ns (high, high, low, low; EN 1 ns after, then before, a CLK edge), then a fifth with
+* MODE changes while READY = 1. A wake that fails then prints more than the 500 ns limit.
 VENS ens 0 pwl(0 0 193.5n 0 193.6n {vdd} 753.5n {vdd} 753.6n 0 879n 0 879.1n {vdd} 1439n {vdd} 1439.1n 0
 + 1568.5n 0 1568.6n {vdd} 2128.5n {vdd} 2128.6n 0 2254n 0 2254.1n {vdd} 2814n {vdd} 2814.1n 0
 + 2943.5n 0 2943.6n {vdd} 4100n {vdd} 4100.1n 0)

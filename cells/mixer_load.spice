@@ -1,6 +1,6 @@
-* mixer_load: the LNA's next stage in benches, an NMOS passive-mixer switch quad.
-* LOP switches RFP-IFP and RFN-IFN, LON the cross pair (RFP-IFN, RFN-IFP). Benches hold the LO at DC
-* (LOP = VDD, LON = VSS), so one diagonal is on. The IF nodes are joined by a 10 kOhm rppd.
+* Passive-mixer switch quad, the LNA's load
+
+* Benches hold the LO at DC (LOP = VDD, LON = VSS): one diagonal is on.
 .subckt mixer_load RFP RFN IFP IFN LOP LON VSS
 * W = 64 um (32 fingers of 2 um), L = 0.13 um: Ron = 10.4 Ohm at VGS = 1.2 V, VDS = 10 mV (tt, sim)
 XMA RFP LOP IFP VSS sg13_lv_nmos w=64u l=0.13u ng=32

@@ -1,10 +1,6 @@
-* Cerulean-wake: ACM characterisation of the kit's lv NMOS at tt (1.20 V, 27 C), L = 0.13 um.
-* One device of the core's finger width (2 um fingers, 16 fingers, W = 32 um), drain at 0.6 V (about
-* M1's drain voltage under the cascode), source and bulk at 0 V.
-* Prints lines read by `python3 sizing/acm.py --characterise`, which writes sizing/acm_params.txt:
-*   dc: the gate sweep's max gm/ID (-> n) and the gate voltage and current where gm/ID = 2/3 of max
-*       (ACM: i_f = 3 there, so I_S = ID/3 and VT0 = VG, source at 0 V);
-*   pt: per gate voltage: VG, ID, gm, intrinsic Cgs, Cgd, Cgb, overlaps Cgsol, Cgdol, drain noise PSD, Cjd.
+* ACM characterisation of the lv NMOS
+
+* Read by `python3 sizing/acm.py --characterise`: gm/ID sweep (dc) and small-signal points (pt).
 .lib cornerMOSlv.lib mos_tt
 .param wdev=32u ldev=0.13u ngdev=16
 .temp 27

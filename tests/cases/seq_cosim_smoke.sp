@@ -1,8 +1,6 @@
-* lna_seq through d_cosim (cells/lna_seq_cosim.spice): wake, MODE change after READY, EN drop, rewake
-* Run by `make test-cosim` ($ROOT replaced by the project root). CLK 32 MHz, 100 ps edges, first rising
-* edge at 10 ns, edges at 10 + 31.25*k ns; CNT = 4. Each output change must come within 1 ns after its
-* expected time (bridges and d_cosim add about 0.3 ns). READY must rise one CLK cycle after FC falls.
-* Prints "seq_cosim_smoke: N passed, N failed".
+* Sequencer through d_cosim, smoke test
+
+* Each output change must come within 1 ns of its CLK edge; CNT = 4, first rising edge at 10 ns.
 .include $ROOT/cells/lna_seq_cosim.spice
 Vclk clk 0 PULSE(0 1.2 10n 100p 100p 15.525n 31.25n)
 Ven en 0 PWL(0 0 100n 0 100.1n 1.2 1200n 1.2 1200.1n 0 1300n 0 1300.1n 1.2)

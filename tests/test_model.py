@@ -1,0 +1,178 @@
+"""Known-answer tests of the LNA model (model/lna_model.sv) in Icarus."""
+import math
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from model import model_bench
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASE = os.path.join(ROOT, "tests", "cases", "model_matched.params")
+W0 = 2 * math.pi * 2.44e9
+RS = 50.0
+GM, CGS = 0.04, 0.5e-12
+WT = GM / CGS
+LS = RS / WT
+LG = 1 / (W0 ** 2 * CGS) - LS
+TAP_OHM = 100.0
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    path = str(tmp_path_factory.mktemp("model") / "tb_lna_model.vvp")
+    sources = [os.path.join(ROOT, "model", "lna_model.sv"), os.path.join(ROOT, "rtl", "lna_seq.sv"),
+               os.path.join(ROOT, "model", "tb_lna_model.sv")]
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "tb_lna_model", "-o", path] + sources, check=True)
+    return path
+
+
+def case_lines(changes=None, drop=()):
+    """The matched case with some values changed or keys dropped."""
+    changes = changes or {}
+    lines = []
+    with open(CASE) as handle:
+        for line in handle:
+            name = line.split("=")[0].strip()
+            if name in drop:
+                continue
+            if name in changes:
+                line = f"{name} = {changes[name]}\n"
+            lines.append(line)
+    return lines
+
+
+def run_model(image, tmp_path, lines):
+    """Run the model bench on a parameter file; returns (exit code, figures or None, output)."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    if lines is not None:
+        (tmp_path / "lna_model.params").write_text("".join(lines))
+    print(f"model test: running Icarus in {tmp_path}")
+    result = subprocess.run(["vvp", "-n", image], cwd=tmp_path, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or "FATAL" in output:
+        return 1, None, output
+    return 0, model_bench.read_figures(result.stdout), output
+
+
+def figures_of(image, tmp_path, changes=None, drop=()):
+    code, figures, output = run_model(image, tmp_path, case_lines(changes, drop))
+    assert code == 0, output
+    return figures
+
+
+def db20(x):
+    return 20 * math.log10(abs(x))
+
+
+def test_matched_limit(image, tmp_path):
+    # Re Zin = wT Ls = Rs at resonance: Gm = wT / (2 w0 Rs), S21 = 2 Gm Ztr
+    figures = figures_of(image, tmp_path)
+    expected = db20(2 * TAP_OHM * WT / (2 * W0 * RS))
+    assert figures["s21_model_high_db"][0] == pytest.approx(expected, abs=0.005)
+
+
+def test_unmatched_half_gm(image, tmp_path):
+    # Low mode: wT halves, Re Zin = 25 Ohm, still resonant: Gm = (wT/2) / (w0 (Rs + 25))
+    figures = figures_of(image, tmp_path)
+    expected = db20(2 * TAP_OHM * (WT / 2) / (W0 * (RS + 25.0)))
+    assert figures["s21_model_low_db"][0] == pytest.approx(expected, abs=0.005)
+    assert figures["s21_model_high_db"][0] - figures["s21_model_low_db"][0] == pytest.approx(
+        db20(75.0 / 50.0), abs=0.01)
+
+
+def test_unmatched_reactance(image, tmp_path):
+    # 50 Ohm more inductive reactance: |Rs + Zin| = |100 + 50j|
+    lg = LG + 50.0 / W0
+    figures = figures_of(image, tmp_path, {"lg_h": repr(lg)})
+    expected = db20(2 * TAP_OHM * GM / (W0 * CGS * abs(100 + 50j)))
+    assert figures["s21_model_high_db"][0] == pytest.approx(expected, abs=0.005)
+
+
+def test_tap_transimpedance(image, tmp_path):
+    # H = 0.5 and the drain's conductance doubled: Ztr = 0.5 / 0.02 = 25 Ohm, a quarter
+    matched = db20(2 * TAP_OHM * WT / (2 * W0 * RS))
+    figures = figures_of(image, tmp_path, {"tap1_h_re": "0.5", "y_dd_high_g_s": "0.01"})
+    assert figures["s21_model_high_db"][0] == pytest.approx(matched + db20(0.25), abs=0.005)
+
+
+def test_tap_reactance_sign(image, tmp_path):
+    # A drain capacitance tuned out by the tap's inductive susceptance leaves 100 Ohm; the same
+    # capacitance with the tap's susceptance at zero gives |0.01 + 0.01j|
+    matched = db20(2 * TAP_OHM * WT / (2 * W0 * RS))
+    tuned = figures_of(image, tmp_path / "tuned", {"y_dd_high_c_f": repr(0.01 / W0), "tap1_y_im": "-0.01"})
+    detuned = figures_of(image, tmp_path / "detuned", {"y_dd_high_c_f": repr(0.01 / W0)})
+    assert tuned["s21_model_high_db"][0] == pytest.approx(matched, abs=0.005)
+    assert detuned["s21_model_high_db"][0] == pytest.approx(matched - db20(math.sqrt(2)), abs=0.005)
+
+
+@pytest.mark.parametrize("low_edge", ["tap0_h_re", "tap2_h_re"])
+def test_band_least_both_edges(image, tmp_path, low_edge):
+    other = "tap2_h_re" if low_edge == "tap0_h_re" else "tap0_h_re"
+    figures = figures_of(image, tmp_path, {low_edge: "0.01", other: "0.1"})
+    # 40 dB down at one edge, 20 dB at the other: the least is the 40 dB edge
+    assert figures["s21_model_band_high_db"][0] < figures["s21_model_high_db"][0] - 38.0
+
+
+def test_noise_figure_channel(image, tmp_path):
+    # F = 1 + S_id |Rs + Zin|^2 (w0 Cgs)^2 / (gm^2 4 k T0 Rs), S_id = 4 k T0 gm, |Rs + Zin| = 100
+    figures = figures_of(image, tmp_path)
+    factor = 1 + 100.0 ** 2 * (W0 * CGS) ** 2 / (GM * RS)
+    assert figures["nf_model_high_db"][0] == pytest.approx(10 * math.log10(factor), abs=0.002)
+
+
+def test_noise_figure_loss(image, tmp_path):
+    # No channel noise, 5 Ohm of bondwire loss at twice T0: F = 1 + 2 * 5 / 50
+    figures = figures_of(image, tmp_path, {"sid_high_a2hz": "0", "rbw_ohm": "5", "temp_k": "580"})
+    assert figures["nf_model_high_db"][0] == pytest.approx(10 * math.log10(1.2), abs=0.002)
+
+
+def test_switches_closed_lower_gain(image, tmp_path):
+    # A 50 Ohm shunt at the gate while FC = 1, from the matched case's gate impedance
+    figures = figures_of(image, tmp_path)
+    z_gate = RS + 1j * (W0 * LS - 1 / (W0 * CGS))
+    z_shunted = 1 / (1 / z_gate + 0.02)
+    z_series = 1j * W0 * LG
+    gm_closed = GM * z_shunted / (1j * W0 * CGS * z_gate * (RS + z_series + z_shunted))
+    assert figures["s21_model_fc_high_db"][0] == pytest.approx(db20(2 * TAP_OHM * gm_closed), abs=0.01)
+
+
+def test_power_and_currents(image, tmp_path):
+    figures = figures_of(image, tmp_path)
+    assert figures["p_high_mw"][0] == pytest.approx(5.0 * 1.2, abs=1e-3)
+    assert figures["idd_model_high_ma"][0] == pytest.approx(5.0, abs=1e-3)
+    assert figures["idd_model_low_ma"][0] == pytest.approx(1.7, abs=1e-3)
+    assert figures["idd_model_pd_ua"][0] == pytest.approx(0.5, abs=1e-4)
+
+
+def test_wake_ready_after_settling(image, tmp_path):
+    # 50 ns start-up, CNT = 2 at 32 MHz, EN 1 ns after a clock edge: READY six edges later
+    figures = figures_of(image, tmp_path)
+    assert figures["ready_model_ns"] == pytest.approx([186.75, 186.75], abs=0.3)
+    assert figures["wake_model_ns"] == figures["ready_model_ns"]
+
+
+def test_wake_late_gain_fails(image, tmp_path):
+    # A slow mirror leaves the high-mode gain short when READY rises: the wake counts the whole window
+    figures = figures_of(image, tmp_path, {"slew_high_v_per_ns": "0.002"})
+    assert figures["wake_model_ns"][0] == pytest.approx(800.0)
+    assert figures["wake_model_ns"][1] == pytest.approx(186.75, abs=0.3)
+
+
+def test_missing_file_fails(image, tmp_path):
+    code, _, output = run_model(image, tmp_path, None)
+    assert code != 0 and "cannot open" in output
+
+
+def test_missing_key_fails(image, tmp_path):
+    code, _, output = run_model(image, tmp_path, case_lines(drop=("y_dg_low_g_s",)))
+    assert code != 0 and "y_dg_low_g_s" in output
+
+
+@pytest.mark.parametrize("garbled", ["abc", "1.2x", "", "1.2 3.4"])
+def test_garbled_value_fails(image, tmp_path, garbled):
+    code, _, output = run_model(image, tmp_path, case_lines({"vdd_v": garbled}))
+    assert code != 0 and "unreadable" in output

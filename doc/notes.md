@@ -67,6 +67,14 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   charged in high mode (READY 124-126 ns, gain settled 231-240 ns through Rb: a failed wake); CNT = 2 gives
   155.5-157.5 ns with the gain settled at 125-134 ns at all five corners. Default CNT = 2 (22 ns of margin at
   ss_cold, low mode).
+- **Wakes failed at ss_cold on the drawn blocks** (`wake --corner ss_cold`, 4 of 5 wake-ups printed 560 ns;
+  gain within 1 dB at 184-187 ns in high mode and 307-319 ns in low mode, READY at 155.5 ns). Cause: with
+  Cin at 4.5 pF (re-centring on the extracted core) VB slews more slowly while FC ties both gates to it; at
+  CNT = 2 the switches opened with VB still rising (0.497 V against 0.535 V final, low mode), VB then jumped
+  up and the gates followed through Rb (Cin + Cgs, about 150 ns). A run with G, VB and VCAS saved showed it.
+  Fix: the default hold is CNT = 4; the same run with CNT = 4 opens the switches at 187 ns with G within
+  3 mV of VB, and the gain is within 1 dB at 190 ns (READY 218 ns). The mirror units are not switched on
+  during FC: the gates would keep the high-mode VB when the hold ends in low mode.
 
 - **READY x in Icarus at start**: an edge-triggered reset misses a reset input that simply starts at 0. Fix:
   the bench drives EN and BIAS_OK from x to 0 at 0.5 ns; in d_cosim the outputs read 0 from t = 0 with EN low.
@@ -77,14 +85,9 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
 - **Sequencer leakage at ff_hot is 0.32 uA** (gate netlist, static CLK), over the plan's 0.2 uA share; leakage of
   ten flip-flops is about half. Not fixed: the whole IP's power-down current is 0.79 uA at ff_hot (`current`),
   inside the 2 uA limit.
-- **The gain still creeps after READY at ss_cold** (open, not a failure). In the CI run of `signoff run
-  signoff/lna.toml` at commit 363a156 (schematic), the fifth wake-up of `wake` (high mode, judged over a
-  306 ns stretch before the first MODE change) gives gain_db 12.527 dB at ss_cold, against 12.689 dB for the
-  high-mode wake-ups judged over 560 ns; at tt the two differ by 0.002 dB. So at ss_cold the gain rises by
-  about 0.16 dB between 300 and 560 ns after EN: a slow node is still moving after the switches open. It is
-  well inside the 1 dB of the wake row and the 10 dB of function, but the "final" gain of a short stretch is
-  not final there. Next: a longer high-mode wake at ss_cold, with VB, VCAS and the gate voltages saved, to find
-  the node and its time constant.
+- **The gain still crept after READY at ss_cold** (schematic, commit 363a156: 0.16 dB between 300 and
+  560 ns). The saved-node run above traced it: the gates recovering through Rb after the switches opened
+  on a VB that was still moving. CNT = 4 removes it (8.67-8.80 dB from 200 to 540 ns, low mode).
 
 ## Package and common mode (R11)
 
