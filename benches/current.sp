@@ -1,16 +1,18 @@
-* current: supply current of lna_top, high, low and power-down
+* Supply current of lna_top
 .include $ROOT/benches/top_harness.spice
 .include $ROOT/build/rtl/lna_seq_gates.spice
 Vs VS 0 dc 0
-VENS ens 0 pwl(0 0 100n 0 100.1n {vdd} 2050n {vdd} 2050.1n 0)
-VMODES modes 0 pwl(0 {vdd} 1050n {vdd} 1050.1n 0)
+VENS ens 0 pwl(0 0 20n 0 20.1n {vdd} 1060n {vdd} 1060.1n 0)
+VMODES modes 0 pwl(0 {vdd} 560n {vdd} 560.1n 0)
 .control
 set num_threads=1
-tran 100p 2912.5n 0 1n
-meas tran ihigh avg i(VDD) from=700n to=1012.5n
-meas tran ilow avg i(VDD) from=1700n to=2012.5n
-meas tran ipd avg i(VDD) from=2600n to=2912.5n
-meas tran vsup avg v(VDD_PKG) from=700n to=1012.5n
+tran 100p 1556.25n 0 1n
+
+* Average over five CLK cycles once each state has settled
+meas tran ihigh avg i(VDD) from=400n to=556.25n
+meas tran ilow avg i(VDD) from=900n to=1056.25n
+meas tran ipd avg i(VDD) from=1400n to=1556.25n
+meas tran vsup avg v(VDD_PKG) from=400n to=556.25n
 let p_high_mw = -ihigh*vsup*1e3
 let i_ratio = ilow/ihigh
 let i_pd_ua = -ipd*1e6
