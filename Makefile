@@ -1,19 +1,4 @@
-# Cerulean-wake build and tests.
-#   make            = make all: the sequencer's Icarus image, its kit-cell netlist, the leaf layouts
-#   make layout     the four leaf layouts (build/gds/CELL.gds) and their PNGs in doc/ (make layout-png)
-#   make pex        signoff's extraction of each leaf with its parallel fingers merged (build/pex/CELL.spice)
-#   make test-rtl   the Icarus smoke bench of the sequencer (fails on a mismatch or any x/z output)
-#   make test-cosim the d_cosim smoke deck (ngspice)
-#   make test-py    the Python tests (pytest)
-#   make test       all of the above tests
-#   make sizing     the ACM sizing table (python3 sizing/acm.py)
-#   make wake       the main job: the wake-up transient of the whole circuit at tt (signoff sim)
-#   make signoff    signoff run, whole, on every configuration in signoff/
-#   make crossings  each block's shortest bench at the range crossings: doc/crossings.md (outside CI)
-#   make mc         100 mismatch samples at tt: doc/mc.md (outside CI)
-#   make model-params  the model's parameters at tt from the extracted blocks (model/lna_model_tt.params)
-#   make flow       the sequencer through the kit's stock OpenROAD flow (build/flow): slack and route violations
-#   make clean      removes build/
+# Cerulean-wake build, tests and sweeps
 
 PDK_ROOT ?= /opt/pdk
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -30,6 +15,7 @@ SEQ_PORTS := VDD VSS EN MODE CLK CNT3 CNT2 CNT1 CNT0 BIAS_OK FC MODE_Q READY
 
 .PHONY: all layout pex layout-png crossings mc flow model-params test test-rtl test-cosim test-py sizing wake signoff clean
 
+# Build everything
 all: build/rtl/lna_seq.vvp build/rtl/lna_seq_gates.spice layout pex
 
 # Leaf layouts from the kit's PCells
@@ -74,17 +60,21 @@ test-rtl: build/rtl/tb_lna_seq.vvp
 	$(VVP) -n build/rtl/tb_lna_seq.vvp | tee build/rtl/tb_lna_seq.log
 	grep -q "^lna_seq_smoke: [0-9]* passed, 0 failed" build/rtl/tb_lna_seq.log
 
+# Tests
 test-py:
 	$(PYTHON) -m pytest -q tests
 
 test: test-py test-rtl test-cosim
 
+# Sizing table
 sizing:
 	$(PYTHON) sizing/acm.py
 
+# Wake-up of the whole circuit at tt
 wake: all
 	signoff sim signoff/lna.toml wake --corner tt
 
+# Sign-off of every configuration
 signoff: all
 	for cfg in signoff/*.toml; do case $$cfg in *.limits.toml) ;; *) signoff run $$cfg || exit 1 ;; esac; done
 
@@ -119,9 +109,11 @@ test-cosim: build/rtl/lna_seq.vvp
 	grep "^seq_cosim_smoke: " build/cosim/seq_cosim_smoke.log
 	grep -q "^seq_cosim_smoke: 11 passed, 0 failed" build/cosim/seq_cosim_smoke.log
 
+# Sequencer through the stock OpenROAD flow
 flow:
 	sh flow/run.sh build/flow
 
+# Model parameters at tt from the extracted blocks
 model-params: all
 	signoff sim signoff/lna.toml model --corner tt --out build/sim_model_tt
 	cp build/sim_model_tt/spec/model/tt/lna_model.params model/lna_model_tt.params

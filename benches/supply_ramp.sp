@@ -1,15 +1,8 @@
-* supply_ramp: power-up of lna_top from a supply ramp with EN tied high
-* The bench supply ramps from 0 V to vdd over 1 us; EN and MODE are tied to it (through the harness's
-* 100 Ohm), CNT = 2, CLK runs throughout, the sequencer is its kit-cell netlist.
-* A -40 dBm 2.44 GHz tone (EMF amplitude 8.944 mV across 100 Ohm) starts at 870 ns, 30 ns before the
-* supply reaches 90% (900 ns); the table runs from then to 1410 ns, so that a failed wake-up prints
-* 510 ns, above the 500 ns limit.
-* benches/envelope.py (post) judges the table with `en` = the supply above 90%: wake_ns from the supply
-* at 90% to READY with the gain within 1 dB of final; READY already high then counts as READY at 0 ns.
+* Power-up of lna_top from a supply ramp
 .include $ROOT/benches/top_harness.spice
 .include $ROOT/build/rtl/lna_seq_gates.spice
 
-* Tone from 870 ns
+* Tone from 870 ns, 30 ns before the supply reaches 90%
 * The tone sets a step near 12 ps wherever it runs; through the whole ramp it made the run hours long.
 Vs VS 0 dc 0 sin(0 8.944m 2.44G 870n)
 
@@ -31,7 +24,7 @@ let ramp[2] = 1u
 let ramp[3] = vddc
 alter @VDD[pwl] = ramp
 
-* Run and keep the tone stretch only
+* Run and keep the tone stretch only; `en` marks the supply above 90%
 * tmax 1 ns: the tone alone holds the step under 25 ps where it is demodulated.
 save v(VS) v(RFOUT_P) v(RFOUT_N) v(VDD_PKG) v(MODE) v(READY)
 tran 25p 1410n 870n 1n
