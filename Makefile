@@ -13,7 +13,7 @@ PEX       := $(patsubst %,build/pex/%.spice,$(LEAVES))
 
 SEQ_PORTS := VDD VSS EN MODE CLK CNT3 CNT2 CNT1 CNT0 BIAS_OK FC MODE_Q READY
 
-.PHONY: all layout pex layout-png crossings mc flow model-params test test-rtl test-cosim test-py sizing wake signoff clean
+.PHONY: all layout pex layout-png crossings mc flow model-params model-sweep test test-rtl test-cosim test-py sizing wake signoff clean
 
 # Build everything
 all: build/rtl/lna_seq.vvp build/rtl/lna_seq_gates.spice layout pex
@@ -117,3 +117,7 @@ flow:
 model-params: all
 	signoff sim signoff/lna.toml model --corner tt --out build/sim_model_tt
 	cp build/sim_model_tt/spec/model/tt/lna_model.params model/lna_model_tt.params
+
+# Wake-up table from the model with the sequencer's RTL (outside CI)
+model-sweep:
+	$(PYTHON) sweeps/model_sweep.py

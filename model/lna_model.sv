@@ -303,9 +303,15 @@ module lna_model #(parameter string PARAMS = "lna_model.params") (
   real switch_gain = 1.0;
   logic mode_seen = 1'b0;
 
+  // Per-mode constants of the time steps, index 1 = high mode
+  real gate_v[2], tau_fc_ns[2], tau_rb_ns[2], slew_v_per_ns[2], gain_slope[2], idd_mode_ma[2];
+  real fc_share[2];
+  real idd_pd_ma, tau_open_ns;
+
   // Gates start from the power-down rail
   always @(posedge bias_ok) begin
-    gate_error_v = mode_param("gate", high_mode, "v");
+    wait (figures_done);
+    gate_error_v = gate_v[high_mode];
     mode_seen = high_mode;
   end
 
@@ -324,8 +330,7 @@ module lna_model #(parameter string PARAMS = "lna_model.params") (
     real relative, settled;
     if (en !== 1'b1 || bias_ok !== 1'b1) return 1.0e-5;
     settled = 10.0 ** ((high_mode ? s21_high_db : s21_low_db) / 20.0);
-    relative = 1.0 - mode_param("gain_slope", high_mode, "") * gate_error_v /
-                     mode_param("gate", high_mode, "v");
+    relative = 1.0 - gain_slope[high_mode] * gate_error_v / gate_v[high_mode];
     if (relative < 1.0e-5) relative = 1.0e-5;
     return settled * relative * switch_gain;
   endfunction
@@ -337,32 +342,45 @@ module lna_model #(parameter string PARAMS = "lna_model.params") (
     nf_db = 0.0;
     idd_ma = 0.0;
     wait (figures_done);
+
+    // Read the step constants once
+    for (int m = 0; m < 2; m++) begin
+      gate_v[m] = mode_param("gate", m == 1, "v");
+      tau_fc_ns[m] = mode_param("tau_fc", m == 1, "ns");
+      tau_rb_ns[m] = mode_param("tau_rb", m == 1, "ns");
+      slew_v_per_ns[m] = mode_param("slew", m == 1, "v_per_ns");
+      gain_slope[m] = mode_param("gain_slope", m == 1, "");
+      idd_mode_ma[m] = mode_param("idd", m == 1, "ma");
+    end
+    fc_share[1] = 10.0 ** ((s21_fc_high_db - s21_high_db) / 20.0);
+    fc_share[0] = 10.0 ** ((s21_fc_low_db - s21_low_db) / 20.0);
+    idd_pd_ma = param("idd_pd_ma");
+    tau_open_ns = param("tau_open_ns");
+
     forever begin
       real tau, switch_target;
 
       // A mode change moves the gate target by the modes' gate voltage difference
       if (bias_ok && high_mode !== mode_seen) begin
-        gate_error_v += mode_param("gate", high_mode, "v") - mode_param("gate", mode_seen, "v");
+        gate_error_v += gate_v[high_mode] - gate_v[mode_seen];
         mode_seen = high_mode;
       end
 
       // Settle through the switches or through Rb
-      tau = switches_closed ? mode_param("tau_fc", high_mode, "ns") : mode_param("tau_rb", high_mode, "ns");
+      tau = switches_closed ? tau_fc_ns[high_mode] : tau_rb_ns[high_mode];
       if (bias_ok)
-        gate_error_v -= gate_step(gate_error_v, tau, mode_param("slew", high_mode, "v_per_ns"));
+        gate_error_v -= gate_step(gate_error_v, tau, slew_v_per_ns[high_mode]);
       else gate_error_v = 0.0;
 
       // Move the switches' share of the gain towards its closed or open value
-      switch_target = switches_closed ? 10.0 ** (((high_mode ? s21_fc_high_db : s21_fc_low_db) -
-                                                  (high_mode ? s21_high_db : s21_low_db)) / 20.0) : 1.0;
-      switch_gain += (switch_target - switch_gain) * (1.0 - $exp(-STEP_NS / param("tau_open_ns")));
+      switch_target = switches_closed ? fc_share[high_mode] : 1.0;
+      switch_gain += (switch_target - switch_gain) * (1.0 - $exp(-STEP_NS / tau_open_ns));
 
       // Drive the outputs
       s21_db = db20(gain_now());
       s21_final_db = high_mode ? s21_high_db : s21_low_db;
       nf_db = high_mode ? nf_high_db : nf_low_db;
-      idd_ma = (en === 1'b1 && bias_ok === 1'b1) ? mode_param("idd", high_mode, "ma")
-                                                 : param("idd_pd_ma");
+      idd_ma = (en === 1'b1 && bias_ok === 1'b1) ? idd_mode_ma[high_mode] : idd_pd_ma;
       #(STEP_NS);
     end
   end

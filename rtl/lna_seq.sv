@@ -1,19 +1,4 @@
-// lna_seq: wake-up sequencer of the Cerulean-wake LNA.
-//
-// EN low resets everything asynchronously (FC = 0, MODE_Q = 0, READY = 0) and stops the clock
-// (CLK AND EN at the clock root, one kit AND cell in the gate-level netlist).
-// FC = EN & ~done, so FC rises with EN before any clock edge. READY is a flip-flop that follows
-// done one clock edge later: the gain settles about 2 ns after the fast-charge switches open
-// (their charge injection; with FC = 1 the gain is about 8 dB low), so READY rises one CLK cycle
-// after FC falls, when the gain it promises is there.
-// BIAS_OK and MODE pass two flip-flops each. The BIAS_OK synchroniser, the counter, done and READY
-// are also reset asynchronously while BIAS_OK is low, so flops that power up with done = 1 after a
-// supply ramp still give FC = 1, READY = 0 until the bias is up.
-// Once BIAS_OK is synchronised, max(CNT, 1) clock edges later done = 1 (FC = 0), and one edge after
-// that READY = 1.
-// Whenever the synchronised MODE differs from MODE_Q (during the hold or after it), one clock edge
-// loads MODE_Q, restarts the count from zero and clears done and READY (FC = 1, READY = 0), so the
-// bias never moves while READY = 1 and a late MODE change gets a full hold of its own.
+// Wake-up sequencer
 `timescale 1ns/1ps
 
 module lna_seq (
@@ -27,9 +12,9 @@ module lna_seq (
     output logic       READY     // hold over, gain settled
 );
 
-  // Clock root: CLK gated by EN. Synthesis (SYNTHESIS is defined by Yosys's readers) takes the
-  // kit cell by name, with EN on pin A (the NAND's NMOS next to its output, at 0 while powered
-  // down) and CLK on pin B (the NMOS at VSS), so a running CLK charges no node from VDD.
+  // Clock root: CLK gated by EN
+  // Synthesis takes the kit cell by name with EN on pin A, the NMOS next to the output, so that a
+  // running CLK charges no node from VDD while powered down.
   logic gclk;
 `ifdef SYNTHESIS
   sg13g2_and2_1 u_clk_gate (.X(gclk), .A(EN), .B(CLK));
@@ -37,13 +22,13 @@ module lna_seq (
   assign gclk = CLK & EN;
 `endif
 
-  // Asynchronous resets: EN alone; EN and BIAS_OK for the bias synchroniser, counter, done and
-  // READY.
+  // Asynchronous resets
+  // BIAS_OK low also clears the count, so flops that power up with done = 1 still give FC = 1.
   logic rst_en_n, rst_bias_n;
   assign rst_en_n   = EN;
   assign rst_bias_n = EN & BIAS_OK;
 
-  // BIAS_OK synchroniser (reset synchroniser form: D = 1, cleared while BIAS_OK is low).
+  // BIAS_OK synchroniser
   logic bias_s1, bias_s2;
   always_ff @(posedge gclk or negedge rst_bias_n)
     if (!rst_bias_n) begin
@@ -54,7 +39,7 @@ module lna_seq (
       bias_s2 <= bias_s1;
     end
 
-  // MODE synchroniser and the applied mode.
+  // MODE synchroniser and the applied mode
   logic mode_s1, mode_s2, mode_q;
   always_ff @(posedge gclk or negedge rst_en_n)
     if (!rst_en_n) begin
@@ -70,9 +55,12 @@ module lna_seq (
   logic mode_chg;
   assign mode_chg = mode_s2 ^ mode_q;
 
-  // Hold length: max(CNT, 1) edges after the bias synchroniser output is 1.
+  // Hold of max(CNT, 4) edges
+  // A shorter hold opened the switches while VB still slewed (low mode, ss_cold), and the gain then
+  // trailed READY by 150 ns, so CNT below 4 counts 4.
+  localparam logic [3:0] MIN_HOLD = 4'd4;
   logic [3:0] target;
-  assign target = (CNT == 4'd0) ? 4'd1 : CNT;
+  assign target = (CNT < MIN_HOLD) ? MIN_HOLD : CNT;
 
   logic [3:0] count;
   logic       done, ready_q;
@@ -86,7 +74,7 @@ module lna_seq (
       done    <= 1'b0;
       ready_q <= 1'b0;         // READY falls on the edge where MODE_Q loads
     end else begin
-      ready_q <= done;         // one edge after FC falls: the gain has settled
+      ready_q <= done;         // one edge after FC falls: the gates settle after the switches' charge injection
       if (bias_s2 && !done) begin
         count <= count + 4'd1;
         done  <= ({1'b0, count} + 5'd1 >= {1'b0, target});

@@ -149,9 +149,9 @@ def test_power_and_currents(image, tmp_path):
 
 
 def test_wake_ready_after_settling(image, tmp_path):
-    # 50 ns start-up, CNT = 2 at 32 MHz, EN 1 ns after a clock edge: READY six edges later
+    # 50 ns start-up, CNT = 2 (counts 4) at 32 MHz, EN 1 ns after a clock edge: READY eight edges later
     figures = figures_of(image, tmp_path)
-    assert figures["ready_model_ns"] == pytest.approx([186.75, 186.75], abs=0.3)
+    assert figures["ready_model_ns"] == pytest.approx([249.25, 249.25], abs=0.3)
     assert figures["wake_model_ns"] == figures["ready_model_ns"]
 
 
@@ -159,7 +159,7 @@ def test_wake_late_gain_fails(image, tmp_path):
     # A slow mirror leaves the high-mode gain short when READY rises: the wake counts the whole window
     figures = figures_of(image, tmp_path, {"slew_high_v_per_ns": "0.002"})
     assert figures["wake_model_ns"][0] == pytest.approx(800.0)
-    assert figures["wake_model_ns"][1] == pytest.approx(186.75, abs=0.3)
+    assert figures["wake_model_ns"][1] == pytest.approx(249.25, abs=0.3)
 
 
 def test_missing_file_fails(image, tmp_path):

@@ -1,7 +1,4 @@
-// Icarus smoke bench for rtl/lna_seq.sv: directed wakes with the expected clock edge of every
-// output change, and a monitor that fails on any x/z output after the first reset. READY rises
-// one clock edge after FC falls in every case; it falls with FC rising (MODE_Q load) or at once
-// (EN or BIAS_OK low).
+// Sequencer smoke bench
 // Prints "lna_seq_smoke: N passed, N failed" and calls $fatal on a failure.
 `timescale 1ns/1ps
 
@@ -62,14 +59,14 @@ module tb_lna_seq;
   endtask
 
   // Wake with the given mode and count; BIAS_OK rises bias_edges edges after EN. Checks every
-  // edge until the expected READY edge plus two. hold = max(CNT, 1).
+  // edge until the expected READY edge plus two. hold = max(CNT, 4).
   // Edge 1 is the first after EN. MODE_Q = mode from edge 3. BIAS_OK before edge b:
   // synchroniser out at b+1, count edges b+2 .. b+1+hold, FC falls at edge b+1+hold (later if a
   // mode load, edge 3 when mode = 1, restarts the count after the synchroniser), READY one edge
   // after FC falls.
   task automatic wake(input logic mode, input logic [3:0] cnt, input int bias_edges);
     int hold, b, fc_edge, rdy_edge, e;
-    hold = (cnt == 0) ? 1 : cnt;
+    hold = (cnt < 4) ? 4 : cnt;
     CNT = cnt;
     MODE = mode;
     @(negedge CLK);
@@ -121,7 +118,7 @@ module tb_lna_seq;
     expect3(1'b0, 1'b0, 1'b0, "reset with EN low at start");
     repeat (2) tick();
 
-    // 1. Wake in low mode, CNT = 0 (counts 1), and CNT = 4.
+    // 1. Wake in low mode, CNT = 0 (counts 4), and CNT = 4.
     wake(1'b0, 4'd0, 3);
     power_down();
     wake(1'b0, 4'd4, 3);
@@ -187,10 +184,10 @@ module tb_lna_seq;
       tick();
       expect3(1'b1, 1'b0, 1'b0, "done forced to 1: held while BIAS_OK is low");
     end
-    @(negedge CLK); BIAS_OK = 1'b1;      // synchroniser out at edge 2, FC falls at 2 + 3, READY at 6
-    for (e = 1; e <= 8; e++) begin
+    @(negedge CLK); BIAS_OK = 1'b1;      // synchroniser out at edge 2; CNT = 3 counts 4: FC falls at 6, READY at 7
+    for (e = 1; e <= 9; e++) begin
       tick();
-      expect3(e < 5, e >= 6, 1'b0, $sformatf("after forced done, edge %0d", e));
+      expect3(e < 6, e >= 7, 1'b0, $sformatf("after forced done, edge %0d", e));
     end
     // 6. BIAS_OK dropping while READY = 1 restarts the hold (the reset of done).
     #3 BIAS_OK = 1'b0;
