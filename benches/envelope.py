@@ -1,22 +1,4 @@
-"""Wake-up figures of the `wake` bench from its transient table.
-
-The deck writes one table (ngspice wrdata, single scale, named vectors) with
-  time  vs (source EMF, V)  vout (RFOUT_P - RFOUT_N, V)  en  mode  ready
-over several wake-ups: each EN rising edge opens a segment that ends at the next EN falling edge, and a MODE
-edge while EN is high ends the segment before it and opens a mode-change segment (mode_ns, judged the same
-way from the MODE edge, READY being its rise after it has fallen).
-
-For each segment the 2.44 GHz tone is demodulated (I/Q over a whole number of RF cycles), giving the gain
-S21(t) = 2 |Vout(t)| / |Vs(t)| in dB. The final gain is the median over the segment's last `tail` ns. Then
-  settle_ns = last time after EN at which the gain is more than 1 dB from final,
-  ready_ns  = first rising edge of READY after EN,
-  wake_ns   = ready_ns when READY comes at or after settle_ns; the segment's length when READY comes first or
-              never (READY promises that the gain is within 1 dB, so an early READY is a failed wake).
-gain_db is the final gain of each high-mode segment, taken after READY.
-
-Usage: python3 benches/envelope.py [TABLE]   (default: $SIGNOFF_DIR/wake.dat)
-Prints `name = value` lines; exits non-zero on a missing or garbled table or a segment it cannot judge.
-"""
+"""Wake-up figures from the tone envelope"""
 import os
 import sys
 

@@ -1,12 +1,4 @@
-"""Edwards-Sinsky stability factor from the `stability` bench's tables.
-
-Each table (ngspice wrdata, single scale, named complex vectors) holds `frequency s11 s21 s12 s22`, the
-S-parameters of one two-port (differential, 100 Ohm, or common mode, 25 Ohm) in one mode. For each frequency
-    mu = (1 - |S11|^2) / (|S22 - D * conj(S11)| + |S12 * S21|),   D = S11 S22 - S12 S21,
-and mu > 1 everywhere is unconditional stability. The figure is the least mu over the table.
-Usage: python3 benches/mu.py TABLE [TABLE ...]   (default: $SIGNOFF_DIR/stab_{high,low}_{dm,cm}.dat)
-prints `mu_min = X` once for each table, in the order given.
-"""
+"""Edwards-Sinsky stability factor"""
 import os
 import sys
 

@@ -1,13 +1,4 @@
-"""Input IP3 of the `iip3` bench from its two-tone transient table.
-
-The deck writes (ngspice wrdata, single scale, named vectors) `time vs vout`: the source EMF across the
-100 Ohm differential port (two equal tones at F1 and F2) and the differential output, sampled uniformly over a
-whole number of periods of every tone and product (the last 200 ns: a 5 MHz grid). A DFT at each frequency gives the amplitudes; the available input power of
-one tone is Vs^2 / (8 * 100 Ohm). With P1 the mean output of the two fundamentals and P3 the larger of the two
-third-order products (2F1 - F2 and 2F2 - F1, the worse side),
-    IIP3 [dBm] = Pin [dBm] + (P1 - P3) [dB] / 2.
-Usage: python3 benches/twotone.py [TABLE]   (default: $SIGNOFF_DIR/iip3.dat)
-"""
+"""Input IP3 from a two-tone transient"""
 import os
 import sys
 

@@ -1,9 +1,4 @@
-"""Reader for the tables that ngspice's `wrdata` writes with `wr_singlescale` and `wr_vecnames` set.
-
-The first line holds the vector names; a complex vector takes two columns under the same name (real,
-imaginary). Every row must be numeric and as wide as the header. Anything else raises ValueError, so a
-garbled or cut-off table can never turn into a figure.
-"""
+"""Reader of ngspice wrdata tables"""
 import os
 
 import numpy as np

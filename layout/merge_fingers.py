@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Parallel fingers of an extracted netlist merged into one device each
-
-Magic writes a multi-finger transistor as one instance a finger. Fingers of one model, length and width
-on the same gate, bulk and pair of diffusion nets become one instance with ng = N, w = N w, and the
-summed ad, as, pd, ps, which the kit's MOS wrapper passes to PSP as the device's totals. A finger drawn
-source-for-drain has its ad/as and pd/ps exchanged. Shorted dummies (all four terminals on one net) are
-dropped; every other line, capacitors included, is kept as it is.
-Usage: python3 layout/merge_fingers.py IN OUT
-"""
+"""Merge of parallel fingers in an extracted netlist"""
 import re
 import sys
 
@@ -90,7 +82,7 @@ def merge(lines):
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        print("usage: python3 layout/merge_fingers.py IN OUT", file=sys.stderr)
         return 1
     try:
         with open(argv[1]) as f:

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Write a Yosys JSON netlist of kit standard cells as a SPICE subcircuit.
-
-Each instance lists its nets in the order of the cell's .subckt line in the kit's SPICE file
-(not Liberty's pin order); the cells' VDD and VSS go to the subcircuit's supplies, constant bits
-to VDD or VSS. The subcircuit's ports are given on the command line (vector bits as NAMEi, e.g.
-CNT3) and must be exactly the module's port bits plus the two supplies.
-
-    python3 rtl/yosys2spice.py NETLIST.json KIT.spice OUT.spice --top lna_seq \
-        --ports "VDD VSS EN MODE CLK CNT3 CNT2 CNT1 CNT0 BIAS_OK FC MODE_Q READY"
-
-Anything it cannot place (unreadable JSON, an unknown cell, a pin the kit cell lacks, an input
-left open, an x or z bit, a port missing or extra) stops it with exit status 1.
-"""
+"""Yosys JSON netlist to a SPICE subcircuit"""
 import argparse
 import json
 import re

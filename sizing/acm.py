@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""ACM sizing of the Cerulean-wake LNA core (architecture.md, "Sizing method", steps 1-5).
-
-Usage (from the repository root):
-  python3 sizing/acm.py                      # read sizing/acm_params.txt, print the sizing table
-  python3 sizing/acm.py --params FILE        # another parameter file
-  python3 sizing/acm.py --characterise       # run ngspice on sizing/characterise.sp (tt) and
-                                             # rewrite sizing/acm_params.txt from its output
-
-Model (ACM, all regions, saturation; Cunha, Schneider and Galup-Montoro, "An MOS transistor model
-for analog circuit design", IEEE JSSC 1998):
-  i_f = ID / (I_SQ * W / L),  q_s = sqrt(1 + i_f) - 1
-  gm/ID = 2 / (n * phi_t * (1 + sqrt(1 + i_f)))
-  Cgs_int = W * coxl * 2 q_s (q_s + 3) / (3 (q_s + 2)^2)       (ACM source transcapacitance)
-  S_id = 4 k T * n * gm * (2 q_s + 3) / (3 (q_s + 2)) * k_noise   (ACM channel noise, fitted excess)
-  fT = gm / (2 pi (Cgs_int + W (cgso + cgdo)))                      (charges plus overlap)
-coxl (Cox' times the effective length, per metre of width) is fitted to the kit model's intrinsic
-Cgs over 1 <= i_f <= 30; cgso, cgdo, cgbo, cjd and k_noise are the kit model's values there.
-Plain python3 + numpy.
-"""
+"""ACM sizing of the LNA core"""
 import argparse
 import math
 import os
@@ -27,6 +9,9 @@ import sys
 import tempfile
 
 import numpy as np
+
+# Model: Cunha, Schneider and Galup-Montoro, "An MOS transistor model for analog circuit design",
+# IEEE JSSC, 1998 (all regions, saturation)
 
 K_B = 1.380649e-23
 Q_E = 1.602176634e-19

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Mismatch statistics
-
-Reads the values.csv that `signoff run` writes (row, where, value, unit, netlist) and the configuration's
-rows, and prints a Markdown table of each sampled row: samples, least, greatest, mean, sigma, limits, and
-how many samples miss them. Rows with no samples, a garbled line or a missing file stop it with exit 1.
-Usage: python3 sweeps/mcstats.py VALUES_CSV CONFIG_TOML
-"""
+"""Mismatch statistics"""
 import csv
 import math
 import sys
@@ -69,7 +63,7 @@ def table(samples, rows):
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        print("usage: python3 sweeps/mcstats.py VALUES_CSV CONFIG_TOML", file=sys.stderr)
         return 1
     try:
         samples = read_samples(argv[1])

@@ -59,11 +59,11 @@ def spans(wakes, counts=COUNTS, modes=MODES, phases=PHASES):
 
 
 def markdown(rows, failures, params_origin, phases=PHASES):
-    lines = ["Written by `make model-sweep` (`python3 sweeps/model_sweep.py`). The figures come from the "
+    lines = ["# Wake-up over CNT, mode and EN phase",
+             "",
+             "Written by `make model-sweep` (`python3 sweeps/model_sweep.py`). The figures come from the "
              "model, model/lna_model.sv with model/lna_model_tt.params, run with the sequencer's RTL in "
              "Icarus.",
-             "",
-             "# Wake-up over CNT, mode and EN phase",
              "",
              f"The parameter file's first line is `{params_origin}`.",
              "",

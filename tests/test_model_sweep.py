@@ -27,8 +27,9 @@ def test_known_spans_both_orders():
 def test_table_rows():
     rows = model_sweep.spans(model_sweep.read_wakes(small_text()), counts=range(2), phases=2)
     table = model_sweep.markdown(rows, 1, "# written by a test", phases=2)
-    assert table.startswith("Written by `make model-sweep`")
-    assert "model/lna_model_tt.params" in table.splitlines()[0]
+    assert table.startswith("# Wake-up over CNT, mode and EN phase")
+    assert "Written by `make model-sweep`" in table
+    assert "model/lna_model_tt.params" in table.splitlines()[2]
     assert "| 0 | low | 120.0 | 150.0 | 105.0 | 125.0 | -5.0 | 1 |" in table
     assert "| 1 | high | 200.0 | 210.0 | not reached | not reached | | |" in table
     assert "counted 1 failures" in table

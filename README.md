@@ -36,7 +36,7 @@ is simulated as a transient of the whole circuit, transistors and sequencer toge
 | EN | in | 1 = on; 0 = power-down, at once and asynchronously; also the sequencer's reset and clock gate |
 | MODE | in | 1 = high sensitivity, 0 = low power (one third of the high-mode current); applied through the sequencer |
 | CLK | in | bench clock, 32 MHz; must run while EN = 1 |
-| CNT[3:0] | in | fast-charge hold, in CLK cycles after the bias is up (0 means 1); use 4 or more: at 2 the hold ends before VB has settled in low mode at ss_cold |
+| CNT[3:0] | in | fast-charge hold, in CLK cycles after the bias is up; values below 4 count 4, the least that lets VB settle in low mode at ss_cold |
 | READY | out | 1 one CLK cycle after the hold has ended (FC falls) after EN rose or MODE changed: the gain is then within 1 dB. After a MODE change READY stays 1 for up to three CLK cycles before it falls (two synchroniser stages and the load): ignore READY for three CLK cycles after changing MODE, and hold MODE until READY has risen again |
 
 ## Results (extracted leaves, kit models, ngspice)

@@ -41,7 +41,7 @@ One side of the pair; the other mirrors it.
 | EN | in | 1 = on; 0 = power-down at once, asynchronous; also resets the sequencer and gates its clock |
 | MODE | in | 1 = high sensitivity, 0 = low power; applied through the sequencer |
 | CLK | in | 32 MHz; must run while EN = 1 |
-| CNT[3:0] | in | fast-charge hold in CLK cycles after the bias is up (0 means 1); set 4 or more |
+| CNT[3:0] | in | fast-charge hold in CLK cycles after the bias is up; values below 4 count 4 |
 | READY | out | 1 when the gain is within 1 dB of its final value, one CLK cycle after the hold ends |
 
 ## Modes
@@ -73,9 +73,9 @@ switches and clears READY; the count then restarts and READY rises again as afte
 for up to three CLK cycles after MODE changes, with the old mode's gain: ignore READY for three CLK cycles
 after changing MODE, and hold MODE until READY has risen again. EN low resets everything at once.
 
-The hold must outlast the slew of VB with both gates tied to it. With CNT = 2 the switches opened at ss_cold
-in low mode while VB was still rising, and the gates then recovered through Rb for about 300 ns
-(doc/notes.md); CNT = 4 passes at every corner. CNT = 3 was not run.
+The hold must outlast the slew of VB with both gates tied to it. With a hold of 2 the switches opened at
+ss_cold in low mode while VB was still rising, and the gates then recovered through Rb for about 300 ns
+(doc/notes.md), so the sequencer counts at least 4 cycles whatever CNT says. A hold of 3 was not run.
 
 ## Results
 
@@ -123,7 +123,7 @@ Layouts of the four leaves (`make layout-png`):
   a lossless common mode was not simulated.
 - **CLK.** 32 MHz with real edges; it must run while EN = 1. Timing of the sequencer is closed at the kit's
   slow and fast corners with a 5% derate (`make flow`).
-- **CNT.** 4 or more. The wake-up time grows by 31.25 ns for each count.
+- **CNT.** Values below 4 count 4. The wake-up time grows by 31.25 ns for each count above 4.
 - **Supply ramp.** READY was seen rising before the supply had reached 90% of its value in a run of
   benches/supply_ramp.sp without the tone; a ramp with the tone has not run to completion. Hold EN low until
   the supply is up.

@@ -76,6 +76,13 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   3 mV of VB, and the gain is within 1 dB at 190 ns (READY 218 ns). The mirror units are not switched on
   during FC: the gates would keep the high-mode VB when the hold ends in low mode.
 
+- **READY before the gain at CNT 0 and 1** (`seq` bench around the model at tt, low mode, EN in the second
+  half of a CLK cycle: 5 failures; `make model-sweep` before the fix: 22 of 1024 wakes). Cause: the hold
+  max(CNT, 1) let the switches open 67-77 ns after EN, with the low-mode gate still slewing at 7.3 mV/ns.
+  Fix: the hold counts max(CNT, 4) (rtl/lna_seq.sv), the count that the transistors need at ss_cold; a
+  user's small CNT can no longer make READY promise a gain that is not there.
+- **The model's bench ran 3.7 min** because each 0.25 ns step looked its parameters up by name. Fix: the
+  step constants are read once; the `seq` bench runs in 7 s.
 - **READY x in Icarus at start**: an edge-triggered reset misses a reset input that simply starts at 0. Fix:
   the bench drives EN and BIAS_OK from x to 0 at 0.5 ns; in d_cosim the outputs read 0 from t = 0 with EN low.
 - **A d_cosim image that cannot be opened only warns** ("mismatched input counts") and holds the outputs at 0.
