@@ -13,7 +13,7 @@ PEX       := $(patsubst %,build/pex/%.spice,$(LEAVES))
 
 SEQ_PORTS := VDD VSS EN MODE CLK CNT3 CNT2 CNT1 CNT0 BIAS_OK FC MODE_Q READY
 
-.PHONY: all layout pex layout-png crossings mc flow model-params model-sweep test test-rtl test-cosim test-py sizing wake signoff clean
+.PHONY: all layout pex layout-png crossings mc flow model-params model-sweep supply-ramp supply-ramp-doc test test-rtl test-cosim test-py sizing wake signoff clean
 
 # Build everything
 all: build/rtl/lna_seq.vvp build/rtl/lna_seq_gates.spice layout pex
@@ -121,3 +121,17 @@ model-params: all
 # Wake-up table from the model with the sequencer's RTL (outside CI)
 model-sweep:
 	$(PYTHON) sweeps/model_sweep.py
+
+# Power-up from a supply ramp with the gate-level sequencer (outside CI: about 40 min at tt)
+supply-ramp: all
+	signoff sim sweeps/supply_ramp.toml supply_ramp --corner tt --out build/supply_ramp
+	$(MAKE) supply-ramp-doc
+
+supply-ramp-doc:
+	{ echo "# Power-up from a supply ramp"; echo; \
+	  echo "Written by \`make supply-ramp\` (\`signoff sim sweeps/supply_ramp.toml supply_ramp --corner tt\`), on the extracted leaves,"; \
+	  echo "from build/supply_ramp/spec/supply_ramp/tt/post.log. The supply ramps from 0 V to 1.2 V in 1 us with EN and MODE"; \
+	  echo "tied to it, CNT = 4, the gate-level sequencer; the tone and the table start at 870 ns, the supply's"; \
+	  echo "90% point is at 900 ns, and every time is counted from there."; echo; \
+	  echo '```'; cat build/supply_ramp/spec/supply_ramp/tt/post.log; echo '```'; } > doc/supply_ramp.md
+
