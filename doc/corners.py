@@ -1,34 +1,14 @@
 #!/usr/bin/env python3
 """Corner table of a sign-off run"""
-import csv
 import math
 import os
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from sweeps.mcstats import read_values  # noqa: E402
+
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
-
-
-# Read the values that `signoff run` writes, corners only
-def read_values(path):
-    values = {}
-    with open(path, newline="") as f:
-        reader = csv.reader(f)
-        header = next(reader, None)
-        if header is None or header[:3] != ["row", "where", "value"]:
-            raise ValueError(f"{path}: header {header} is not row,where,value,...")
-        for n, line in enumerate(reader, start=2):
-            if len(line) != len(header):
-                raise ValueError(f"{path}:{n}: {len(line)} fields, header has {len(header)}")
-            row, where, value = line[:3]
-            try:
-                x = float(value)
-            except ValueError:
-                raise ValueError(f"{path}:{n}: value {value!r} is not a number") from None
-            if not math.isfinite(x):
-                raise ValueError(f"{path}:{n}: value {value!r} is not finite")
-            values.setdefault(row, {}).setdefault(where, []).append(x)
-    return values
 
 
 # Read the rows of a configuration and its included files

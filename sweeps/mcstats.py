@@ -6,9 +6,9 @@ import sys
 import tomllib
 
 
-def read_samples(path):
-    """{row: [value, ...]} over the lines whose 'where' names a sample."""
-    samples = {}
+def read_values(path):
+    """{row: {where: [value, ...]}} from the values.csv that `signoff run` writes."""
+    values = {}
     with open(path, newline="") as f:
         reader = csv.reader(f)
         header = next(reader, None)
@@ -18,15 +18,23 @@ def read_samples(path):
             if len(line) != len(header):
                 raise ValueError(f"{path}:{n}: {len(line)} fields, header has {len(header)}")
             row, where, value = line[:3]
-            if "sample" not in where:
-                continue
             try:
                 x = float(value)
             except ValueError:
                 raise ValueError(f"{path}:{n}: value {value!r} is not a number") from None
             if not math.isfinite(x):
                 raise ValueError(f"{path}:{n}: value {value!r} is not finite")
-            samples.setdefault(row, []).append(x)
+            values.setdefault(row, {}).setdefault(where, []).append(x)
+    return values
+
+
+def read_samples(path):
+    """{row: [value, ...]} over the lines whose 'where' names a sample."""
+    samples = {}
+    for row, places in read_values(path).items():
+        for where, found in places.items():
+            if "sample" in where:
+                samples.setdefault(row, []).extend(found)
     return samples
 
 

@@ -66,15 +66,18 @@ made before the blocks were drawn.
 
 ## Commands
 
-- The main job, the wake-up transient of the whole circuit at tt (transistors with the sequencer's RTL in
-  d_cosim): `make wake` (= `make && signoff sim signoff/lna.toml wake --corner tt`).
-- `make` builds the sequencer's views, the four leaf layouts (`make layout`, build/gds) and their
-  extraction with parallel fingers merged (`make pex`, build/pex), which both configurations simulate.
-- The tests: `make test` (pytest, the sequencer's Icarus smoke bench, the d_cosim smoke deck).
-- CI (`.ci/run`) runs the test command: `make && make test`, then `signoff run` on `signoff/lna.toml`
-  (every row, whole circuit) and `signoff/lna_drawn.toml` (DRC, LVS and one row on each drawn leaf), then
-  prints `signoff/pending`.
-- Outside CI: `make crossings` (doc/crossings.md), `make mc` (doc/mc.md), `make layout-png` (doc/layout_*.png).
+- `make wake`: the main job, the wake-up transient of the whole circuit at tt (transistors with the
+  sequencer's RTL in d_cosim).
+- `make`: the sequencer's views, the four leaf layouts (build/gds) and their extraction with parallel
+  fingers merged (build/pex), which the configurations simulate.
+- `make test`: pytest, the sequencer's Icarus smoke bench and the d_cosim smoke deck.
+- CI (`.ci/run`) runs `make && make test`, then `signoff run` on `signoff/lna.toml` (every row on the whole
+  circuit, the model, the sequencer's benches and flow, the planted faults) and `signoff/lna_drawn.toml`
+  (DRC, LVS and one row on each drawn leaf), and prints `signoff/pending`.
+- Outside CI, each writing its table in doc/: `make crossings`, `make mc`, `make model-sweep`,
+  `make supply-ramp`, `make layout-png`; `make flow` runs the stock OpenROAD flow alone,
+  `make model-params` rewrites model/lna_model_tt.params, and `python3 doc/plots.py RUN LABEL` draws the
+  datasheet's curves from a run folder.
 
 ## Tools it needs
 
@@ -86,8 +89,9 @@ pending list `signoff/pending`, which CI prints.
 ## Layout of the repository
 
 `cells/` one block a file · `benches/` ngspice decks and their measurement scripts · `layout/` the layout
-script (`draw.py`, one file a leaf, `kit.py`), the finger merge and the PNG writer · `rtl/` the sequencer
-and its synthesis · `sizing/` the ACM script · `sweeps/` crossings and mismatch configurations ·
+script (`draw.py`, one file a leaf, `kit.py`), the finger merge and the PNG writer · `rtl/` the sequencer,
+its synthesis and its Icarus benches' runner · `model/` the real-number model and its bench · `flow/` the stock
+OpenROAD flow · `sizing/` the ACM script · `sweeps/` crossings, mismatch, model-sweep and supply-ramp runs ·
 `signoff/` the configurations, the locked limits' copies, the pending list · `tests/` pytest, the Icarus
 bench, `tests/cases/` inputs written here, `tests/faults/` planted faults · `doc/` design notes, the review
-table, the sweeps' tables, plots and layout pictures.
+table, the datasheet, the sweeps' tables, plots and layout pictures.
