@@ -40,7 +40,7 @@ def table(values, rows):
         cells = []
         for corner in CORNERS:
             found = values[spec["name"]].get(corner)
-            cells.append(f"{worst(found, low, high):.4g}" if found else "")
+            cells.append(f"{worst(found, low, high):.5g}" if found else "")
         lines.append(f"| {spec['name']} | {limit} {unit} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 

@@ -40,7 +40,7 @@ def sparams(run, label, out):
         ax.plot(f, np.real(t["s21"]), "C0" + style, label=f"S21, {mode} mode")
         ax.plot(f, np.real(t["s11"]), "C3" + style, label=f"S11, {mode} mode")
     ax.set_ylim(-25, 20)
-    finish(fig, ax, "frequency (GHz)", "dB", f"lna_rf S-parameters: {SOURCE} ({label})", out,
+    finish(fig, ax, "frequency (GHz)", "dB", f"lna_rf S-parameters\n{SOURCE}, {label}", out,
            "center right")
 
 
@@ -52,7 +52,7 @@ def noise(run, label, out):
         ax.plot(np.real(t["frequency"]) / 1e9, np.real(t["nf"]), "C2" + style, label=f"NF, {mode} mode")
     ax.axvspan(2.40, 2.48, color="0.9")
     ax.set_ylim(0, 4)
-    finish(fig, ax, "frequency (GHz)", "NF (dB)", f"lna_rf noise figure, .noise: {SOURCE} ({label})", out)
+    finish(fig, ax, "frequency (GHz)", "NF (dB)", f"lna_rf noise figure (.noise)\n{SOURCE}, {label}", out)
 
 
 # Gain at 2.44 GHz after EN, four wake-ups
@@ -75,7 +75,7 @@ def wake(run, label, out):
             ax.axvline((up[0] - t_on) * 1e9, color=f"C{k}", ls=":", lw=1)
     ax.set_ylim(-10, 20)
     finish(fig, ax, "time after EN rises (ns); dotted: READY", "gain at 2.44 GHz (dB)",
-           f"lna_top wake-up, CNT = 2: {SOURCE} ({label})", out)
+           f"lna_top wake-up, CNT = 4\n{SOURCE}, {label}", out)
 
 
 def main(argv):

@@ -79,7 +79,59 @@ ss_cold in low mode while VB was still rising, and the gates then recovered thro
 
 ## Results
 
-RESULTS
+From the clean-clone `.ci/run` of commit 9db0a42 (`signoff run signoff/lna.toml` and
+`signoff/lna_drawn.toml`, both SIGNOFF PASS), extracted layout. Each cell is the worst value at that corner
+(a row printed per mode or per wake-up gives its worst); the table is written by
+`python3 doc/corners.py build/signoff/NAME/spec/values.csv signoff/NAME.toml`. The model rows come from the
+model, the seq and flow rows from the RTL and the routed sequencer; iip3_high and s11_stretch are stretch
+rows, ka_* known-answer decks. Corners: tt 1.20 V 27 °C; ss_hot 1.14 V 85 °C and ss_cold 1.14 V −40 °C with
+worst-case passives; ff_hot 1.26 V 85 °C and ff_cold 1.26 V −40 °C with best-case passives.
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| s21_high | >= 10.0 dB | 15.206 | 14.963 | 13.753 | 15.549 | 14.201 |
+| nf_high | <= 4.0 dB | 1.5206 | 1.7521 | 1.3892 | 1.6232 | 1.2471 |
+| s11 | <= -8.0 dB | -12.938 | -14.157 | -13.564 | -12.858 | -12.487 |
+| s21_low | >= 6.0 dB | 10.438 | 10.479 | 8.5939 | 11.118 | 9.2098 |
+| stability | >= 1.0  | 1.0003 | 1.0004 | 1.0004 | 1.0003 | 1.0003 |
+| power_high | <= 10.0 mW | 7.3099 |  |  |  |  |
+| mode_ratio | 0.3 to 0.37  | 0.33668 | 0.33348 | 0.34475 | 0.33309 | 0.34025 |
+| pd_current | <= 2.0 uA | 0.019979 | 0.021241 | 0.002455 | 0.8034 | 0.032523 |
+| wake | <= 500.0 ns | 220.01 | 220.01 | 220.01 | 220.02 | 220.01 |
+| startup | <= 300.0 ns | 29.462 | 36.704 | 35.316 | 29.05 | 28.986 |
+| function_tt | >= 10.0 dB | 15.379 |  |  |  |  |
+| function | >= 10.0 dB | 15.379 | 15.204 | 13.937 | 15.977 | 14.713 |
+| model_s21 | <= 1.0 dB | 0.088 | 0.099 | 0.096 | 0.072 | 0.075 |
+| seq_bench | <= 0  | 0 |  |  |  |  |
+| seq_reset | <= 0  | 0 |  |  |  |  |
+| flow_setup | >= 0.0 ns | 23.404 |  |  |  |  |
+| flow_hold | >= 0.0 ns | 0.103 |  |  |  |  |
+| flow_route | <= 0  | 0 |  |  |  |  |
+| iip3_high | >= -10.0 dBm | -0.09 |  |  |  |  |
+| s11_stretch | <= -10.0 dB | -12.938 | -14.157 | -13.564 | -12.858 | -12.487 |
+| ka_r100_s11 | <= -40.0 dB | -240 | -240 | -240 | -240 | -240 |
+| ka_pad_s21 | -3.05 to -2.95 dB | -3.0001 | -3.0001 | -3.0001 | -3.0001 | -3.0001 |
+| ka_pad_nf | 2.95 to 3.05 dB | 3.0001 | 3.0001 | 3.0001 | 3.0001 | 3.0001 |
+| fc_ron | <= 1000.0 ohm | 86.823 | 227.63 | 574.78 | 38.44 | 43.825 |
+| mode_change | <= 500.0 ns | 230.27 | 230.26 | 230.27 | 230.26 | 230.27 |
+| model_power_high | <= 10.0 mW | 7.317 |  |  |  |  |
+
+Mismatch in the same run (10 fixed-seed samples at tt): high-mode S21 14.82–15.41 dB, mode ratio
+0.327–0.342. The planted faults (replica finger width, start-up branch open, the model's power, the count
+compare) each failed their row.
+
+The drawn leaves alone (`signoff/lna_drawn.toml`: DRC 0, LVS match for the four cells):
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| core_s21_high | >= 10.0 dB | 15.206 | 14.963 | 13.753 | 15.549 | 14.201 |
+| gate_network_nf | <= 4.0 dB | 1.5206 | 1.7521 | 1.3892 | 1.6232 | 1.2471 |
+| mirror_startup | <= 300.0 ns | 29.238 | 36.776 | 35.003 | 29.065 | 28.949 |
+| power_down_current | <= 2.0 uA | 0.0032414 | 0.0086873 | 8.1801e-05 | 0.12593 | 0.0018857 |
+
+Supply current in the same run (`current`, extracted layout): high mode 6.09 mA at tt, 3.46 mA at ss_cold,
+9.75 mA at ff_hot; low mode 2.05, 1.19 and 3.25 mA; power-down 0.80 µA at ff_hot. NF in low mode (printed,
+no row) is 2.18 dB at tt and 2.50 dB at ss_hot.
 
 ## Mismatch and range crossings
 
@@ -94,11 +146,28 @@ dB, μ ≥ 1.0003, start-up ≤ 66.3 ns, bias-path power-down current ≤ 0.12 �
 
 ## The model beside the transistors
 
-MODEL
+The model (model/lna_model.sv) takes its parameters from block runs of the extracted leaves at each corner
+(`model` bench: the core's Y matrix at each mode's bias, the tap, the currents and the start-up) and is
+compared with the transistors' S21 at 2.44 GHz from the same command. Same CI run:
+
+| corner | S21 high, model / transistors (dB) | S21 low, model / transistors (dB) | NF high, model (dB) | high-mode current, model (mA) | wake, model (ns) |
+|---|---|---|---|---|---|
+| tt | 15.47 / 15.39 | 10.87 / 10.78 | 1.98 | 6.10 | 218 |
+| ss_hot | 15.39 / 15.29 | 10.85 / 10.75 | 2.35 | 6.41 | 218 |
+| ss_cold | 14.15 / 14.05 | 8.95 / 8.86 | 1.83 | 3.47 | 218 |
+| ff_hot | 15.99 / 15.94 | 11.73 / 11.66 | 2.07 | 9.77 | 218 |
+| ff_cold | 14.72 / 14.66 | 9.86 / 9.79 | 1.60 | 5.49 | 218 |
+
+The S21 error is at most 0.10 dB (row model_s21, limit 1 dB). The model's noise figure follows the sizing
+script's formula and reads 0.35–0.6 dB above the transistors' .noise (1.25–1.75 dB); no row compares it.
+Its currents agree with the `current` bench within 0.6%. Over every CNT, both modes and 32 phases of EN
+against the clock, the model with the sequencer's RTL never lets READY rise before the gain is within 1 dB
+(`make model-sweep`, doc/model_sweep.md).
 
 ## Curves
 
-From the tt runs of the same CI run (extracted layout), drawn by `python3 doc/plots.py RUN LABEL`:
+From the tt runs of the same CI run (extracted layout), drawn by
+`python3 doc/plots.py build/signoff/lna "CI run of 9db0a42"`:
 
 ![S21 and S11 in band](sparams.png)
 
