@@ -41,28 +41,33 @@ is simulated as a transient of the whole circuit, transistors and sequencer toge
 
 ## Results (extracted leaves, kit models, ngspice)
 
-The four leaf blocks are drawn (`layout/`, doc/layout_*.png) and every figure below is simulated with them
-extracted by signoff (Magic, capacitance) and their parallel fingers merged (`make pex`); the passives and
-the wiring between blocks stay schematic. Worst figure over the five locked corners unless the row says tt.
+Worst figure over the five locked corners, from the clean-clone `.ci/run` of commit 9db0a42, where
+`signoff run` ended SIGNOFF PASS for both configurations. The four leaf blocks are drawn (`layout/`,
+doc/layout_*.png) and simulated as signoff extracts them (Magic, capacitance) with their parallel fingers
+merged (`make pex`); the passives and the wiring between blocks stay schematic. Every row at every corner,
+the model beside the transistors and the curves are in the datasheet, doc/datasheet.md.
 
-| figure | limit | worst | where | run |
-|---|---|---|---|---|
-| high-mode S21, least in 2.40–2.48 GHz | ≥ 10 dB | 13.75 dB | ss_cold | `signoff sim signoff/lna.toml sparam --corner C`, each corner |
-| low-mode S21, least in band | ≥ 6 dB | 8.59 dB | ss_cold | same |
-| S11, greatest in band, either mode | ≤ −8 dB | −12.5 dB | ff_cold | same |
-| high-mode NF at 2.44 GHz | ≤ 4 dB | 1.75 dB | ss_hot | `signoff sim signoff/lna.toml noise --corner C` |
-| least μ, differential and common-mode two-ports, 0.1–40 GHz, package on RF pins, VDD and VSS | ≥ 1 | 1.0003 | tt, ff | `signoff sim signoff/lna.toml stability --corner C` |
-| high-mode supply power | ≤ 10 mW at tt | 7.31 mW | tt | `current` in the clean-clone `.ci/run` of commit e1bee79 |
-| mode current ratio | 0.30–0.37 | 0.334–0.348 | ss_cold | same |
-| power-down current | ≤ 2 µA | 0.80 µA | ff_hot | same |
-| bias start-up, from power-down and from a supply ramp | ≤ 300 ns | 36.8 ns | ss_hot | `signoff run signoff/lna_drawn.toml` (SIGNOFF PASS) |
-| bias path power-down current, power_down extracted | ≤ 2 µA | 0.13 µA | ff_hot | same |
-| wake-up, EN to S21 within 1 dB and READY | ≤ 500 ns | 155.5 ns, but 560 ns (a failed wake) once at ss_cold: pending | ss_cold | `wake` in the clean-clone `.ci/run` of commit e1bee79 |
+| figure | limit | worst | where |
+|---|---|---|---|
+| high-mode S21, least in 2.40–2.48 GHz | ≥ 10 dB | 13.75 dB | ss_cold |
+| low-mode S21, least in band | ≥ 6 dB | 8.59 dB | ss_cold |
+| S11, greatest in band, either mode | ≤ −8 dB | −12.49 dB | ff_cold |
+| high-mode NF at 2.44 GHz (.noise) | ≤ 4 dB | 1.75 dB | ss_hot |
+| least μ, differential and common-mode two-ports, 0.1–40 GHz, with the package | ≥ 1 | 1.0003 | tt |
+| high-mode supply power | ≤ 10 mW at tt | 7.31 mW | tt |
+| mode current ratio, corners and 10 mismatch samples | 0.30–0.37 | 0.327–0.345 | tt sample, ss_cold |
+| power-down current | ≤ 2 µA | 0.80 µA | ff_hot |
+| wake-up, EN to S21 within 1 dB and READY | ≤ 500 ns | 220 ns | every corner |
+| MODE change to READY with the new gain | ≤ 500 ns | 230 ns | every corner |
+| bias start-up | ≤ 300 ns | 36.7 ns | ss_hot |
+| model S21 against the transistors | ≤ 1 dB | 0.10 dB | ss_hot |
+| sequencer bench failures, reset unknowns | 0 | 0, 0 | RTL |
+| routed sequencer: setup, hold slack (5% derate), violations | ≥ 0, ≥ 0, 0 | 23.4 ns, 0.10 ns, 0 | slow, fast |
 
-At the specification's range crossings (`make crossings`, doc/crossings.md) two rows miss at ff, −40 C,
-1.26 V with worst-case passives: low-mode S21 5.24 dB and S11 −7.49 dB. They are on the pending list.
-The plots doc/sparams.png and doc/wake.png are from the schematic run of commit 363a156 (`doc/plots.py`),
-made before the blocks were drawn.
+Outside CI: every range crossing is met (`make crossings`, doc/crossings.md), 100 mismatch samples at tt miss
+nothing (`make mc`, doc/mc.md), and the model with the sequencer's RTL never raises READY early over every
+CNT, mode and EN phase (`make model-sweep`, doc/model_sweep.md). The supply-ramp run is recorded in
+doc/supply_ramp.md; what it does not show stays on `signoff/pending`.
 
 ## Commands
 
