@@ -53,7 +53,7 @@ the model beside the transistors and the curves are in the datasheet, doc/datash
 | low-mode S21, least in band | ≥ 6 dB | 8.59 dB | ss_cold |
 | S11, greatest in band, either mode | ≤ −8 dB | −12.49 dB | ff_cold |
 | high-mode NF at 2.44 GHz (.noise) | ≤ 4 dB | 1.75 dB | ss_hot |
-| least μ, differential and common-mode two-ports, 0.1–40 GHz, with the package | ≥ 1 | 1.0003 | tt |
+| least μ, differential and common-mode two-ports, 0.1–40 GHz, with the package | ≥ 1 | 1.0003 | tt, ff_hot, ff_cold |
 | high-mode supply power | ≤ 10 mW at tt | 7.31 mW | tt |
 | mode current ratio, corners and 10 mismatch samples | 0.30–0.37 | 0.327–0.345 | tt sample, ss_cold |
 | power-down current | ≤ 2 µA | 0.80 µA | ff_hot |
