@@ -1,4 +1,5 @@
 * Bench ports and package
+
 * The port halves sit at 290 K through temp=-10.15: ngspice 45 takes a resistor's instance temp in its
 * noise as an offset from tnom (27 C).
 .subckt rfport E P N noisy=1

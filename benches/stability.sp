@@ -1,4 +1,4 @@
-* stability: differential and common-mode two-ports of lna_rf
+* Stability of lna_rf, differential and common mode
 .include $ROOT/benches/rf_harness.spice
 Vs VS 0 dc 0 ac 1
 Vo VO 0 dc 0 ac 0

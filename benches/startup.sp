@@ -1,4 +1,4 @@
-* startup: bias start-up from power-down and from a supply ramp
+* Bias start-up
 .include sg13g2_stdcell.spice
 
 * ---------------- case a: EN rising from the forced zero-current state ----------------

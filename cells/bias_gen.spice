@@ -1,4 +1,5 @@
 * Bias generator
+
 * EN = 0 opens the start-up; with power_down forcing PGATE = VDD, NGATE = VSS and VB = VSS (the
 * zero-current state) only leakage flows. FC and ENB have no device here: the interface carries them.
 .subckt bias_gen VDD VSS EN ENB MODE_Q FC VB BIAS_OK PGATE NGATE VCAS

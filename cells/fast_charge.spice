@@ -1,4 +1,5 @@
 * Gate-bias resistors and fast-charge switches
+
 * VDD has no device here: the interface carries it.
 .subckt fast_charge VB GP GN FC FCB VSS VDD
 

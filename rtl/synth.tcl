@@ -1,6 +1,4 @@
-# Yosys script (yosys -c rtl/synth.tcl): lna_seq onto the SG13G2 standard cells, typical Liberty.
-# Environment: PDK_ROOT (kit), OUT (output folder, default build/rtl). Writes $OUT/lna_seq_gates.json
-# (read by rtl/yosys2spice.py) and $OUT/lna_seq_gates.v.
+# Synthesis of lna_seq onto the kit cells
 yosys -import
 
 set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib

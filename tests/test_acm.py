@@ -1,4 +1,4 @@
-"""Known-answer tests of the ACM sizing script (sizing/acm.py)."""
+"""ACM sizing tests"""
 import math
 import os
 import subprocess

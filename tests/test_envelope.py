@@ -1,4 +1,4 @@
-"""Known-answer tests of benches/envelope.py (the wake bench's measurement)."""
+"""Wake envelope tests"""
 import numpy as np
 import pytest
 

@@ -1,4 +1,4 @@
-"""Tests of sweeps/mcstats.py"""
+"""Mismatch statistics tests"""
 import os
 
 import pytest

@@ -1,4 +1,4 @@
-"""Tests of layout/merge_fingers.py"""
+"""Finger merge tests"""
 import os
 
 import pytest

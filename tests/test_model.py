@@ -1,4 +1,4 @@
-"""Known-answer tests of the LNA model (model/lna_model.sv) in Icarus."""
+"""Model tests in Icarus"""
 import math
 import os
 import shutil

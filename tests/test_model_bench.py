@@ -1,4 +1,4 @@
-"""Tests of the model bench's parsing and parameter arithmetic (model/model_bench.py)."""
+"""Model bench tests"""
 import math
 import os
 

@@ -1,4 +1,4 @@
-"""Tests of sweeps/model_sweep.py"""
+"""Model sweep tests"""
 import os
 
 import pytest

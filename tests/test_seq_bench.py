@@ -1,4 +1,4 @@
-"""Tests of rtl/seq_bench.py"""
+"""Sequencer bench runner tests"""
 import sys
 from pathlib import Path
 

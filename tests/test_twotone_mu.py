@@ -1,4 +1,4 @@
-"""Known-answer tests of benches/twotone.py (IIP3) and benches/mu.py (stability factor)."""
+"""IIP3 and stability factor tests"""
 import numpy as np
 import pytest
 

@@ -1,4 +1,4 @@
-"""Tests of rtl/yosys2spice.py (Yosys JSON -> SPICE with the kit's subcircuit pin order)."""
+"""Gate netlist writer tests"""
 import copy
 import json
 import os

@@ -96,6 +96,26 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   560 ns). The saved-node run above traced it: the gates recovering through Rb after the switches opened
   on a VB that was still moving. CNT = 4 removes it (8.67-8.80 dB from 200 to 540 ns, low mode).
 
+## Model
+
+- **The textbook input network read up to 0.8 dB off** (`model` bench, -0.46 dB at tt high mode to +0.81 dB
+  at ss_cold low mode, against a 1 dB row). Cause: most of Im Y11 does not reach the source (Miller Cgd,
+  Cgb, the switch), and the loaded drain adds Miller charge through the cascode. Fix: the model solves the
+  core's measured gate-source-drain Y matrix with the port network, Ls and the tap; the error is at most
+  0.10 dB at every corner, and it reduces to Gm = wT / (2 w0 Rs) for an ideal device (tests/test_model.py).
+- **A node named GND in a block deck** is ngspice's ground. Fix: renamed.
+- **The square-law gm slope was 2.5-4 times below the simulated one.** Fix: the slope is measured 10 mV below
+  the bias in the block run.
+
+## Flow
+
+- **PDN-0185 at 30% utilisation**: the 52.9 um core was too narrow for the stock grid's TopMetal2 straps.
+  Fix: 15% utilisation (about 78 x 76 um).
+- **18 hold buffers for 11 flip-flops**: the 0.25 ns clock uncertainty applied to hold as well. Fix: 0.25 ns
+  on setup, 0.05 ns on hold (jitter does not enter a same-edge check): 2 delay cells, fast hold slack 0.10 ns.
+- **The platform reads the synthesis clock period from the SDC's `-period` literal**; a Tcl variable there
+  would have read as 0. Fix: the period is given in flow/config.mk.
+
 ## Package and common mode (R11)
 
 - **Common mode unstable with the supply bondwires.** With 1 nH and 0.2 Ohm in VDD and in VSS, `stability`
