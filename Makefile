@@ -21,8 +21,11 @@ all: build/rtl/lna_seq.vvp build/rtl/lna_seq_gates.spice layout pex
 # Leaf layouts from the kit's PCells
 layout: $(GDS)
 
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder, so
+# draws that run at once (fault builds) each take a folder of their own.
 build/gds/%.gds: layout/%.py layout/kit.py layout/draw.py
-	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT_PYTHON) layout/draw.py build/gds $*
+	tmp=$$(mktemp -d) && PDK_ROOT=$(PDK_ROOT) TMPDIR=$$tmp $(KLAYOUT_PYTHON) layout/draw.py build/gds $*; \
+	  status=$$?; rm -rf $$tmp; exit $$status
 
 # Extracted leaves for simulation: one instance a finger slowed the transients about twentyfold
 pex: $(PEX)
@@ -131,7 +134,10 @@ supply-ramp-doc:
 	{ echo "# Power-up from a supply ramp"; echo; \
 	  echo "Written by \`make supply-ramp\` (\`signoff sim sweeps/supply_ramp.toml supply_ramp --corner tt\`), on the extracted leaves,"; \
 	  echo "from build/supply_ramp/spec/supply_ramp/tt/post.log. The supply ramps from 0 V to 1.2 V in 1 us with EN and MODE"; \
-	  echo "tied to it, CNT = 4, the gate-level sequencer; the tone and the table start at 870 ns, the supply's"; \
-	  echo "90% point is at 900 ns, and every time is counted from there."; echo; \
-	  echo '```'; cat build/supply_ramp/spec/supply_ramp/tt/post.log; echo '```'; } > doc/supply_ramp.md
+	  echo "tied to it, CNT = 4, the gate-level sequencer; the tone and the table start at 600 ns, the supply's"; \
+	  echo "90% point is at 900 ns, and every time below is counted from there."; echo; \
+	  echo '```'; cat build/supply_ramp/spec/supply_ramp/tt/post.log; echo '```'; echo; \
+	  echo "The same run judged from 620 ns, with READY's rise inside the table: a wake_ns below the table's"; \
+	  echo "length means READY rose after the gain was within 1 dB of its final value."; echo; \
+	  echo '```'; $(PYTHON) benches/envelope.py build/supply_ramp/spec/supply_ramp/tt/ready_check.dat; echo '```'; } > doc/supply_ramp.md
 
