@@ -172,6 +172,12 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
 
 ## Layout
 
+- **Fault builds failed at random** (clean-clone `.ci/run` of 3b4d3f0: two of four faults' `make layout pex`
+  stopped in the kit's PCell library, FileNotFoundError on /tmp/rfnmos_code_pre.py). Cause: the library
+  preprocesses its modules into fixed file names in the temporary folder and deletes them, and three fault
+  copies drew bias_gen at once. Fix: each draw runs with a temporary folder of its own (Makefile); three
+  concurrent draws in separate copies then passed.
+
 - **Minimum metal area (M2.d, M3.d).** Small pads of stand-alone via stacks in lna_core (150 errors) and
   bias_gen. Fix: larger pads (0.4 x 0.4 um on Metal2).
 - **Unequal coupling between the sides of the core.** Side A always took the lower trunk slot, so DN-VCAS
