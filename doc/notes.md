@@ -116,6 +116,16 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
 - **The platform reads the synthesis clock period from the SDC's `-period` literal**; a Tcl variable there
   would have read as 0. Fix: the period is given in flow/config.mk.
 
+## CI time
+
+- **`.ci/run` takes 32-34 min on 8 cores** (clean-clone runs of 9db0a42 and 3b4d3f0), over the 30 min aim.
+  The wake transient takes 15 min a corner (4.12 us of a 2.44 GHz tone, 25 ps steps), and signoff starts it
+  only after the 15 current runs (5 corners and 10 mismatch samples). Tried on the wake deck at tt, each
+  beside the unchanged deck: a 50 ps step limit, 908 s against 901 s (the step is set by the tolerance,
+  not the limit); reltol 1e-3, 568 s but the gain 0.21 dB low (15.171 against 15.379 dB; the model bench's
+  small-signal S21 is 15.389 dB), so neither went in. A 5 ns step limit on the current deck stopped the
+  transient at 67.5 ns. Open.
+
 ## Package and common mode (R11)
 
 - **Common mode unstable with the supply bondwires.** With 1 nH and 0.2 Ohm in VDD and in VSS, `stability`
