@@ -66,8 +66,9 @@ the model beside the transistors and the curves are in the datasheet, doc/datash
 
 Outside CI: every range crossing is met (`make crossings`, doc/crossings.md), 100 mismatch samples at tt miss
 nothing (`make mc`, doc/mc.md), and the model with the sequencer's RTL never raises READY early over every
-CNT, mode and EN phase (`make model-sweep`, doc/model_sweep.md). The supply-ramp run is recorded in
-doc/supply_ramp.md; what it does not show stays on `signoff/pending`.
+CNT, mode and EN phase (`make model-sweep`, doc/model_sweep.md). During a supply ramp with EN tied
+high, READY rises 116 ns before the gain is within 1 dB (`make supply-ramp`, doc/supply_ramp.md): hold EN
+low until the supply is up; this stays on `signoff/pending`.
 
 ## Commands
 

@@ -193,9 +193,9 @@ Layouts of the four leaves (`make layout-png`):
 - **CLK.** 32 MHz with real edges; it must run while EN = 1. Timing of the sequencer is closed at the kit's
   slow and fast corners with a 5% derate (`make flow`).
 - **CNT.** Values below 4 count 4. The wake-up time grows by 31.25 ns for each count above 4.
-- **Supply ramp.** READY was seen rising before the supply had reached 90% of its value in a run of
-  benches/supply_ramp.sp without the tone; a ramp with the tone has not run to completion. Hold EN low until
-  the supply is up.
+- **Supply ramp.** With EN tied to a supply that ramps over 1 µs, READY rises at 0.91 V, 116 ns before the
+  gain is within 1 dB (`make supply-ramp`, doc/supply_ramp.md, extracted layout, tt). Hold EN low until the
+  supply is up.
 
 ## Noise in the kit's models
 
