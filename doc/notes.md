@@ -83,6 +83,10 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   user's small CNT can no longer make READY promise a gain that is not there.
 - **The model's bench ran 3.7 min** because each 0.25 ns step looked its parameters up by name. Fix: the
   step constants are read once; the `seq` bench runs in 7 s.
+- **READY before the gain during a supply ramp** (`make supply-ramp`, tt, EN tied to a 1 us ramp): READY at
+  756 ns with the supply at 0.91 V, gain within 1 dB of final at 871 ns. Cause: BIAS_OK reports the
+  reference running, which it does well below the supply range. Not fixed: a supply-level gate on BIAS_OK is
+  the next step; the datasheet asks for EN low until the supply is up.
 - **READY x in Icarus at start**: an edge-triggered reset misses a reset input that simply starts at 0. Fix:
   the bench drives EN and BIAS_OK from x to 0 at 0.5 ns; in d_cosim the outputs read 0 from t = 0 with EN low.
 - **A d_cosim image that cannot be opened only warns** ("mismatched input counts") and holds the outputs at 0.
