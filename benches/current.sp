@@ -2,17 +2,19 @@
 .include $ROOT/benches/top_harness.spice
 .include $ROOT/build/rtl/lna_seq_gates.spice
 Vs VS 0 dc 0
-VENS ens 0 pwl(0 0 20n 0 20.1n {vdd} 1060n {vdd} 1060.1n 0)
-VMODES modes 0 pwl(0 {vdd} 560n {vdd} 560.1n 0)
+* Power-down first, from its forced-off operating point with CLK running; then high, then low mode
+VENS ens 0 pwl(0 0 40n 0 40.1n {vdd})
+VMODES modes 0 pwl(0 {vdd} 446n {vdd} 446.1n 0)
 .control
 set num_threads=1
-tran 100p 1556.25n 0 1n
+tran 100p 817.5n 0 1n
 
-* Average over five CLK cycles once each state has settled
-meas tran ihigh avg i(VDD) from=400n to=556.25n
-meas tran ilow avg i(VDD) from=900n to=1056.25n
-meas tran ipd avg i(VDD) from=1400n to=1556.25n
-meas tran vsup avg v(VDD_PKG) from=400n to=556.25n
+* Whole CLK cycles (rising edges at 5n + k*31.25n): power-down one, high and low two each,
+* 340 ns after EN and 309 ns after MODE
+meas tran ipd avg i(VDD) from=5n to=36.25n
+meas tran ihigh avg i(VDD) from=380n to=442.5n
+meas tran ilow avg i(VDD) from=755n to=817.5n
+meas tran vsup avg v(VDD_PKG) from=380n to=442.5n
 let p_high_mw = -ihigh*vsup*1e3
 let i_ratio = ilow/ihigh
 let i_pd_ua = -ipd*1e6

@@ -122,13 +122,20 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
 
 ## CI time
 
-- **`.ci/run` takes 32-34 min on 8 cores** (clean-clone runs of 9db0a42 and 3b4d3f0), over the 30 min aim.
-  The wake transient takes 15 min a corner (4.12 us of a 2.44 GHz tone, 25 ps steps), and signoff starts it
-  only after the 15 current runs (5 corners and 10 mismatch samples). Tried on the wake deck at tt, each
-  beside the unchanged deck: a 50 ps step limit, 908 s against 901 s (the step is set by the tolerance,
-  not the limit); reltol 1e-3, 568 s but the gain 0.21 dB low (15.171 against 15.379 dB; the model bench's
-  small-signal S21 is 15.389 dB), so neither went in. A 5 ns step limit on the current deck stopped the
-  transient at 67.5 ns. Open.
+- **`.ci/run` took 31-34 min on 8 cores** (clean-clone runs of 9db0a42, 3b4d3f0 and 947198d), over the
+  30 min aim. The wake transient takes 15 min a corner (4.12 us of a 2.44 GHz tone, 25 ps steps), and signoff
+  started it only after the 15 current runs (5 corners and 10 mismatch samples), 5 min each. Tried on the
+  wake deck at tt, each beside the unchanged deck: a 50 ps step limit, 908 s against 901 s (the step is set
+  by the tolerance, not the limit); reltol 1e-3, 568 s but the gain 0.21 dB low (15.171 against 15.379 dB;
+  the model bench's small-signal S21 is 15.389 dB), so neither went in. A 5 ns step limit on the current deck
+  stopped the transient at 67.5 ns.
+- **The current deck's cost is the gate-level sequencer**: 2287 equations, 263 of 302 s in device loads at
+  tt, about 370 accepted steps a CLK cycle in high mode and 220 in power-down. Fix: power-down is taken first,
+  over one cycle from its forced-off operating point with CLK running, and high and low over two cycles each;
+  817.5 ns in place of 1556 ns. Scratch runs against the 1556 ns deck: tt 7.313 against 7.310 mW, ratio
+  0.3364 against 0.3367; ff_hot power-down 0.806 against 0.803 uA. At ss_cold the high-mode current still
+  rises about 0.5% over the next 300 ns (3.448 mA 310 ns after EN, 3.463 mA 590 ns after), so the ratio
+  there reads about 0.5% high.
 
 ## Package and common mode (R11)
 
