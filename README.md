@@ -41,7 +41,7 @@ is simulated as a transient of the whole circuit, transistors and sequencer toge
 
 ## Results (extracted leaves, kit models, ngspice)
 
-Worst figure over the five locked corners, from the clean-clone `.ci/run` of commit 9db0a42, where
+Worst figure over the five locked corners, from the clean-clone `.ci/run` of commit d5f8f08, where
 `signoff run` ended SIGNOFF PASS for both configurations. The four leaf blocks are drawn (`layout/`,
 doc/layout_*.png) and simulated as signoff extracts them (Magic, capacitance) with their parallel fingers
 merged (`make pex`); the passives and the wiring between blocks stay schematic. Every row at every corner,
@@ -56,7 +56,7 @@ the model beside the transistors and the curves are in the datasheet, doc/datash
 | least μ, differential and common-mode two-ports, 0.1–40 GHz, with the package | ≥ 1 | 1.0003 | tt, ff_hot, ff_cold |
 | high-mode supply power | ≤ 10 mW at tt | 7.31 mW | tt |
 | mode current ratio, corners and 10 mismatch samples | 0.30–0.37 | 0.327–0.345 | tt sample, ss_cold |
-| power-down current | ≤ 2 µA | 0.80 µA | ff_hot |
+| power-down current | ≤ 2 µA | 0.81 µA | ff_hot |
 | wake-up, EN to S21 within 1 dB and READY | ≤ 500 ns | 220 ns | every corner |
 | MODE change to READY with the new gain | ≤ 500 ns | 230 ns | every corner |
 | bias start-up | ≤ 300 ns | 36.7 ns | ss_hot |

@@ -79,7 +79,7 @@ ss_cold in low mode while VB was still rising, and the gates then recovered thro
 
 ## Results
 
-From the clean-clone `.ci/run` of commit 9db0a42 (`signoff run signoff/lna.toml` and
+From the clean-clone `.ci/run` of commit d5f8f08 (`signoff run signoff/lna.toml` and
 `signoff/lna_drawn.toml`, both SIGNOFF PASS), extracted layout. Each cell is the worst value at that corner
 (a row printed per mode or per wake-up gives its worst); the table is written by
 `python3 doc/corners.py build/signoff/NAME/spec/values.csv signoff/NAME.toml`. The model rows come from the
@@ -94,9 +94,9 @@ worst-case passives; ff_hot 1.26 V 85 °C and ff_cold 1.26 V −40 °C with best
 | s11 | <= -8.0 dB | -12.938 | -14.157 | -13.564 | -12.858 | -12.487 |
 | s21_low | >= 6.0 dB | 10.438 | 10.479 | 8.5939 | 11.118 | 9.2098 |
 | stability | >= 1.0  | 1.0003 | 1.0004 | 1.0004 | 1.0003 | 1.0003 |
-| power_high | <= 10.0 mW | 7.3099 |  |  |  |  |
-| mode_ratio | 0.3 to 0.37  | 0.33668 | 0.33348 | 0.34475 | 0.33309 | 0.34025 |
-| pd_current | <= 2.0 uA | 0.019979 | 0.021241 | 0.002455 | 0.8034 | 0.032523 |
+| power_high | <= 10.0 mW | 7.3113 |  |  |  |  |
+| mode_ratio | 0.3 to 0.37  | 0.33652 | 0.33361 | 0.34528 | 0.33252 | 0.33973 |
+| pd_current | <= 2.0 uA | 0.021057 | 0.022966 | 0.0012977 | 0.80575 | 0.031325 |
 | wake | <= 500.0 ns | 220.01 | 220.01 | 220.01 | 220.02 | 220.01 |
 | startup | <= 300.0 ns | 29.462 | 36.704 | 35.316 | 29.05 | 28.986 |
 | function_tt | >= 10.0 dB | 15.379 |  |  |  |  |
@@ -129,9 +129,11 @@ The drawn leaves alone (`signoff/lna_drawn.toml`: DRC 0, LVS match for the four 
 | mirror_startup | <= 300.0 ns | 29.238 | 36.776 | 35.003 | 29.065 | 28.949 |
 | power_down_current | <= 2.0 uA | 0.0032414 | 0.0086873 | 8.1801e-05 | 0.12593 | 0.0018857 |
 
-Supply current in the same run (`current`, extracted layout): high mode 6.09 mA at tt, 3.46 mA at ss_cold,
-9.75 mA at ff_hot; low mode 2.05, 1.19 and 3.25 mA; power-down 0.80 µA at ff_hot. NF in low mode (printed,
-no row) is 2.18 dB at tt and 2.50 dB at ss_hot.
+Supply current in the same run (`current`, extracted layout): high mode 6.09 mA at tt, 3.45 mA at ss_cold,
+9.75 mA at ff_hot; low mode 2.05, 1.19 and 3.24 mA; power-down 0.81 µA at ff_hot. NF in low mode (printed,
+no row) is 2.18 dB at tt and 2.50 dB at ss_hot. Power-down is averaged over one CLK cycle from the forced-off
+operating point with CLK running, before EN rises; high and low mode over two cycles each, 340 ns after EN
+and 309 ns after MODE.
 
 ## Mismatch and range crossings
 
@@ -167,7 +169,7 @@ against the clock, the model with the sequencer's RTL never lets READY rise befo
 ## Curves
 
 From the tt runs of the same CI run (extracted layout), drawn by
-`python3 doc/plots.py build/signoff/lna "CI run of 9db0a42"`:
+`python3 doc/plots.py build/signoff/lna "CI run of d5f8f08"`:
 
 ![S21 and S11 in band](sparams.png)
 

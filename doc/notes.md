@@ -85,8 +85,26 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   step constants are read once; the `seq` bench runs in 7 s.
 - **READY before the gain during a supply ramp** (`make supply-ramp`, tt, EN tied to a 1 us ramp): READY at
   756 ns with the supply at 0.91 V, gain within 1 dB of final at 871 ns. Cause: BIAS_OK reports the
-  reference running, which it does well below the supply range. Not fixed: a supply-level gate on BIAS_OK is
-  the next step; the datasheet asks for EN low until the supply is up.
+  reference running, which it does well below the supply range. Not fixed; the datasheet asks for EN low
+  until the supply is up. What a supply gate on BIAS_OK would need (scratch runs, extracted leaves, operating
+  point and 2.40-2.48 GHz S21 with VDD stepped): the static gain is within 1 dB of its value at the corner's
+  own supply down to 0.959 V (tt), 0.983 (ss_cold), 0.976 (ss_hot), 0.962 (ff_hot) and 0.950 V (ff_cold),
+  so for any ramp speed the gate must trip between about 0.98 V and the lowest supply, 1.14 V less its own
+  hysteresis and offset; the four-cycle hold after BIAS_OK lowers the bottom of that window to about 0.90 V
+  for a 1 us ramp only. Two candidates, neither drawn:
+  - A two-threshold stack (diode NMOS over an rppd 0.5 x 20 um, NMOS detector against a long PMOS load)
+    trips at 1.064 V (tt), 1.266 (ss_cold, never at its 1.14 V supply), 1.134 (ss_hot), 0.756 (ff_hot) and
+    0.999 V (ff_cold): far outside the window.
+  - A divider of VDD against VB (the replica's gate, which the bias generator has): VB at 1.04 V is 0.541 V
+    (tt), 0.593 (ss_cold), 0.575 (ss_hot), 0.496 (ff_hot) and 0.511 V (ff_cold). A ratio of 1.85 places the
+    trip at 1.00 V at tt, 1.097 at ss_cold and 0.918 V at ff_hot, before a comparator's offset: inside the
+    1 us window, below the slow-ramp window at ff_hot and ff_cold, and 43 mV from the ss_cold supply. It
+    needs a comparator and a divider switched off by EN in bias_gen and its layout; not built.
+  - A weighted sum of the bias generator's own voltages as the reference (least squares over the five
+    corners at 1.04 V): VB with NGATE spreads 0.91-1.08 V, VB with the mirror's VSG 0.91-1.07 V, all three
+    0.96-1.05 V with weights of -2.9, -3.8 and +7.6, which a real divider and comparator cannot hold.
+  None of the three fits the window at every corner: the gate needs a reference flat to about 5% over the
+  corners, which the bias generator does not have. The row stays unmet; READY 116 ns early is its figure.
 - **READY x in Icarus at start**: an edge-triggered reset misses a reset input that simply starts at 0. Fix:
   the bench drives EN and BIAS_OK from x to 0 at 0.5 ns; in d_cosim the outputs read 0 from t = 0 with EN low.
 - **A d_cosim image that cannot be opened only warns** ("mismatched input counts") and holds the outputs at 0.
@@ -132,10 +150,12 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
 - **The current deck's cost is the gate-level sequencer**: 2287 equations, 263 of 302 s in device loads at
   tt, about 370 accepted steps a CLK cycle in high mode and 220 in power-down. Fix: power-down is taken first,
   over one cycle from its forced-off operating point with CLK running, and high and low over two cycles each;
-  817.5 ns in place of 1556 ns. Scratch runs against the 1556 ns deck: tt 7.313 against 7.310 mW, ratio
-  0.3364 against 0.3367; ff_hot power-down 0.806 against 0.803 uA. At ss_cold the high-mode current still
-  rises about 0.5% over the next 300 ns (3.448 mA 310 ns after EN, 3.463 mA 590 ns after), so the ratio
-  there reads about 0.5% high.
+  817.5 ns in place of 1556 ns, 175 s a run in CI. Clean-clone CI of d5f8f08 against that of 9db0a42 (the
+  1556 ns deck): tt 7.311 against 7.310 mW, ratio 0.3365 against 0.3367; ff_hot power-down 0.806 against
+  0.803 uA. At ss_cold the high-mode current still rises about 0.5% over the next 300 ns (scratch run:
+  3.448 mA 310 ns after EN, 3.463 mA 590 ns after), and the ratio there reads 0.3453 against 0.3447 on the
+  1556 ns deck. signoff started the wake runs at 327 s in place of 633 s, and `.ci/run` took 24.5 min on 8 cores
+  (spec 1226 s, faults 196 s).
 
 ## Package and common mode (R11)
 
