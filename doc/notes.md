@@ -102,8 +102,10 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
     needs a comparator and a divider switched off by EN in bias_gen and its layout; not built.
   - A weighted sum of the bias generator's own voltages as the reference (least squares over the five
     corners at 1.04 V): VB with NGATE spreads 0.91-1.08 V, VB with the mirror's VSG 0.91-1.07 V, all three
-    0.96-1.05 V with weights of -2.9, -3.8 and +7.6, which a real divider and comparator cannot hold.
-  None of the three fits the window at every corner: the gate needs a reference flat to about 5% over the
+    0.96-1.05 V, above each corner's own 1 dB point but by only 3 mV (ff_hot), 9 mV (ss_cold) and 10 mV
+    (ff_cold), with weights of -2.9, -3.8 and +7.6 that multiply each voltage's mismatch by up to 7.6 and a
+    fit of three weights to five points. Mismatch of such a sum was not simulated.
+  None of the three holds a margin at every corner: the gate needs a reference flat to about 5% over the
   corners, which the bias generator does not have. The row stays unmet; READY 116 ns early is its figure.
 - **READY x in Icarus at start**: an edge-triggered reset misses a reset input that simply starts at 0. Fix:
   the bench drives EN and BIAS_OK from x to 0 at 0.5 ns; in d_cosim the outputs read 0 from t = 0 with EN low.
