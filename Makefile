@@ -13,7 +13,7 @@ PEX       := $(patsubst %,build/pex/%.spice,$(LEAVES))
 
 SEQ_PORTS := VDD VSS EN MODE CLK CNT3 CNT2 CNT1 CNT0 BIAS_OK FC MODE_Q READY
 
-.PHONY: all layout pex layout-png crossings mc flow model-params model-sweep supply-ramp supply-ramp-doc test test-rtl test-cosim test-py sizing wake signoff clean
+.PHONY: all layout pex layout-png crossings mc flow model-params model-sweep supply-ramp supply-ramp-doc current-routed test test-rtl test-cosim test-py sizing wake signoff clean
 
 # Build everything
 all: build/rtl/lna_seq.vvp build/rtl/lna_seq_gates.spice layout pex
@@ -54,6 +54,21 @@ build/rtl/lna_seq_gates.spice: build/rtl/lna_seq_gates.json rtl/yosys2spice.py
 	$(PYTHON) rtl/yosys2spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@ --top lna_seq \
 	  --ports "$(SEQ_PORTS)" \
 	  --header "lna_seq on SG13G2 standard cells: written by rtl/yosys2spice.py from Yosys (rtl/synth.tcl)"
+
+# Routed view: the stock flow's netlist (cells only, no wire parasitics), then SPICE
+ROUTED_V := build/flow/results/ihp-sg13g2/lna_seq/base/6_final.v
+$(ROUTED_V): rtl/lna_seq.sv $(wildcard flow/*)
+	sh flow/run.sh build/flow
+
+build/rtl/lna_seq_routed.json: $(ROUTED_V)
+	mkdir -p build/rtl
+	$(YOSYS) -q -l build/rtl/routed.log -p "read_liberty -lib $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+	  read_verilog $<; hierarchy -check -top lna_seq; check -assert; write_json $@"
+
+build/rtl/lna_seq_routed.spice: build/rtl/lna_seq_routed.json rtl/yosys2spice.py
+	$(PYTHON) rtl/yosys2spice.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@ --top lna_seq \
+	  --ports "$(SEQ_PORTS)" \
+	  --header "lna_seq as routed by the stock flow: written by rtl/yosys2spice.py from build/flow's 6_final.v"
 
 build/rtl/tb_lna_seq.vvp: rtl/lna_seq.sv tests/rtl/tb_lna_seq.sv
 	mkdir -p build/rtl
@@ -129,6 +144,20 @@ model-sweep:
 supply-ramp: all
 	signoff sim sweeps/supply_ramp.toml supply_ramp --corner tt --out build/supply_ramp
 	$(MAKE) supply-ramp-doc
+
+# The current bench with the routed sequencer at tt and ff_hot (outside CI: 1.6 times the run time)
+current-routed: all build/rtl/lna_seq_routed.spice
+	mkdir -p build/current_routed
+	sed 's#build/rtl/lna_seq_gates.spice#build/rtl/lna_seq_routed.spice#' benches/current.sp > build/current_routed/current.sp
+	grep -q lna_seq_routed build/current_routed/current.sp
+	# sim judges power_high at ff_hot too, so its status is not the test: all five figures must be printed
+	for c in tt ff_hot; do \
+	  rm -rf build/current_routed/$$c; \
+	  signoff sim sweeps/current_routed.toml current --corner $$c --samples 0 --out build/current_routed/$$c; \
+	  log=build/current_routed/$$c/spec/current/$$c/run.log; \
+	  [ "$$(grep -cE '^(p_high_mw|i_ratio|i_pd_ua|i_high_ma|i_low_ma) = [-0-9.e]+$$' $$log)" = 5 ] || exit 1; \
+	  grep -E '^(p_high_mw|i_ratio|i_pd_ua|i_high_ma|i_low_ma) = ' $$log; \
+	done
 
 supply-ramp-doc:
 	{ echo "# Power-up from a supply ramp"; echo; \

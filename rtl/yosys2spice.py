@@ -97,7 +97,10 @@ def convert(netlist, kit_ports, top, ports):
             raise ConvertError(f"cell {cname}: type {ctype!r} is not a kit subcircuit")
         order = kit_ports[ctype]
         conns = c.get("connections", {})
-        dirs = c.get("port_directions", {})
+        # A pin with no connection has no direction here: take it from the cell's own module
+        lib_ports = netlist["modules"].get(ctype, {}).get("ports", {})
+        dirs = {pin: p.get("direction") for pin, p in lib_ports.items()}
+        dirs.update(c.get("port_directions", {}))
         extra = set(conns) - set(order)
         if extra:
             raise ConvertError(f"cell {cname} ({ctype}): pins {sorted(extra)} not in the kit cell")

@@ -94,6 +94,26 @@ def test_bad_netlist_fails(mutate, message):
         yosys2spice.convert(d, kit(), "tiny", SMALL_PORTS.split())
 
 
+def test_unlisted_output_takes_direction_from_cell_module():
+    # The flow's clock-load inverter: Y has no connection and no port_directions entry.
+    d = copy.deepcopy(small())
+    inv = d["modules"]["tiny"]["cells"]["$abc$1$inv"]
+    inv["connections"].pop("Y")
+    inv.get("port_directions", {}).pop("Y", None)
+    with pytest.raises(yosys2spice.ConvertError, match="input Y left open"):
+        yosys2spice.convert(d, kit(), "tiny", SMALL_PORTS.split())
+    d["modules"]["sg13g2_inv_1"] = {"ports": {"A": {"direction": "input", "bits": [2]},
+                                              "Y": {"direction": "output", "bits": [3]}}}
+    line = [l for l in yosys2spice.convert(d, kit(), "tiny", SMALL_PORTS.split()).splitlines()
+            if l.startswith("X") and l.endswith("sg13g2_inv_1")][0].split()
+    assert line[1] not in SMALL_PORTS.split() and line[1] != line[2]   # Y on a net of its own
+    # An input left out stays an error even with the cell's module
+    d["modules"]["sg13g2_inv_1"]["ports"]["A"]["direction"] = "input"
+    inv["connections"]["Y"] = inv["connections"].pop("A")
+    with pytest.raises(yosys2spice.ConvertError, match="input A left open"):
+        yosys2spice.convert(d, kit(), "tiny", SMALL_PORTS.split())
+
+
 def test_port_list_must_match(tmp_path):
     text = (CASES / "seq_y2s_small.json").read_text()
     for ports in ("VDD VSS A C1 C0", "VDD A C1 C0 Q", "VDD VSS A C1 C0 Q EXTRA", "VDD VSS A C1 C1 Q"):

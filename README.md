@@ -68,7 +68,9 @@ Outside CI: every range crossing is met (`make crossings`, doc/crossings.md), 10
 nothing (`make mc`, doc/mc.md), and the model with the sequencer's RTL never raises READY early over every
 CNT, mode and EN phase (`make model-sweep`, doc/model_sweep.md). During a supply ramp with EN tied
 high, READY rises 116 ns before the gain is within 1 dB (`make supply-ramp`, doc/supply_ramp.md): hold EN
-low until the supply is up; this stays on `signoff/pending`.
+low until the supply is up; this stays on `signoff/pending`. With the sequencer as the stock flow routed it, the
+power-down current is 0.995 µA at ff_hot (`make current-routed`, extracted leaves, no wire parasitics in
+the logic).
 
 ## Commands
 
@@ -81,7 +83,8 @@ low until the supply is up; this stays on `signoff/pending`.
   circuit, the model, the sequencer's benches and flow, the planted faults) and `signoff/lna_drawn.toml`
   (DRC, LVS and one row on each drawn leaf), and prints `signoff/pending`.
 - Outside CI, each writing its table in doc/: `make crossings`, `make mc`, `make model-sweep`,
-  `make supply-ramp`, `make layout-png`; `make flow` runs the stock OpenROAD flow alone,
+  `make supply-ramp`, `make layout-png`; `make current-routed` runs the current bench with the routed
+  sequencer; `make flow` runs the stock OpenROAD flow alone,
   `make model-params` rewrites model/lna_model_tt.params, and `python3 doc/plots.py RUN LABEL` draws the
   datasheet's curves from a run folder.
 

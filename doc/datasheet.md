@@ -133,7 +133,9 @@ Supply current in the same run (`current`, extracted layout): high mode 6.09 mA 
 9.75 mA at ff_hot; low mode 2.05, 1.19 and 3.24 mA; power-down 0.81 µA at ff_hot. NF in low mode (printed,
 no row) is 2.18 dB at tt and 2.50 dB at ss_hot. Power-down is averaged over one CLK cycle from the forced-off
 operating point with CLK running, before EN rises; high and low mode over two cycles each, 340 ns after EN
-and 309 ns after MODE.
+and 309 ns after MODE. With the sequencer as the stock flow routed it (74 cells with its
+clock-tree, hold and port buffers, against 46 synthesised; no wire parasitics; `make current-routed`,
+extracted leaves): 7.315 mW and ratio 0.3369 at tt, power-down 0.025 µA at tt and 0.995 µA at ff_hot.
 
 ## Mismatch and range crossings
 

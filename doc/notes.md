@@ -158,6 +158,12 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   3.448 mA 310 ns after EN, 3.463 mA 590 ns after), and the ratio there reads 0.3453 against 0.3447 on the
   1556 ns deck. signoff started the wake runs at 327 s in place of 633 s, and `.ci/run` took 24.5 min on 8 cores
   (spec 1226 s, faults 196 s).
+- **The routed sequencer in `current` costs 1.6 times the run time** (227 s against 142 s at tt, one core):
+  74 cells with the flow's clock-tree, hold and port buffers against 46. By the schedule of the d5f8f08 CI
+  run the current runs would then hold back the wake runs by about 3 min and the replica fault by about
+  2 min, and the flow would run once more in `make`, putting `.ci/run` near 30 min. CI keeps the synthesised
+  netlist; `make current-routed` runs the routed one at tt and ff_hot: 7.315 mW, ratio 0.3369 (tt);
+  power-down 0.025 uA (tt) and 0.995 uA (ff_hot) against 0.806 uA with the synthesised netlist.
 
 ## Package and common mode (R11)
 
