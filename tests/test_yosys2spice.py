@@ -108,7 +108,6 @@ def test_unlisted_output_takes_direction_from_cell_module():
             if l.startswith("X") and l.endswith("sg13g2_inv_1")][0].split()
     assert line[1] not in SMALL_PORTS.split() and line[1] != line[2]   # Y on a net of its own
     # An input left out stays an error even with the cell's module
-    d["modules"]["sg13g2_inv_1"]["ports"]["A"]["direction"] = "input"
     inv["connections"]["Y"] = inv["connections"].pop("A")
     with pytest.raises(yosys2spice.ConvertError, match="input A left open"):
         yosys2spice.convert(d, kit(), "tiny", SMALL_PORTS.split())

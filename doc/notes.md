@@ -91,7 +91,7 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   own supply down to 0.959 V (tt), 0.983 (ss_cold), 0.976 (ss_hot), 0.962 (ff_hot) and 0.950 V (ff_cold),
   so for any ramp speed the gate must trip between about 0.98 V and the lowest supply, 1.14 V less its own
   hysteresis and offset; the four-cycle hold after BIAS_OK lowers the bottom of that window to about 0.90 V
-  for a 1 us ramp only. Two candidates, neither drawn:
+  for a 1 us ramp only. Three candidates, none drawn:
   - A two-threshold stack (diode NMOS over an rppd 0.5 x 20 um, NMOS detector against a long PMOS load)
     trips at 1.064 V (tt), 1.266 (ss_cold, never at its 1.14 V supply), 1.134 (ss_hot), 0.756 (ff_hot) and
     0.999 V (ff_cold): far outside the window.
@@ -139,6 +139,9 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   on setup, 0.05 ns on hold (jitter does not enter a same-edge check): 2 delay cells, fast hold slack 0.10 ns.
 - **The platform reads the synthesis clock period from the SDC's `-period` literal**; a Tcl variable there
   would have read as 0. Fix: the period is given in flow/config.mk.
+- **The routed netlist would not convert to SPICE**: the clock tree's load inverter has its output
+  unconnected, so Yosys lists no direction for it, and rtl/yosys2spice.py took the pin for an open input.
+  Fix: a pin's direction comes from the cell's module when the instance does not give it.
 
 ## CI time
 
