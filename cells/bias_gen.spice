@@ -2,7 +2,7 @@
 
 * EN = 0 opens the start-up; with power_down forcing PGATE = VDD, NGATE = VSS and VB = VSS (the
 * zero-current state) only leakage flows. FC and ENB have no device here: the interface carries them.
-.subckt bias_gen VDD VSS EN ENB MODE_Q FC VB BIAS_OK PGATE NGATE VCAS
+.subckt bias_gen VDD VSS EN ENB MODE_Q FC VB BIAS_OK PGATE NGATE VCAS SCM
 
 * Reference, 20 uA a branch
 * K = 4, L = 2 um: strong inversion keeps DIBL in MNB low (17% over 1.02-1.26 V at ss_cold)
@@ -42,8 +42,9 @@ XMOFF PGS MODE_Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * Replica of M1a
 * W/16 of M1a (11 fingers of 2 um): 200 / 67 uA give 3.2 / 1.07 mA per side
 XMREP VB VB SREP VSS sg13_lv_nmos w=22u l=0.13u ng=11
-* 98 Ohm, 32 x the tail inductor's 3.07 Ohm: VB follows the tail's drop
-XRSREP SREP VSS VSS rsil w=1u l=12.8u
+* Sources return to the core's common source node SCM, so the tail's drop is no bias error whatever the
+* inductors' DC resistance. 9.8 Ohm = 16 x Ls's DC drop at half its RF loss, the middle of its range.
+XRSREP SREP SCM VSS rsil w=4u l=4.3u
 
 * Cascode bias
 * A stack of M1 and M2 copies at W/16 sets VCAS = VB + VGS(M2), so M1's drain sits at VB as the
@@ -54,5 +55,5 @@ XMU5 VCAS PGS VDD VDD sg13_lv_pmos w=10u l=0.5u ng=10
 XMU6 VCAS PGS VDD VDD sg13_lv_pmos w=10u l=0.5u ng=10
 XMC2 VCAS VCAS XC VSS sg13_lv_nmos w=22u l=0.13u ng=11
 XMC1 XC XC SC1 VSS sg13_lv_nmos w=22u l=0.13u ng=11
-XRSC1 SC1 VSS VSS rsil w=1u l=12.8u
+XRSC1 SC1 SCM VSS rsil w=4u l=4.3u
 .ends bias_gen
