@@ -12,8 +12,21 @@ BUS_WIDTH = 0.26
 TRUNK_PITCH = 0.6
 TRUNK_WIDTH = 0.3
 SEGMENT_GAP = 0.5
-RSIL_PITCH = 1.4
-RSIL_OFFSET = 0.8
+
+# Replica group, left to right, of the core's kind (layout/lna_core.py): each device one PCell of fingers
+# of 2 um at L = 0.13 um in a diffusion of its own, 0.6 um from its neighbours, with 2-finger dummies
+# (every terminal on VSS) between the devices and at both ends.
+# (name, finger width, source, gate and drain): MC2 and MC1 are the VCAS stack's copies of M2 and M1,
+# MREP the replica of M1a, next to the SCM port at the right edge.
+REPLICA = [("MC2", 2.0, "XC", "VCAS"), ("MC1", 2.0, "SC1", "XC"), ("MREP", 2.0, "SREP", "VB")]
+REPLICA_FINGERS = 11
+REPLICA_L = 0.13
+DUMMY_FINGERS = 2
+DUMMY_FINGER_W = 2.0
+GROUP_GAP = 0.60
+# Source resistors to SCM, each below its device (SC1 under MC1, SREP under MREP)
+RSIL_W = 4.0
+RSIL_L = 4.3
 
 
 class Block:
@@ -143,21 +156,99 @@ def dummy(l, wf, rail):
     return (l, wf, [rail, rail], [rail])
 
 
-def replica_segments():
-    """MREP pairs and MC1-MC2-MC2-MC1 blocks alternating, singles at the ends.
+def strap(block, ytop, gates, strips):
+    """Poly strap over a PCell's gates above its diffusion, a contact on each gate, and a Metal1 bar that
+    the given strips join (a diode's drains, or every strip of a dummy)."""
+    block.box("GatPoly", gates[0] - 0.165, ytop + 0.18, gates[-1] + 0.165, ytop + 0.58)
+    for g in gates:
+        kit.cut(block.top, "Cont", g, ytop + 0.38)
+    x1 = min(gates[0] - 0.165, min(strips) - 0.08)
+    x2 = max(gates[-1] + 0.165, max(strips) + 0.08)
+    block.box("Metal1", x1, ytop + 0.23, x2, ytop + 0.53)
+    for sx in strips:
+        block.box("Metal1", sx - 0.08, ytop - 0.1, sx + 0.08, ytop + 0.3)
 
-    MREP (source SREP) and MC1 (source SC1) share no net, so each block is a diffusion of its own.
-    Each block puts its MREP or MC1 fingers at its ends, so both see the same diffusion edge.
+
+def riser(block, x, ytop, net):
+    """Metal1 from a strap's bar up to its gate bus."""
+    yb = block.bus_y("ngate", net)
+    block.box("Metal1", x - 0.105, ytop + 0.3, x + 0.105, yb + 0.155)
+    kit.via1(block.top, x, yb)
+    block.touch("ngate", net, x)
+
+
+def draw_replica(block, x, y0, rsil_y):
+    """The replica group from x on the NMOS row at y0, its source resistors below at rsil_y.
+
+    Each device is diode-connected: drains up to its gate strap's bar. Sources go down on one Metal1
+    plate to the top end of the device's resistor, or for MC2 (source XC) on a Metal2 bar to MC1's drains.
+    Returns the group's right end and where SCM can be drawn: the left end of the resistors' lower
+    terminals, their top, and a pad's left end and top right of the last resistor.
     """
-    pair = (0.13, 2.0, ["SREP", "VB", "SREP"], ["VB", "VB"])
-    quad = (0.13, 2.0, ["SC1", "XC", "VCAS", "XC", "SC1"], ["XC", "VCAS", "VCAS", "XC"])
-    segments = [dummy(0.13, 2.0, "VSS"), (0.13, 2.0, ["VB", "SREP"], ["VB"])]
-    for _ in range(5):
-        segments += [quad, pair]
-    segments += [(0.13, 2.0, ["SC1", "XC", "VCAS"], ["XC", "VCAS"]), dummy(0.13, 2.0, "VSS")]
-    gates = [g for segment in segments[1:-1] for g in segment[3]]
-    assert gates.count("VB") == 11 and gates.count("XC") == 11 and gates.count("VCAS") == 11
-    return segments
+    ly = block.ly
+    dummy_cell = kit.pcell(ly, "nmos", w=f"{round(DUMMY_FINGER_W * DUMMY_FINGERS, 3)}u",
+                           l=f"{REPLICA_L}u", ng=str(DUMMY_FINGERS))
+    rsil = kit.pcell(ly, "rsil", w=f"{RSIL_W}u", l=f"{RSIL_L}u")
+    bottom, top = sorted(kit.shape_boxes(rsil, "Metal1"), key=lambda b: b[1])
+    assert top[1] / 1000 > RSIL_L and bottom[3] < 0
+
+    def place(cell):
+        nonlocal x
+        activ = kit.shape_boxes(cell, "Activ")
+        ax1 = min(b[0] for b in activ) / 1000
+        ax2 = max(b[2] for b in activ) / 1000
+        ay1 = min(b[1] for b in activ) / 1000
+        ay2 = max(b[3] for b in activ) / 1000
+        dx = x - ax1
+        kit.place(block.top, cell, dx, y0 - ay1)
+        strips = [dx + (m1 + m2) / 2 for m1, m2 in kit.columns(cell, "Metal1")]
+        gates = [dx + (g1 + g2) / 2 for g1, g2 in kit.columns(cell, "GatPoly")]
+        assert len(strips) == len(gates) + 1
+        span = (x, x + ax2 - ax1)
+        x = span[1] + GROUP_GAP
+        return strips, gates, y0 + ay2 - ay1, span
+
+    def dummy():
+        strips, gates, ytop, _ = place(dummy_cell)
+        strap(block, ytop, gates, strips)
+        riser(block, strips[len(strips) // 2], ytop, "VSS")
+
+    xc_strips, scm_x, spans = [], None, {}
+    dummy()
+    for name, wf, source, gate in REPLICA:
+        cell = kit.pcell(ly, "nmos", w=f"{round(wf * REPLICA_FINGERS, 3)}u", l=f"{REPLICA_L}u",
+                         ng=str(REPLICA_FINGERS))
+        strips, gates, ytop, span = place(cell)
+        spans[name] = span
+        sources, drains = strips[0::2], strips[1::2]
+        strap(block, ytop, gates, drains)
+        if gate == "XC":
+            xc_strips += drains
+        else:
+            riser(block, gates[len(gates) // 2], ytop, gate)
+        if source == "XC":
+            xc_strips += sources
+        else:
+            # The resistor centred below, its top end and the sources on one plate
+            rx = kit.snap((span[0] + span[1]) / 2 - RSIL_W / 2)
+            kit.place(block.top, rsil, rx, rsil_y)
+            block.box("Metal1", span[0] + 0.07, rsil_y + top[1] / 1000, span[1] - 0.07, y0 - 0.22)
+            for sx in sources:
+                block.box("Metal1", sx - 0.08, y0 - 0.25, sx + 0.08, y0 + 0.1)
+            scm_x = rx + bottom[0] / 1000 if scm_x is None else min(scm_x, rx + bottom[0] / 1000)
+            pad_x = rx + RSIL_W + 0.2
+        dummy()
+
+    # XC: MC2's sources and MC1's drains on one Metal2 bar across the diffusions
+    for sx in xc_strips:
+        kit.strip_pad(block.top, sx, y0 + 0.6, vias=2)
+    block.box("Metal2", min(xc_strips) - 0.2, y0 + 0.455, max(xc_strips) + 0.2, y0 + 1.155)
+    print("bias_gen: replica group " + ", ".join(
+        f"{name} {a:.2f}-{b:.2f}" for name, (a, b) in spans.items()) + " um", flush=True)
+    # SCM: from the lower terminals' left end, and a pad right of the last resistor, below its plate
+    scm = dict(x=scm_x, top=rsil_y + bottom[3] / 1000, pad_x=pad_x,
+               pad_top=rsil_y + top[1] / 1000 - 0.3)
+    return x - GROUP_GAP, scm
 
 
 def reference_nmos_segments():
@@ -216,41 +307,28 @@ def draw(ly):
     top = block.top
 
     # Trunk columns on Metal3 at the left
-    nets = ["VSS", "VDD", "FC", "ENB", "EN", "MODE_Q", "MQB", "BIAS_OK", "VX", "NSRC", "XC",
+    nets = ["VSS", "VDD", "FC", "ENB", "EN", "MODE_Q", "MQB", "BIAS_OK", "VX", "NSRC",
             "NGATE", "PGATE", "PGS", "VB", "VCAS"]
     for index, net in enumerate(nets):
         block.trunk_x[net] = 0.5 + index * TRUNK_PITCH
     x0 = 0.5 + len(nets) * TRUNK_PITCH + 0.6
 
-    # NMOS row: strips below to the substrate tie strip, gates above
+    # NMOS row: strips below to the substrate tie strip, gates above. The replica's source resistors
+    # stand below it: their EXTBlock (0.53 um past the body) 0.31 um from the tie strip's pSD (EXTB.c,
+    # with 0.03 to spare) and from the ends of the row's gates (0.18 um below its diffusion).
     ptap_y = 0.5
-    sd_nets = ["PGS", "NSRC", "VX", "PGATE", "NGATE", "XC", "VCAS", "VB", "SREP", "SC1"]
-    y = 1.0 + 0.5
-    block.bus_region("nsd", sd_nets, y, BUS_PITCH)
-    nrow_y = y + len(sd_nets) * BUS_PITCH + 0.3
-    gate_nets = ["VB", "VCAS", "XC", "NGATE", "VSS", "VX", "EN", "MODE_Q", "NSRC", "BIAS_OK", "MQB"]
+    rsil_y = ptap_y + 0.53 + 0.31 + 0.53 + 0.03
+    sd_nets = ["PGS", "NSRC", "VX", "PGATE", "NGATE"]
+    nrow_y = max(1.5 + len(sd_nets) * BUS_PITCH + 0.3, rsil_y + RSIL_L + 0.53 + 0.31 + 0.18)
+    block.bus_region("nsd", sd_nets, nrow_y - 0.8 - (len(sd_nets) - 1) * BUS_PITCH, BUS_PITCH)
+    gate_nets = ["VB", "VCAS", "NGATE", "VSS", "VX", "EN", "MODE_Q", "NSRC", "BIAS_OK", "MQB"]
     gate_y = nrow_y + 2.0 + 0.75
     block.bus_region("ngate", gate_nets, gate_y, BUS_PITCH)
-    segments = reference_nmos_segments() + startup_segments() + replica_segments()
-    nrow_end, fingers = draw_row(block, "nmos", x0, nrow_y, segments, "ngate", "nsd", True,
-                                 {"VSS": ptap_y})
+    segments = reference_nmos_segments() + startup_segments()
+    ref_end, _ = draw_row(block, "nmos", x0, nrow_y, segments, "ngate", "nsd", True, {"VSS": ptap_y})
+    replica_end, scm = draw_replica(block, ref_end - SEGMENT_GAP + GROUP_GAP, nrow_y, rsil_y)
+    nrow_end = replica_end + SEGMENT_GAP
     y = gate_y + len(gate_nets) * BUS_PITCH
-    centroids = {net: sum(fingers[net]) / len(fingers[net]) for net in ("VB", "XC", "VCAS")}
-    print("bias_gen: replica centroids " + ", ".join(
-        f"{net} {x:.2f}" for net, x in centroids.items()) + " um", flush=True)
-
-    # Source resistors of MREP and MC1 above the replica row, side by side in one direction
-    rsil = kit.pcell(ly, "rsil", w="1u", l="12.8u")
-    rs_x = (min(fingers["VB"]) + max(fingers["VB"])) / 2 - 6.4
-    for index, net in enumerate(("SREP", "SC1")):
-        # Offset the upper one along its length, so each end's drop to its bus passes the other
-        rx, ry = rs_x + index * RSIL_OFFSET, y + 0.5 + index * RSIL_PITCH
-        kit.place(top, rsil, rx + 12.8, ry, rotation=1)
-        block.pin_to_bus(rx - 0.2, ry + 0.5, "ngate", "VSS")
-        block.pin_to_bus(rx + 13.0, ry + 0.5, "nsd", net)
-
-    # Fill the slit between their EXTBlock (EXTB.b)
-    block.box("EXTBlock", rs_x + RSIL_OFFSET - 0.53, y + 1.5, rs_x + 13.33, y + 0.5 + RSIL_PITCH)
 
     # Reference resistor, lying along the row
     ntap_y = y + 4.5
@@ -300,13 +378,15 @@ def draw(ly):
                            {"VDD": top_tap_y + 0.5})
 
     # Tie strips over the full width, the NWell's lower one broken for the inverters' own tie
-    width = max(nrow_end, prow_end, mrow_end, x0 + 40.0) + 0.3
+    width = kit.snap(max(nrow_end, prow_end, mrow_end, x0 + 40.0) + 0.3, 0.01)
     gap = (inv_x - 0.3, inv_x + 2 * 1.44 + 0.3)
     for name, yy, x1, x2 in (("ptap1", ptap_y, 0, width), ("ntap1", ntap_y, 0, gap[0]),
                              ("ntap1", ntap_y, gap[1], width),
                              ("ntap1", top_tap_y + 0.5, 0, width)):
         kit.place(top, kit.pcell(ly, name, w=f"{x2 - x1:.2f}u", l="1u"), x1, yy - 0.5)
-    block.box("Metal1", gap[0] - 0.2, inv_y + 3.56, gap[1] + 0.2, inv_y + 4.0)
+    # Bridge on Metal1 over the break, reaching well into the strips' Metal1: the PCell insets its
+    # Metal1 by 0.16 to 0.34 um, with the width
+    block.box("Metal1", gap[0] - 0.6, inv_y + 3.56, gap[1] + 0.6, inv_y + 4.0)
 
     # Fill the buried layer over the inverters: the deck grows one from their NWell, which left a
     # notch against the tie strips' own
@@ -314,6 +394,23 @@ def draw(ly):
     for net, yy in (("VSS", ptap_y), ("VDD", ntap_y), ("VDD", top_tap_y + 0.5)):
         kit.stack13(block.top, block.trunk_x[net], yy)
         block.trunk_points.setdefault(net, []).append(yy)
+
+    # SCM: the resistors' lower ends on a Metal1 bar below them, spaced from the tie strip as wide
+    # lines (M1.e), and on Metal2 and Metal3 over the tie strip, out to a pad at the right edge where
+    # the bar's vias and the port are. Edges on a 10 nm grid put the vias centred between them on
+    # the 5 nm grid.
+    scm_x, scm_top = kit.snap(scm["x"], 0.01), kit.snap(scm["top"], 0.01)
+    pad_x, pad_top = kit.snap(scm["pad_x"], 0.01), kit.snap(scm["pad_top"], 0.01)
+    scm_bottom = ptap_y + 0.47 + kit.M1_WIDE_SPACE_UM + 0.03
+    block.box("Metal1", scm_x, scm_bottom, width, scm_top)
+    kit.cut_array(top, "Via1", scm_x, scm_bottom, pad_x, scm_top)
+    for metal in ("Metal2", "Metal3"):
+        block.box(metal, scm_x, ptap_y - 0.3, width, scm_top)
+    kit.cut_array(top, "Via2", scm_x, ptap_y - 0.3, pad_x, scm_top)
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        block.box(metal, pad_x, scm_bottom, width, pad_top)
+    kit.cut_array(top, "Via1", pad_x, scm_bottom, width, pad_top)
+    kit.cut_array(top, "Via2", pad_x, ptap_y - 0.3, width, pad_top)
 
     # One NWell over both PMOS rows and their tie strips
     block.box("NWell", -0.24, ntap_y - 0.74, width + 0.24, top_tap_y + 1.24)
@@ -330,5 +427,8 @@ def draw(ly):
         kit.port(top, net, "Metal3", xt - 0.15, 0.2, xt + 0.15, 1.0)
     kit.port(top, "VSS", "Metal1", x0, ptap_y - 0.4, x0 + 2.0, ptap_y + 0.4)
     kit.port(top, "VDD", "Metal1", x0, top_tap_y + 0.1, x0 + 2.0, top_tap_y + 0.9)
+    kit.port(top, "SCM", "Metal3", pad_x, ptap_y - 0.3, width, pad_top)
+    print(f"bias_gen: SCM on Metal3 at x {pad_x:.2f}-{width:.2f}, y {ptap_y - 0.3:.2f}-{pad_top:.2f} um "
+          f"(right edge)", flush=True)
     print(f"bias_gen: rows end at {nrow_end:.2f}, {prow_end:.2f}, {mrow_end:.2f} um", flush=True)
     return top

@@ -71,6 +71,11 @@ def um(x):
     return int(round(x * 1000))
 
 
+def snap(x, grid=0.005):
+    """x on the drawing grid (5 nm, or a coarser one)."""
+    return round(round(x / grid) * grid, 3)
+
+
 def box(cell, name, x1, y1, x2, y2):
     cell.shapes(layer(cell.layout(), name)).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
 
