@@ -385,7 +385,7 @@ def draw(ly):
                              ("ntap1", top_tap_y + 0.5, 0, width)):
         kit.place(top, kit.pcell(ly, name, w=f"{x2 - x1:.2f}u", l="1u"), x1, yy - 0.5)
     # Bridge on Metal1 over the break, reaching well into the strips' Metal1: the PCell insets its
-    # Metal1 by 0.16 to 0.34 um, with the width
+    # Metal1 from the strip's end by 0.07 to 0.24 um, with the width
     block.box("Metal1", gap[0] - 0.6, inv_y + 3.56, gap[1] + 0.6, inv_y + 4.0)
 
     # Fill the buried layer over the inverters: the deck grows one from their NWell, which left a

@@ -243,4 +243,14 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
 - **Buried-layer notch (NBL.b)** at that break: the deck grows nBuLay from large n-wells. Fix: a small
   nBuLay box in the break only; a larger one over the inverters' P+ made Magic extract a pnp.
 - **EXTBlock slit (EXTB.b)** between the two replica resistors, 0.4 um apart. Fix: one EXTBlock box over
-  their common length.
+  their common length. (Gone with R12's 4u x 4.3u resistors, each below its own device.)
+- **Off-grid vias on bias_gen's SCM bar** (drc of `signoff run signoff/lna_drawn.toml --only drc,lvs`
+  in the R12/R15 redraw: 132 Via1 and 396 Via2 off the 5 nm grid, 5 V1.a and 15 V2.a). Cause:
+  kit.cut_array centres its cuts between the box's edges, and the bar's left end followed the
+  resistor, centred below its device and off the 10 nm grid; some cuts rounded to 1 nm from 0.19 um.
+  Fix: kit.snap; the bar's edges on a 10 nm grid, the resistors on the 5 nm grid.
+- **Inverters' VDD through the n-well only** (same run: lvs "reaches the rest of its net only through
+  the well or substrate" at the inverters, and one M1.b). Cause: with the XC trunk gone the block
+  moved 0.6 um left, and the Metal1 bridge over the tie strip's break, 0.2 um into the strip, stopped
+  0.03 um short of its Metal1: the ntap1 PCell insets its Metal1 by 0.07 to 0.24 um, with the strip's
+  width. Fix: the bridge reaches 0.6 um into the strips.
