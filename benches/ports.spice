@@ -22,10 +22,10 @@ Ln PKG_N bn 1n
 Rn bn RFIN_N 0.2
 .ends bondwires
 
-* supply_pkg: 1 nH with 0.2 Ohm in each of VDD and VSS, from the bench supply to the die pins
-.subckt supply_pkg VDD_PKG VDD VSS
-Lvdd VDD_PKG bvdd 1n
+* supply_pkg: l (1 nH unless set) with 0.2 Ohm in each of VDD and VSS, from the bench supply to the die pins
+.subckt supply_pkg VDD_PKG VDD VSS l=1n
+Lvdd VDD_PKG bvdd {l}
 Rvdd bvdd VDD 0.2
-Lvss 0 bvss 1n
+Lvss 0 bvss {l}
 Rvss bvss VSS 0.2
 .ends supply_pkg

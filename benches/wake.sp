@@ -16,6 +16,9 @@ VMODES modes 0 pwl(0 {vdd} 1450n {vdd} 1450.1n 0 2830n 0 2830.1n {vdd} 3250n {vd
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Integrate by trapezoids at reltol 1e-3: gear's damping of the tone read the gain 0.21 dB low at that
+* tolerance, the trapezoids read it within 0.04 dB of gear at 1e-4, four times faster (doc/notes.md).
+option method=trap reltol=1e-3
 tran 25p 4120n 0 25p
 linearize
 let vs = v(VS)

@@ -25,8 +25,8 @@ DUMMY_FINGERS = 2
 DUMMY_FINGER_W = 2.0
 GROUP_GAP = 0.60
 # Source resistors to SCM, each below its device (SC1 under MC1, SREP under MREP)
-RSIL_W = 4.0
-RSIL_L = 4.3
+RSIL_W = 1.0
+RSIL_L = 4.5
 
 
 class Block:
@@ -332,7 +332,7 @@ def draw(ly):
 
     # Reference resistor, lying along the row
     ntap_y = y + 4.5
-    res = kit.pcell(ly, "rppd", w="1u", l="30.5u")
+    res = kit.pcell(ly, "rppd", w="1u", l="27.5u")
     rb = res.bbox()
     res_y = y + 0.8
     tx, ty = x0 + 0.7 + rb.top / 1000, res_y - rb.left / 1000
