@@ -1,6 +1,6 @@
 * RF path of Cerulean-wake
 .subckt lna_rf VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N EN FC MODE_Q BIAS_OK
-+ lg=7.0n ls=0.8n lcm=4n ld=3.85n cin_s=55u cd1_s=25u cd2_s=34u rd_l=45u lwire=0 rdc=1
++ lg=6.3n ls=0.8n lcm=4n ld=3.7n cin_s=55u cex_s=8u cd1_s=25u cd2_s=34u rd_l=45u lwire=0 rdc=1
 
 * Digital line buffers
 XIEN1 ENB_I EN VDD VSS sg13g2_inv_1
@@ -35,13 +35,18 @@ XRSN S_NC S_N Rparasitic r=1.3
 XCORE G_PC G_NC S_PC S_NC D_P D_N VCAS_C VSS lna_core
 
 * Input match
-* Lg at its 7 nH ceiling, Cin 4.5 pF (55 um square). The kit gives the core 140 fF more gate capacitance
-* per side finger by finger than merged, 300 MHz of input resonance: the match is centred between the two
-* forms, about 2.6 GHz merged and 2.3 GHz finger by finger, which a Q near 1.4 tolerates.
+* Lg 6.3 nH, Cin 4.5 pF (55 um square). The kit gives the core 140 fF more gate capacitance per side
+* finger by finger than merged, 300 MHz of input resonance: the match is centred between the two forms,
+* which an input Q near 1.4 tolerates.
 XLGP RFIN_P LG_P ind_q10 l={lg} rdc={rdc}
 XLGN RFIN_N LG_N ind_q10 l={lg} rdc={rdc}
 XCINP LG_P G_P cap_cmim w={cin_s} l={cin_s}
 XCINN LG_N G_N cap_cmim w={cin_s} l={cin_s}
+
+* Gate-source extension
+* 0.1 pF across each Cgs damps the pair's common mode near 2.5 GHz (mu 0.95 at ff_hot without it)
+XCEXP G_P S_P cap_cmim w={cex_s} l={cex_s}
+XCEXN G_N S_N cap_cmim w={cex_s} l={cex_s}
 
 * Source degeneration
 * Ls 0.8 nH: Re Zin = wT Ls + losses, about 60 Ohm high mode, 35 Ohm low
@@ -56,10 +61,14 @@ XLSN S_N S_CM ind_q10 l={ls} rdc={rdc}
 XLCM S_CM VSS ind_q10 l={lcm} rdc={rdc}
 
 * Output tank
-* Ld 3.85 nH centres the tank between the two netlist forms' drain capacitance; Rd 11.6 kOhm (rppd 1u x
+* Ld 3.7 nH centres the tank between the two netlist forms' drain capacitance; Rd 11.6 kOhm (rppd 1u x
 * 45u) with the tap sets Q
-XLDP VDD D_P ind_q10 l={ld} rdc={rdc}
-XLDN VDD D_N ind_q10 l={ld} rdc={rdc}
+XLDP LDC D_P ind_q10 l={ld} rdc={rdc}
+XLDN LDC D_N ind_q10 l={ld} rdc={rdc}
+* Common-mode load: the two coils' joint reaches VDD through 18 Ohm, which the differential signal does
+* not see. It damps the common mode near 2-3 GHz, which the replicas' Kelvin return to S_CM made
+* unstable; it costs 130 mV of the drains' headroom at tt.
+XRLDC VDD LDC VSS rsil w=20u l=50u
 XRDP VDD D_P VSS rppd w=1u l={rd_l}
 XRDN VDD D_N VSS rppd w=1u l={rd_l}
 

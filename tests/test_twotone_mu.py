@@ -95,6 +95,26 @@ def test_mu_min_over_frequency_both_orders(tmp_path, order):
     assert f == [1e9, 2e9][order.index(1)]
 
 
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_mu_above_skips_low_end_both_orders(tmp_path, order):
+    """The least mu at 0.1 GHz is left out above 0.3 GHz; the next least is found wherever it stands."""
+    freqs = [0.1e9, 1e9, 2e9]
+    s22 = {0.1e9: -1.25 + 0j, 1e9: 0.5 + 0j, 2e9: 1 / 1.1 + 0j}
+    fs = [freqs[i] for i in order]
+    s = {"s11": np.full(3, 0.5, complex), "s21": np.full(3, 3, complex), "s12": np.zeros(3, complex),
+         "s22": np.array([s22[x] for x in fs])}
+    table = wrdata.read(sp_table(tmp_path / "s.dat", fs, s))
+    assert mu.mu_min(table) == (pytest.approx(0.8), 0.1e9)
+    assert mu.mu_min(table, mu.F_ABOVE) == (pytest.approx(1.1), 2e9)
+
+
+def test_mu_above_with_no_point_fails(tmp_path):
+    s = {"s11": np.full(2, 0.5, complex), "s21": np.full(2, 3, complex), "s12": np.zeros(2, complex),
+         "s22": np.full(2, 0.5, complex)}
+    p = sp_table(tmp_path / "s.dat", [0.1e9, 0.2e9], s)
+    assert mu.main(["mu.py", str(p)]) == 1
+
+
 def test_mu_real_columns_fail(tmp_path):
     p = tmp_path / "s.dat"
     p.write_text("frequency s11 s21 s12 s22\n1e9 0.1 2 0 0.2\n2e9 0.1 2 0 0.2\n")
