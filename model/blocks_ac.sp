@@ -9,31 +9,44 @@ VFC FC 0 {fc*vdd}
 VFCB FCB 0 {(1-fc)*vdd}
 VMQ MQ 0 {modeq*vdd}
 
+* Each copy is wired as lna_rf: bias_gen's SCM on the copy's common source node (Kelvin, the replicas'
+* sources), the cascode gate through the local MIM and the series rsil, the gate trunk between the
+* gate-bias network and the core, the source trunk between the core and Ls. The Y-parameters are those of
+* the core's own pins (inside the trunks), which the model joins to the trunks, the wire loads and the
+* port network. Each copy shorts the core pins it does not drive, as Y-parameters are defined: 1 uF from
+* a pin to ground, the trunks and Ls behind it carrying the DC alone; 1 H feeds a driven one.
+
 * Copy A: gate drive, its own supply for the current
-* Each copy shorts the terminals it does not drive, as Y-parameters are defined: 1 uF from a source to
-* ground keeps the DC path through Ls and the tail, 1 H feeds a driven one.
 VDDA VDD VDDA 0
-XBA VDDA 0 EN ENB MQ FC VBA OKA PGA NGA VCA bias_gen
-XFA VBA GPA GNA FC FCB 0 VDDA fast_charge
-XPA EN ENB GPA GNA VBA VCA PGA NGA VDDA 0 power_down
-XCA GPA GNA SPA SNA DPA DNA VCA 0 lna_core
+XBA VDDA 0 EN ENB MQ FC VBA OKA PGA NGA VCA SCMA bias_gen
+XFA VBA GOPA GONA FC FCB 0 VDDA fast_charge
+XPA EN ENB GOPA GONA VBA VCA PGA NGA VDDA 0 power_down
+XKA VCA VCCA cas_net
+XRGPA GOPA GPA Rparasitic r={rg_r}
+XRGNA GONA GNA Rparasitic r={rg_r}
+XCA GPA GNA SPA SNA DPA DNA VCCA 0 lna_core
 IGPA 0 GPA dc 0 ac 1
 IGNA 0 GNA dc 0 ac 1 180
 VDPA VDDA DPA 0
 VDNA VDDA DNA 0
 VSPA SPA SXPA 0
 VSNA SNA SXNA 0
-XLSPA SXPA SCMA ind_q10 l={ls}
-XLSNA SXNA SCMA ind_q10 l={ls}
-XLCMA SCMA 0 ind_q10 l={lcm}
 CSPA SXPA 0 1u
 CSNA SXNA 0 1u
+XRSPA SXPA SOPA Rparasitic r={rs_r}
+XRSNA SXNA SONA Rparasitic r={rs_r}
+XLSPA SOPA SCMA ind_q10 l={ls}
+XLSNA SONA SCMA ind_q10 l={ls}
+XLCMA SCMA 0 ind_q10 l={lcm}
 
 * Copy E: source drive, its DC path through 1 H
-XBE VDD 0 EN ENB MQ FC VBE OKE PGE NGE VCE bias_gen
-XFE VBE GPE GNE FC FCB 0 VDD fast_charge
-XPE EN ENB GPE GNE VBE VCE PGE NGE VDD 0 power_down
-XCE GPE GNE SPE SNE DPE DNE VCE 0 lna_core
+XBE VDD 0 EN ENB MQ FC VBE OKE PGE NGE VCE SCME bias_gen
+XFE VBE GOPE GONE FC FCB 0 VDD fast_charge
+XPE EN ENB GOPE GONE VBE VCE PGE NGE VDD 0 power_down
+XKE VCE VCCE cas_net
+XRGPE GOPE GXPE Rparasitic r={rg_r}
+XRGNE GONE GXNE Rparasitic r={rg_r}
+XCE GPE GNE SPE SNE DPE DNE VCCE 0 lna_core
 VGPE GPE GXPE 0
 VGNE GNE GXNE 0
 CGPE GXPE 0 1u
@@ -42,63 +55,80 @@ VDPE VDD DPE 0
 VDNE VDD DNE 0
 LSPE SPE SXPE 1
 LSNE SNE SXNE 1
-XLSPE SXPE SCME ind_q10 l={ls}
-XLSNE SXNE SCME ind_q10 l={ls}
+XRSPE SXPE SOPE Rparasitic r={rs_r}
+XRSNE SXNE SONE Rparasitic r={rs_r}
+XLSPE SOPE SCME ind_q10 l={ls}
+XLSNE SONE SCME ind_q10 l={ls}
 XLCME SCME 0 ind_q10 l={lcm}
 ISPE 0 SPE dc 0 ac 1
 ISNE 0 SNE dc 0 ac 1 180
 
 * Copy F: copy A with both gates 10 mV below the bias, for gm's slope
 VDDF VDD VDDF 0
-XBF VDDF 0 EN ENB MQ FC VBF OKF PGF NGF VCF bias_gen
+XBF VDDF 0 EN ENB MQ FC VBF OKF PGF NGF VCF SCMF bias_gen
 XFF VBF GBPF GBNF FC FCB 0 VDDF fast_charge
 XPF EN ENB GBPF GBNF VBF VCF PGF NGF VDDF 0 power_down
-VOFP GBPF GPF 10m
-VOFN GBNF GNF 10m
-XCF GPF GNF SPF SNF DPF DNF VCF 0 lna_core
+XKF VCF VCCF cas_net
+XRGPF GBPF GOPF Rparasitic r={rg_r}
+XRGNF GBNF GONF Rparasitic r={rg_r}
+VOFP GOPF GPF 10m
+VOFN GONF GNF 10m
+XCF GPF GNF SPF SNF DPF DNF VCCF 0 lna_core
 IGPF 0 GPF dc 0 ac 1
 IGNF 0 GNF dc 0 ac 1 180
 VDPF VDDF DPF 0
 VDNF VDDF DNF 0
-XLSPF SPF SCMF ind_q10 l={ls}
-XLSNF SNF SCMF ind_q10 l={ls}
-XLCMF SCMF 0 ind_q10 l={lcm}
 CSPF SPF 0 1u
 CSNF SNF 0 1u
+XRSPF SPF SOPF Rparasitic r={rs_r}
+XRSNF SNF SONF Rparasitic r={rs_r}
+XLSPF SOPF SCMF ind_q10 l={ls}
+XLSNF SONF SCMF ind_q10 l={ls}
+XLCMF SCMF 0 ind_q10 l={lcm}
 
 * Copy D: drain drive
-XBD VDD 0 EN ENB MQ FC VBD OKD PGD NGD VCD bias_gen
-XFD VBD GPD GNGD FC FCB 0 VDD fast_charge
-XPD EN ENB GPD GNGD VBD VCD PGD NGD VDD 0 power_down
-XCD GPD GNGD SPD SND DPD DND VCD 0 lna_core
+XBD VDD 0 EN ENB MQ FC VBD OKD PGD NGD VCD SCMD bias_gen
+XFD VBD GOPD GONGD FC FCB 0 VDD fast_charge
+XPD EN ENB GOPD GONGD VBD VCD PGD NGD VDD 0 power_down
+XKD VCD VCCD cas_net
+XRGPD GOPD GXPD Rparasitic r={rg_r}
+XRGND GONGD GXNGD Rparasitic r={rg_r}
+XCD GPD GNGD SPD SND DPD DND VCCD 0 lna_core
 VGPD GPD GXPD 0
 VGND GNGD GXNGD 0
 CGPD GXPD 0 1u
 CGND GXNGD 0 1u
 VSPD SPD SXPD 0
 VSND SND SXND 0
-XLSPD SXPD SCMD ind_q10 l={ls}
-XLSND SXND SCMD ind_q10 l={ls}
-XLCMD SCMD 0 ind_q10 l={lcm}
 CSPD SXPD 0 1u
 CSND SXND 0 1u
+XRSPD SXPD SOPD Rparasitic r={rs_r}
+XRSND SXND SOND Rparasitic r={rs_r}
+XLSPD SOPD SCMD ind_q10 l={ls}
+XLSND SOND SCMD ind_q10 l={ls}
+XLCMD SCMD 0 ind_q10 l={lcm}
 LDPD VDD DPD 1
 LDND VDD DND 1
 IDPD 0 DPD dc 0 ac 1
 IDND 0 DND dc 0 ac 1 180
 
 * Copy C: channel noise
-XBC VDD 0 EN ENB MQ FC VBC OKC PGC NGC VCC bias_gen
-XFC VBC GPC GNC FC FCB 0 VDD fast_charge
-XPC EN ENB GPC GNC VBC VCC PGC NGC VDD 0 power_down
-XCC GPC GNC SPC SNC DPC DNC VCC 0 lna_core
+XBC VDD 0 EN ENB MQ FC VBC OKC PGC NGC VCC SCMC bias_gen
+XFC VBC GOPC GONC FC FCB 0 VDD fast_charge
+XPC EN ENB GOPC GONC VBC VCC PGC NGC VDD 0 power_down
+XKC VCC VCCC cas_net
+XRGPC GOPC GPC Rparasitic r={rg_r}
+XRGNC GONC GNC Rparasitic r={rg_r}
+XCC GPC GNC SPC SNC DPC DNC VCCC 0 lna_core
 CGPC GPC 0 1u
 CGNC GNC 0 1u
-XLSPC SPC SCMC ind_q10 l={ls}
-XLSNC SNC SCMC ind_q10 l={ls}
-XLCMC SCMC 0 ind_q10 l={lcm}
 CSPC SPC 0 1u
 CSNC SNC 0 1u
+XRSPC SPC SOPC Rparasitic r={rs_r}
+XRSNC SNC SONC Rparasitic r={rs_r}
+XLSPC SOPC SCMC ind_q10 l={ls}
+XLSNC SONC SCMC ind_q10 l={ls}
+XLCMC SCMC 0 ind_q10 l={lcm}
 RDPC VDD DPC 1 noisy=0
 RDNC VDD DNC 1 noisy=0
 VNS NS 0 dc 0 ac 1
@@ -121,27 +151,47 @@ XMIX OUTP OUTN IFP IFN VDD 0 0 mixer_load
 IDPT 0 DPT dc 0 ac 1
 IDNT 0 DNT dc 0 ac 1 180
 
-* Input capacitors alone
+* Input capacitor, trunks and wire loads alone, at the corner
 VCIN CINX 0 dc 0 ac 1
 XCIN CINX 0 cap_cmim w={cin_s} l={cin_s}
-VCEX CEXX 0 dc 0 ac 1
-XCEX CEXX 0 cap_cmim w={cex_s} l={cex_s}
+VRG RGX 0 dc 0 ac 1
+XRG RGX 0 Rparasitic r={rg_r}
+VRS RSX 0 dc 0 ac 1
+XRS RSX 0 Rparasitic r={rs_r}
+VWG WGX 0 dc 0 ac 1
+XWG WGX 0 cparasitic c={cw_g}
+VWS WSX 0 dc 0 ac 1
+XWS WSX 0 cparasitic c={cw_s}
+VWD WDX 0 dc 0 ac 1
+XWD WDX 0 cparasitic c={cw_d}
 
 .control
 set num_threads=1
 
-* Tap and input capacitors over the band
+* Tap and the passives alone over the band
 op
 ac lin 3 2.40G 2.48G
 let w = 2*pi*frequency
 let ytap = 1/v(DPT)
 let htap = v(OUTP)/v(DPT)
 let cin_all = imag(-i(VCIN))/w
-let cex_all = imag(-i(VCEX))/w
+let rg_all = 1/real(-i(VRG))
+let rs_all = 1/real(-i(VRS))
+let cwg_all = imag(-i(VWG))/w
+let cws_all = imag(-i(VWS))/w
+let cwd_all = imag(-i(VWD))/w
 let cin = cin_all[1]
-let cex = cex_all[1]
+let rg_trunk = rg_all[1]
+let rs_trunk = rs_all[1]
+let cw_g = cwg_all[1]
+let cw_s = cws_all[1]
+let cw_d = cwd_all[1]
 echo "cin = $&cin"
-echo "cex = $&cex"
+echo "rg_trunk = $&rg_trunk"
+echo "rs_trunk = $&rs_trunk"
+echo "cw_g = $&cw_g"
+echo "cw_s = $&cw_s"
+echo "cw_d = $&cw_d"
 foreach k 0 1 2
   let f_k = frequency[$k]
   let ytap_re = real(ytap[$k])
@@ -190,4 +240,10 @@ foreach f 0 1
   end
 end
 .endc
+
+* Cascode gate network of lna_rf: the local MIM at the bias side, the series rsil to the core's pin
+.subckt cas_net VCAS VCAS_C
+XCVCL VCAS 0 cap_cmim w=30u l=30u
+XRVC VCAS VCAS_C 0 rsil w=2u l=4u
+.ends cas_net
 .end

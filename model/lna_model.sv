@@ -134,7 +134,49 @@ module lna_model #(parameter string PARAMS = "lna_model.params") (
     return mode_param({"y_", port_letter(row), port_letter(column)}, high, "c_f");
   endfunction
 
-  // Node matrix of one side, row-major: the core, Cex from gate to source, and the terminations
+  // Gate's outer node G (between Cin and the gate trunk): the port through the series network, shunted by
+  // the gate's wire load. Thevenin EMF per volt of source EMF 1 / (1 + Zp Yw), impedance Zp / (1 + Zp Yw),
+  // with Zp = Rs + series network and Yw = jw Cw.
+  function automatic real outer_den_re(input real w);
+    return 1.0 - w * param("cw_g_f") * series_im(w);
+  endfunction
+
+  function automatic real outer_den_im(input real w);
+    return w * param("cw_g_f") * (param("rs_ohm") + series_re(w));
+  endfunction
+
+  // Everything from the core's gate pin out: the gate trunk and the outer node, Zg = Rg + Zp / (1 + Zp Yw)
+  function automatic real gate_z_re(input real w);
+    return param("rg_ohm") + c_div_re(param("rs_ohm") + series_re(w), series_im(w), outer_den_re(w),
+                                      outer_den_im(w));
+  endfunction
+
+  function automatic real gate_z_im(input real w);
+    return c_div_im(param("rs_ohm") + series_re(w), series_im(w), outer_den_re(w), outer_den_im(w));
+  endfunction
+
+  // Everything from the core's source pin to the common source node (a virtual ground for the pair):
+  // Zs = Rst + 1 / (Yw + 1 / (r_Ls + jw Ls)), the source trunk, then Ls with its loss and the source's wire
+  // load across it
+  function automatic real source_z_re(input real w);
+    real lr, li, yr, yi;
+    lr = 2.0 * PI * param("f0_hz") * param("ls_h") / param("q_ind");
+    li = w * param("ls_h");
+    yr = c_div_re(1.0, 0.0, lr, li);
+    yi = c_div_im(1.0, 0.0, lr, li) + w * param("cw_s_f");
+    return param("rst_ohm") + c_div_re(1.0, 0.0, yr, yi);
+  endfunction
+
+  function automatic real source_z_im(input real w);
+    real lr, li, yr, yi;
+    lr = 2.0 * PI * param("f0_hz") * param("ls_h") / param("q_ind");
+    li = w * param("ls_h");
+    yr = c_div_re(1.0, 0.0, lr, li);
+    yi = c_div_im(1.0, 0.0, lr, li) + w * param("cw_s_f");
+    return c_div_im(1.0, 0.0, yr, yi);
+  endfunction
+
+  // Node matrix of one side, row-major: the core at its own pins, and the terminations
   real node_re[9], node_im[9];
 
   function automatic void build_nodes(input logic high, input logic closed, input int k, input real w);
@@ -145,15 +187,9 @@ module lna_model #(parameter string PARAMS = "lna_model.params") (
         node_im[3 * row + column] = w * core_c(high, row, column);
       end
 
-    // Cex between gate and source
-    node_im[0] += w * param("cex_f");
-    node_im[1] -= w * param("cex_f");
-    node_im[3] -= w * param("cex_f");
-    node_im[4] += w * param("cex_f");
-
-    // Gate: the port through the series network, and the closed switches' shunt
-    zr = param("rs_ohm") + series_re(w);
-    zi = series_im(w);
+    // Gate: the port network through the gate trunk, and the closed switches' shunt (measured at the pin)
+    zr = gate_z_re(w);
+    zi = gate_z_im(w);
     node_re[0] += c_div_re(1.0, 0.0, zr, zi);
     node_im[0] += c_div_im(1.0, 0.0, zr, zi);
     if (closed) begin
@@ -161,15 +197,15 @@ module lna_model #(parameter string PARAMS = "lna_model.params") (
       node_im[0] += w * mode_param("cfc", high, "f");
     end
 
-    // Source: Ls with its loss
-    zr = 2.0 * PI * param("f0_hz") * param("ls_h") / param("q_ind");
-    zi = w * param("ls_h");
+    // Source: the source trunk and Ls
+    zr = source_z_re(w);
+    zi = source_z_im(w);
     node_re[4] += c_div_re(1.0, 0.0, zr, zi);
     node_im[4] += c_div_im(1.0, 0.0, zr, zi);
 
-    // Drain: the tap
+    // Drain: the tap and the drain's wire load
     node_re[8] += param($sformatf("tap%0d_y_re", k));
-    node_im[8] += param($sformatf("tap%0d_y_im", k));
+    node_im[8] += param($sformatf("tap%0d_y_im", k)) + w * param("cw_d_f");
   endfunction
 
   // Minor M[a] M[b] - M[c] M[d] of the node matrix
@@ -196,13 +232,16 @@ module lna_model #(parameter string PARAMS = "lna_model.params") (
            c_mul_im(node_re[2], node_im[2], minor_re(3, 7, 4, 6), minor_im(3, 7, 4, 6));
   endfunction
 
-  // Port current per volt of source EMF: 1 / (Rs + series network)
+  // Norton current into the core's gate pin per volt of source EMF: the outer node's EMF over Zg,
+  // 1 / ((1 + Zp Yw) Zg)
   function automatic real drive_re(input real w);
-    return c_div_re(1.0, 0.0, param("rs_ohm") + series_re(w), series_im(w));
+    return c_div_re(1.0, 0.0, c_mul_re(outer_den_re(w), outer_den_im(w), gate_z_re(w), gate_z_im(w)),
+                    c_mul_im(outer_den_re(w), outer_den_im(w), gate_z_re(w), gate_z_im(w)));
   endfunction
 
   function automatic real drive_im(input real w);
-    return c_div_im(1.0, 0.0, param("rs_ohm") + series_re(w), series_im(w));
+    return c_div_im(1.0, 0.0, c_mul_re(outer_den_re(w), outer_den_im(w), gate_z_re(w), gate_z_im(w)),
+                    c_mul_im(outer_den_re(w), outer_den_im(w), gate_z_re(w), gate_z_im(w)));
   endfunction
 
   // S21 = 2 H vd per volt of EMF on one side; Cramer's rule gives vd = I (M21 M32 - M22 M31) / det M
@@ -221,9 +260,10 @@ module lna_model #(parameter string PARAMS = "lna_model.params") (
     return db20(2.0 * c_abs(c_mul_re(vr, vi, hr, hi), c_mul_im(vr, vi, hr, hi)));
   endfunction
 
-  // Zin at the port plane, 2.44 GHz: series network + vg / (I - vg I), vg = I (M22 M33 - M23 M32) / det M
+  // Zin at the port plane, 2.44 GHz: series network + 1 / (Yw + 1 / (Rg + Zc)), with the core's gate pin
+  // impedance Zc = vg / (I - vg / Zg), vg = I (M22 M33 - M23 M32) / det M
   function automatic real zin_part(input logic high, input logic imaginary);
-    real w, ir, ii, nr, ni, vr, vi, dr, di;
+    real w, ir, ii, nr, ni, vr, vi, dr, di, yr, yi, zr, zi;
     w = 2.0 * PI * param("f0_hz");
     build_nodes(high, 1'b0, 1, w);
     ir = drive_re(w);
@@ -232,10 +272,14 @@ module lna_model #(parameter string PARAMS = "lna_model.params") (
     ni = c_mul_im(ir, ii, minor_re(4, 8, 5, 7), minor_im(4, 8, 5, 7));
     vr = c_div_re(nr, ni, det_re(), det_im());
     vi = c_div_im(nr, ni, det_re(), det_im());
-    dr = ir - c_mul_re(vr, vi, ir, ii);
-    di = ii - c_mul_im(vr, vi, ir, ii);
-    if (imaginary) return series_im(w) + c_div_im(vr, vi, dr, di);
-    return series_re(w) + c_div_re(vr, vi, dr, di);
+    dr = ir - c_div_re(vr, vi, gate_z_re(w), gate_z_im(w));
+    di = ii - c_div_im(vr, vi, gate_z_re(w), gate_z_im(w));
+    zr = param("rg_ohm") + c_div_re(vr, vi, dr, di);
+    zi = c_div_im(vr, vi, dr, di);
+    yr = c_div_re(1.0, 0.0, zr, zi);
+    yi = c_div_im(1.0, 0.0, zr, zi) + w * param("cw_g_f");
+    if (imaginary) return series_im(w) + c_div_im(1.0, 0.0, yr, yi);
+    return series_re(w) + c_div_re(1.0, 0.0, yr, yi);
   endfunction
 
   // Least S21 over the band's three tap frequencies
@@ -250,13 +294,15 @@ module lna_model #(parameter string PARAMS = "lna_model.params") (
   endfunction
 
   // F = 1 + (T/T0) R_loss/Rs + S_id |Rs + Zin|^2 (w Cgs)^2 / (gm^2 4 k T0 Rs), gm = |Ydg|, Cgs = Im Ygg / w
+  // with the gate's wire load; R_loss is the bondwire's, Lg's and Ls's and the gate and source trunks' loss
   function automatic real noise_figure(input logic high);
     real w, rs, gm, cgs, rloss, tr, ti, f_loss, f_channel;
     w = 2.0 * PI * param("f0_hz");
     rs = param("rs_ohm");
     gm = c_abs(core_g(high, 2, 0), w * core_c(high, 2, 0));
-    cgs = core_c(high, 0, 0) + param("cex_f");
-    rloss = param("rbw_ohm") + w * (param("lg_h") + param("ls_h")) / param("q_ind");
+    cgs = core_c(high, 0, 0) + param("cw_g_f");
+    rloss = param("rbw_ohm") + w * (param("lg_h") + param("ls_h")) / param("q_ind") + param("rg_ohm") +
+            param("rst_ohm");
     tr = rs + zin_part(high, 1'b0);
     ti = zin_part(high, 1'b1);
     f_loss = (param("temp_k") / T0) * rloss / rs;

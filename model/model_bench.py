@@ -17,7 +17,11 @@ RBW = 0.2               # bondwire loss
 Q_IND = 10.0            # ind_q10
 TAU_OPEN_NS = 0.5       # the switches open within one buffer edge
 GATE_OFFSET_V = 0.010   # copy F's gates below the bias
-SIZE_KEYS = ("lg", "ls", "lcm", "ld", "cin_s", "cex_s", "cd1_s", "cd2_s", "rd_l")
+SIZE_KEYS = ("lg", "ls", "lcm", "ld", "cin_s", "cd1_s", "cd2_s", "rd_l")
+# Trunks and wire loads of lna_rf, each an element of its own with its value: (deck parameter, the P and N
+# sides' instances, the value's key). The block decks take them as parameters, as they do the sizes.
+ELEMENTS = (("rg_r", ("XRGP", "XRGN"), "r"), ("rs_r", ("XRSP", "XRSN"), "r"), ("cw_g", ("XWGP", "XWGN"), "c"),
+            ("cw_s", ("XWSP", "XWSN"), "c"), ("cw_d", ("XWDP", "XWDN"), "c"))
 MODES = (("high", "1"), ("low", "0"))
 CORE_ENTRIES = ("gg", "gs", "gd", "sg", "ss", "sd", "dg", "ds", "dd")
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -44,25 +48,75 @@ def spice_number(text):
     return float(value)
 
 
-def cell_sizes(path):
-    """Default sizes on the .subckt line of lna_rf, continuation lines included."""
+SUBCKT_LINE = re.compile(r"^\.subckt\s+lna_rf(\s|$)", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+def lna_rf_lines(path):
+    """lna_rf's lines from its .subckt line to its .ends, continuation lines joined, comments dropped."""
     with open(path) as handle:
         lines = handle.read().splitlines()
-    for i, line in enumerate(lines):
-        if line.lower().startswith(".subckt lna_rf "):
-            words = line.split()
-            for more in lines[i + 1:]:
-                if not more.startswith("+"):
-                    break
-                words += more[1:].split()
-            sizes = dict(word.split("=", 1) for word in words if "=" in word)
-            missing = [key for key in SIZE_KEYS if key not in sizes]
-            if missing:
-                raise BenchError(f"{path}: lna_rf lacks sizes {missing}")
-            for key in SIZE_KEYS:
-                spice_number(sizes[key])
-            return {key: sizes[key] for key in SIZE_KEYS}
-    raise BenchError(f"{path}: no .subckt lna_rf")
+    start = next((i for i, line in enumerate(lines) if SUBCKT_LINE.match(line.strip())), None)
+    if start is None:
+        raise BenchError(f"{path}: no .subckt lna_rf")
+    joined = []
+    for line in lines[start:]:
+        line = line.strip()
+        if line.lower().startswith(".ends"):
+            return joined
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    raise BenchError(f"{path}: lna_rf has no .ends")
+
+
+def assignments(line):
+    """name=value pairs of a line, the names lowercased; a name given twice fails."""
+    found = {}
+    for name, value in ASSIGNMENT.findall(line):
+        name = name.lower()
+        if name in found:
+            raise BenchError(f"{name} given twice in {line!r}")
+        found[name] = value
+    return found
+
+
+def cell_sizes(path):
+    """Default sizes on the .subckt line of lna_rf, continuation lines included; other parameters there
+    (lwire, rdc) are the benches' and are left out."""
+    sizes = assignments(lna_rf_lines(path)[0])
+    missing = [key for key in SIZE_KEYS if key not in sizes]
+    if missing:
+        raise BenchError(f"{path}: lna_rf lacks sizes {missing}")
+    for key in SIZE_KEYS:
+        spice_number(sizes[key])
+    return {key: sizes[key] for key in SIZE_KEYS}
+
+
+def cell_elements(path):
+    """Values of lna_rf's trunk resistors and wire loads, by instance name; both sides must agree."""
+    instances = {}
+    for line in lna_rf_lines(path)[1:]:
+        instances[line.split()[0].upper()] = line
+    values = {}
+    for param, names, key in ELEMENTS:
+        found = []
+        for name in names:
+            if name not in instances:
+                raise BenchError(f"{path}: lna_rf has no {name}")
+            value = assignments(instances[name]).get(key)
+            if value is None:
+                raise BenchError(f"{path}: {name} has no {key}=")
+            found.append(spice_number(value))
+        if found[0] != found[1]:
+            raise BenchError(f"{path}: {names[0]} and {names[1]} differ ({found[0]}, {found[1]})")
+        if found[0] <= 0:
+            raise BenchError(f"{path}: {names[0]} is {found[0]}, not positive")
+        values[param] = repr(found[0])
+    return values
 
 
 def read_figures(text):
@@ -128,13 +182,14 @@ def gain_slope(gate_v, gm, gm_offset):
 
 
 def assemble(deck, header, netlist, extra=(), sizes=None):
-    """The deck's title, then the corner's header and netlist, the kit's cells and the sizes."""
+    """The deck's title, then the corner's header and netlist, the kit's cells and the sizes (with the
+    elements' values)."""
     with open(os.path.join(MODEL_DIR, deck)) as handle:
         lines = handle.read().splitlines()
     includes = [f".include {header}", f".include {netlist}", f".include {STDCELL}"]
     includes += [f".include {path}" for path in extra]
     if sizes:
-        includes.append(".param " + " ".join(f"{key}={sizes[key]}" for key in SIZE_KEYS))
+        includes.append(".param " + " ".join(f"{key}={value}" for key, value in sizes.items()))
     return "\n".join(lines[:1] + includes + lines[1:]) + "\n"
 
 
@@ -167,7 +222,11 @@ def model_parameters(ac, tran, sizes, vdd, temp_c):
         ("ls_h", spice_number(sizes["ls"]), "lna_rf default"),
         ("q_ind", Q_IND, "ind_q10"),
         ("cin_f", need(ac, "cin"), "cap_cmim at the corner"),
-        ("cex_f", need(ac, "cex"), "cap_cmim at the corner"),
+        ("rg_ohm", need(ac, "rg_trunk"), "gate trunk, Rparasitic at the corner"),
+        ("rst_ohm", need(ac, "rs_trunk"), "source trunk, Rparasitic at the corner"),
+        ("cw_g_f", need(ac, "cw_g"), "gate wire load, cparasitic at the corner"),
+        ("cw_s_f", need(ac, "cw_s"), "source wire load"),
+        ("cw_d_f", need(ac, "cw_d"), "drain wire load"),
         ("temp_k", temp_c + 273.15, "corner"),
         ("vdd_v", vdd, "corner"),
     ]
@@ -220,11 +279,20 @@ def write_params(path, params, first_line):
 
 
 def harness_cnt(path):
+    """The fast-charge hold CNT of the top harness: cnt among the assignments of its .param lines, which
+    may set other parameters too."""
+    found = []
     with open(path) as handle:
-        match = re.search(r"^\.param\s+cnt\s*=\s*(\d+)\s*$", handle.read(), re.MULTILINE)
-    if not match:
-        raise BenchError(f"{path}: no .param cnt")
-    return int(match.group(1))
+        for line in handle:
+            if re.match(r"^\.param\s", line, re.IGNORECASE):
+                value = assignments(line).get("cnt")
+                if value is not None:
+                    found.append(value)
+    if len(found) != 1:
+        raise BenchError(f"{path}: {'no' if not found else 'more than one'} .param cnt")
+    if not re.fullmatch(r"\d+", found[0]):
+        raise BenchError(f"{path}: .param cnt is {found[0]!r}, not a whole number")
+    return int(found[0])
 
 
 def run_model(workdir, cnt):
@@ -256,7 +324,9 @@ def main():
         return 1
 
     try:
-        sizes = cell_sizes(os.path.join(ROOT, "cells", "lna_rf.spice"))
+        cell = os.path.join(ROOT, "cells", "lna_rf.spice")
+        sizes = cell_sizes(cell)
+        sizes.update(cell_elements(cell))
         inductor = os.path.join(ROOT, "cells", "ind_q10.spice")
         mixer = os.path.join(ROOT, "cells", "mixer_load.spice")
 

@@ -1,6 +1,7 @@
 """Model bench tests"""
 import math
 import os
+import re
 
 import pytest
 
@@ -42,17 +43,87 @@ def test_cell_sizes_of_the_cell():
 
 
 def test_cell_sizes_continuation_and_missing(tmp_path):
+    # Continuation lines, a comment between them, keys the model does not take (lwire, rdc, a former cex_s)
     path = tmp_path / "lna_rf.spice"
-    path.write_text(".subckt lna_rf A B lg=7n ls=0.8n lcm=2n\n"
-                    "+ ld=4n cin_s=55u cex_s=8u cd1_s=25u cd2_s=38u\n"
+    path.write_text("* a cell\n.SUBCKT lna_rf A B lg=7n ls=0.8n lcm=2n\n"
+                    "+ ld=4n cin_s=55u cex_s=8u cd1_s=25u cd2_s = 38u\n"
+                    "* a comment\n"
+                    "+ rd_l=25u lwire=0 rdc=1\n.ends\n")
+    sizes = model_bench.cell_sizes(str(path))
+    assert sizes == {"lg": "7n", "ls": "0.8n", "lcm": "2n", "ld": "4n", "cin_s": "55u", "cd1_s": "25u",
+                     "cd2_s": "38u", "rd_l": "25u"}
+    path.write_text(".subckt lna_rf A B lg=7n ls=0.8n lcm=2n\n+ ld=4n cin_s=55u cex_s=8u cd1_s=25u\n"
                     "+ rd_l=25u\n.ends\n")
-    assert model_bench.cell_sizes(str(path))["rd_l"] == "25u"
-    path.write_text(".subckt lna_rf A B lg=7n ls=0.8n lcm=2n\n+ ld=4n cin_s=55u cex_s=8u cd1_s=25u\n.ends\n")
     with pytest.raises(BenchError, match="cd2_s"):
         model_bench.cell_sizes(str(path))
-    path.write_text(".subckt lna_core A B\n.ends\n")
+    path.write_text(".subckt lna_rf A B lg=7n ls=0.8n lcm=2n ld=4n cin_s=55u cd1_s=25u cd2_s=34u rd_l=4x5u\n"
+                    ".ends\n")
+    with pytest.raises(BenchError, match="4x5u"):
+        model_bench.cell_sizes(str(path))
+    path.write_text(".subckt lna_rf A B lg=7n lg=6n ls=0.8n lcm=2n ld=4n cin_s=55u cd1_s=25u cd2_s=34u "
+                    "rd_l=45u\n.ends\n")
+    with pytest.raises(BenchError, match="twice"):
+        model_bench.cell_sizes(str(path))
+    path.write_text(".subckt lna_core A B\n.ends\n.subckt lna_rf_old A B lg=7n\n.ends\n")
     with pytest.raises(BenchError, match="no .subckt lna_rf"):
         model_bench.cell_sizes(str(path))
+
+
+def test_cell_elements_of_the_cell():
+    # lna_rf's trunks (3 and 1.3 Ohm) and wire loads (10 fF on each of G, S and D)
+    elements = model_bench.cell_elements(os.path.join(ROOT, "cells", "lna_rf.spice"))
+    assert set(elements) == {param for param, _, _ in model_bench.ELEMENTS}
+    values = {key: float(value) for key, value in elements.items()}
+    assert values == pytest.approx({"rg_r": 3.0, "rs_r": 1.3, "cw_g": 10e-15, "cw_s": 10e-15, "cw_d": 10e-15},
+                                   rel=1e-12)
+
+
+ELEMENT_LINES = {"XRGP": "XRGP G_P G_PC Rparasitic r=3", "XRGN": "XRGN G_N G_NC Rparasitic r=3",
+                 "XRSP": "XRSP S_PC S_P Rparasitic r=1.3", "XRSN": "XRSN S_NC S_N Rparasitic r=1.3",
+                 "XWGP": "XWGP G_P VSS cparasitic c=20f", "XWGN": "XWGN G_N VSS cparasitic c=20f",
+                 "XWSP": "XWSP S_P VSS cparasitic c=5f", "XWSN": "XWSN S_N VSS cparasitic\n+ c=5f",
+                 "XWDP": "XWDP D_P VSS cparasitic c=10f", "XWDN": "XWDN D_N VSS cparasitic c=10f"}
+
+
+def write_elements(path, changes=None, drop=()):
+    lines = dict(ELEMENT_LINES, **(changes or {}))
+    body = "\n".join(line for name, line in lines.items() if name not in drop)
+    path.write_text(".subckt lna_rf A B lg=7n\n" + body + "\n.ends\nXRGP A B Rparasitic r=99\n")
+    return str(path)
+
+
+def test_cell_elements_known_and_faults(tmp_path):
+    path = tmp_path / "lna_rf.spice"
+    values = {key: float(value) for key, value in model_bench.cell_elements(write_elements(path)).items()}
+    assert values == pytest.approx({"rg_r": 3.0, "rs_r": 1.3, "cw_g": 20e-15, "cw_s": 5e-15, "cw_d": 10e-15},
+                                   rel=1e-12)
+    with pytest.raises(BenchError, match="no XRSN"):
+        model_bench.cell_elements(write_elements(path, drop=("XRSN",)))
+    with pytest.raises(BenchError, match="differ"):
+        model_bench.cell_elements(write_elements(path, {"XRGN": "XRGN G_N G_NC Rparasitic r=6"}))
+    with pytest.raises(BenchError, match="no c="):
+        model_bench.cell_elements(write_elements(path, {"XWDP": "XWDP D_P VSS cparasitic"}))
+    with pytest.raises(BenchError, match="not a number"):
+        model_bench.cell_elements(write_elements(path, {"XWGP": "XWGP G_P VSS cparasitic c=x0f",
+                                                         "XWGN": "XWGN G_N VSS cparasitic c=x0f"}))
+    with pytest.raises(BenchError, match="not positive"):
+        model_bench.cell_elements(write_elements(path, {"XRSP": "XRSP S_PC S_P Rparasitic r=-1.3",
+                                                         "XRSN": "XRSN S_NC S_N Rparasitic r=-1.3"}))
+
+
+@pytest.mark.parametrize("deck", ["blocks_ac.sp", "blocks_tran.sp"])
+def test_deck_parameters_all_given(deck):
+    # Every {name} in a block deck is a size or an element's value that the bench passes, or a deck's own
+    cell = os.path.join(ROOT, "cells", "lna_rf.spice")
+    sizes = model_bench.cell_sizes(cell)
+    sizes.update(model_bench.cell_elements(cell))
+    text = model_bench.assemble(deck, "header.lib", "netlist.spice", sizes=sizes)
+    assert ".param " + " ".join(f"{key}={value}" for key, value in sizes.items()) in text.splitlines()
+    own = {"vdd", "modeq", "fc"} | {name.lower() for name in re.findall(r"^\.param\s+(.*)$", text, re.M)
+                                    for name in re.findall(r"(\w+)\s*=", name)}
+    used = {name.lower() for name in re.findall(r"\{\(?([A-Za-z_]\w*)", text)}
+    assert used <= own, used - own
+    assert "cex" not in text.lower()
 
 
 def test_read_figures_values_and_repeats():
@@ -110,9 +181,14 @@ def test_gain_slope():
 def test_harness_cnt(tmp_path):
     assert model_bench.harness_cnt(os.path.join(ROOT, "benches", "top_harness.spice")) >= 1
     path = tmp_path / "harness.spice"
-    path.write_text("* no count here\n")
-    with pytest.raises(BenchError):
-        model_bench.harness_cnt(str(path))
+    path.write_text("* cnt=9 in a comment\n.param rdc=1 cnt=6 lwire=0\n")
+    assert model_bench.harness_cnt(str(path)) == 6
+    for text, message in [("* no count here\n.param rdc=1\n", "no .param cnt"),
+                          (".param cnt=4\n.param cnt=5\n", "more than one"),
+                          (".param cnt=4.5\n", "not a whole number")]:
+        path.write_text(text)
+        with pytest.raises(BenchError, match=message):
+            model_bench.harness_cnt(str(path))
 
 
 def test_parameters_from_block_runs():
@@ -120,32 +196,47 @@ def test_parameters_from_block_runs():
     w0 = 2 * math.pi * 2.44e9
 
     # Y entries: G and C = Im / w0, per side
-    assert params["y_dg_high_g_s"] == pytest.approx(0.034963)
-    assert params["y_gg_high_c_f"] == pytest.approx(0.00753933 / w0)
-    assert params["y_gg_low_g_s"] == pytest.approx(0.000610273)
+    assert params["y_dg_high_g_s"] == pytest.approx(0.0397748)
+    assert params["y_gg_high_c_f"] == pytest.approx(0.00762814 / w0)
+    assert params["y_gg_low_g_s"] == pytest.approx(0.000570755)
 
     # Switch shunt: closed less open
-    assert params["gfc_high_s"] == pytest.approx(0.0119035 - 0.000383453)
+    assert params["gfc_high_s"] == pytest.approx(0.00902002 - 0.000353399)
 
     # Channel noise per side: both sides' currents in 1 Ohm, S = v^2 / 2
-    assert params["sid_high_a2hz"] == pytest.approx(3.06829e-11 ** 2 / 2)
+    assert params["sid_high_a2hz"] == pytest.approx(3.25746e-11 ** 2 / 2)
 
-    # Currents in mA, times in ns
-    assert params["idd_high_ma"] == pytest.approx(6.09774)
-    assert params["idd_pd_ma"] == pytest.approx(7.46875e-6)
-    assert params["t_startup_ns"] == pytest.approx(23.7205 - 20.05)
-    assert params["tau_fc_high_ns"] == pytest.approx((35.0223 - 30.7576) / math.log(10.0))
-    assert params["tau_rb_low_ns"] == pytest.approx((732.653 - 373.052) / math.log(10.0))
-    assert params["slew_low_v_per_ns"] == pytest.approx(0.6 * 0.464361 / (61.7374 - 23.6599))
+    # Passives alone at the corner: Cin, the trunks, the wire loads
+    assert params["cin_f"] == pytest.approx(4.54623e-12)
+    assert params["rg_ohm"] == pytest.approx(3.0)
+    assert params["rst_ohm"] == pytest.approx(1.3)
+    for node in "gsd":
+        assert params[f"cw_{node}_f"] == pytest.approx(1e-14)
+    assert "cex_f" not in params
+
+    # Currents in mA, times in ns; the worst start-up is copy hr's
+    assert params["idd_high_ma"] == pytest.approx(7.19861)
+    assert params["idd_pd_ma"] == pytest.approx(7.46885e-6)
+    assert params["t_startup_ns"] == pytest.approx(23.6269 - 20.05)
+    assert params["tau_fc_high_ns"] == pytest.approx((39.0086 - 32.29) / math.log(10.0))
+    assert params["tau_rb_low_ns"] == pytest.approx((819.119 - 399.686) / math.log(10.0))
+    assert params["slew_low_v_per_ns"] == pytest.approx(0.6 * 0.485331 / (58.7503 - 23.8305))
     assert params["temp_k"] == pytest.approx(300.15)
-    gm = math.hypot(0.034963, -0.00822138)
-    assert params["gain_slope_high"] == pytest.approx(0.548616 * math.log(gm / 0.0333932) / 0.01, rel=1e-6)
+    gm = math.hypot(0.0397748, -0.00839119)
+    assert params["gain_slope_high"] == pytest.approx(0.597657 * math.log(gm / 0.0375799) / 0.01, rel=1e-6)
 
 
-def test_parameters_missing_figure_fails():
+@pytest.mark.parametrize("figure", ["y_ds_m0_fc0", "rg_trunk", "rs_trunk", "cw_s", "tap_k2"])
+def test_parameters_missing_figure_fails(figure):
     text = "\n".join(line for line in case_text("model_blocks_ac.log").splitlines()
-                     if not line.startswith("y_ds_m0_fc0"))
-    with pytest.raises(BenchError, match="y_ds_m0_fc0"):
+                     if not line.startswith(figure + " "))
+    with pytest.raises(BenchError, match=figure):
+        params_of(ac_text=text)
+
+
+def test_parameters_garbled_figure_fails():
+    text = case_text("model_blocks_ac.log").replace("rg_trunk = 3", "rg_trunk = 3 Ohm")
+    with pytest.raises(BenchError, match="rg_trunk"):
         params_of(ac_text=text)
 
 

@@ -130,6 +130,19 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
 - **A node named GND in a block deck** is ngspice's ground. Fix: renamed.
 - **The square-law gm slope was 2.5-4 times below the simulated one.** Fix: the slope is measured 10 mV below
   the bias in the block run.
+- **The model bench stopped at the new circuit** (`model` bench at tt after 06e1ce9: "lna_rf lacks sizes
+  ['cex_s']", and behind it the block decks' bias_gen had one port fewer than the cell). Cause: Cex left
+  lna_rf, bias_gen gained SCM, and the decks had neither the trunks, the cascode gate's MIM and rsil nor the
+  wire loads. Fix: each block copy is wired as lna_rf (SCM on the copy's common source node, VCAS through the
+  30 um MIM and the 2u x 4u rsil, the gate trunk between the gate-bias network and the core, the source trunk
+  between the core and Ls); the Y matrix stays the core's own pins', and the model adds the gate trunk to the
+  input loop behind the gate's wire load, the source trunk to the degeneration with the source's wire load
+  across Ls, and the drain's wire load to the drain node. The bench reads the trunks and wire loads from
+  lna_rf's element lines (both sides must agree) and the block run measures them at the corner. Error after
+  the fix at most 0.047 dB (ff_hot), known answers for each element in tests/test_model.py.
+- **`.param cnt` not found** (`model` bench, every corner, at the Icarus run). Cause: top_harness.spice's line
+  became `.param cnt=4 rdc=1`, and the bench's pattern wanted cnt alone on its line. Fix: cnt is read among
+  the assignments of the harness's .param lines; none, two or a value that is not a whole number fails.
 
 ## Flow
 
