@@ -1,8 +1,15 @@
 * Fast-charge switch on-resistance
 .include sg13g2_stdcell.spice
+.include $ROOT/cells/ind_q10.spice
+.include $ROOT/benches/ports.spice
+.include $ROOT/benches/next_stage.spice
 
-* Each gate carries 2 pF for Cin + Cgs. +1 uA into GP and -1 uA into GN is stepped on with FC = 1, then
-* with FC = 0: ron = 1 / (1/R_on_par - 1/R_off_par), and offset_uv is the gate's leakage times Rb.
+* The gates, VCAS and SCM carry their real next stage (benches/next_stage.spice: Cin to the input network,
+* the core with its trunks, Ls, tail and Ld, the VCAS network, as lna_rf wires them), so VB is the operating
+* VB with the core's current in the tail. +1 uA into GP and -1 uA into GN is stepped on with FC = 1, then
+* with FC = 0: ron = 1 / (1/R_on_par - 1/R_off_par), and offset_uv is the gate's leakage times Rb. Cin blocks
+* DC, so the steps reach only the switch and Rb; with FC = 0 they settle through Rb and the gate's 5 pF
+* (155 ns at tt) well before the 1.49 us marks.
 VDD vdd 0 {vdd}
 VEN en_s 0 {vdd}
 REN en_s en 50
@@ -15,13 +22,11 @@ XI3 fcb fc vdd 0 sg13g2_inv_1
 XI4 fci fcb vdd 0 sg13g2_inv_1
 XI5 mqb mq vdd 0 sg13g2_inv_1
 XI6 mqi mqb vdd 0 sg13g2_inv_1
-XBG vdd 0 eni enb mqi fci vb bok pg ng vcas bias_gen
+XBG vdd 0 eni enb mqi fci vb bok pg ng vcas scm bias_gen
 XPD eni enb gp gn vb vcas pg ng vdd 0 power_down
 XFC vb gp gn fci fcb 0 vdd fast_charge
 XI7 bokb bok vdd 0 sg13g2_inv_1
-CGP gp 0 2p
-CGN gn 0 2p
-CVC vcas 0 2p
+XNS gp gn vcas scm vdd 0 next_stage
 * bench currents: +1 uA into GP, -1 uA into GN
 IGP 0 gp PWL(0 0 0.4u 0 0.4001u 1u 1u 1u 1.0001u 0 2.5u 0 2.5001u 1u)
 IGN gn 0 PWL(0 0 0.4u 0 0.4001u 1u 1u 1u 1.0001u 0 2.5u 0 2.5001u 1u)

@@ -1,10 +1,20 @@
 * Bias start-up
 .include sg13g2_stdcell.spice
+.include $ROOT/cells/ind_q10.spice
+.include $ROOT/benches/ports.spice
+.include $ROOT/benches/next_stage.spice
+
+* Each copy drives its real next stage (benches/next_stage.spice: Cin to the input network, the core with its
+* trunks, Ls, tail and Ld, the VCAS network, as lna_rf wires them); bias_gen's SCM is the core's S_CM.
+* The core draws its mA from the bench supply through an ammeter of its own (VIDA, VIDB): i_pd_ua is the
+* bias path's supply current alone (bias_gen, power_down, fast_charge and the line buffers), as before.
 
 * ---------------- case a: EN rising from the forced zero-current state ----------------
 VDDA vdda 0 {vdd}
 * bias_gen's own supply pin, through a 0 V ammeter
 VIBA vdda vbga 0
+* the core's drains, through a 0 V ammeter
+VIDA vdda vdca 0
 VENA ena_s 0 PWL(0 0 200n 0 200.1n {vdd})
 RENA ena_s ena 50
 RMQA vdda mqa 50
@@ -15,7 +25,7 @@ XIA3 fcba ena vdda 0 sg13g2_inv_1
 XIA4 fcia fcba vdda 0 sg13g2_inv_1
 XIA5 mqba mqa vdda 0 sg13g2_inv_1
 XIA6 mqia mqba vdda 0 sg13g2_inv_1
-XBGA vbga 0 enia enba mqia fcia vbia boka pga nga vcia bias_gen
+XBGA vbga 0 enia enba mqia fcia vbia boka pga nga vcia scma bias_gen
 * VCAS leaves bias_gen through a 0 V ammeter too
 VICA vcia vcasa 0
 * VB leaves bias_gen through a 0 V ammeter: the current that charges the gates and VB's load
@@ -24,13 +34,13 @@ XPDA enia enba gpa gna vba vcasa pga nga vdda 0 power_down
 XFCA vba gpa gna fcia fcba 0 vdda fast_charge
 * BIAS_OK's load: the sequencer's synchroniser input, one kit inverter
 XIA7 bokba boka vdda 0 sg13g2_inv_1
-CGPA gpa 0 2p
-CGNA gna 0 2p
-CVCA vcasa 0 2p
+* the next stage, its drains on the core's ammeter
+XNSA gpa gna vcasa scma vdca 0 next_stage
 
 * ---------------- case b: supply ramp with EN tied high ----------------
 VDDB vddb 0 PWL(0 0 50n 0 1050n {vdd})
 VIBB vddb vbgb 0
+VIDB vddb vdcb 0
 RENB vddb enb 50
 XIB1 enbb enb vddb 0 sg13g2_inv_1
 XIB2 enib enbb vddb 0 sg13g2_inv_1
@@ -38,36 +48,40 @@ XIB3 fcbb enb vddb 0 sg13g2_inv_1
 XIB4 fcib fcbb vddb 0 sg13g2_inv_1
 XIB5 mqbb enb vddb 0 sg13g2_inv_1
 XIB6 mqib mqbb vddb 0 sg13g2_inv_1
-XBGB vbgb 0 enib enbb mqib fcib vbib bokb pgb ngb vcib bias_gen
+XBGB vbgb 0 enib enbb mqib fcib vbib bokb pgb ngb vcib scmb bias_gen
 VICB vcib vcasb 0
 VIVB vbib vbb 0
 XPDB enib enbb gpb gnb vbb vcasb pgb ngb vddb 0 power_down
 XFCB vbb gpb gnb fcib fcbb 0 vddb fast_charge
 XIB7 bokbb bokb vddb 0 sg13g2_inv_1
-CGPB gpb 0 2p
-CGNB gnb 0 2p
-CVCB vcasb 0 2p
+* the next stage, its drains on the core's ammeter
+XNSB gpb gnb vcasb scmb vdcb 0 next_stage
 
-* Calibration copy of the replica's source resistor (rsil 1u x 12.8u) at 100 uA: the replica current is
-* V(SREP) / R, read by net name because the extracted bias_gen renumbers its devices.
+* Calibration copy of the replica's source resistor (rsil 1u x 4.5u) at 100 uA: the replica current is
+* (V(SREP) - V(SCM)) / R, SREP read by net name because the extracted bias_gen renumbers its devices.
 ICAL 0 rcal 100u
-XRCAL rcal 0 0 rsil w=1u l=12.8u
+XRCAL rcal 0 0 rsil w=1u l=4.5u
 
 .csparam vddc = {vdd}
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(xbga.srep) v(xbgb.srep) v(rcal) i(viba) i(vibb) i(vdda) v(vddb) v(ena_s)
+save v(xbga.srep) v(xbgb.srep) v(scma) v(scmb) v(rcal) i(viba) i(vibb) i(vdda) i(vida) v(vddb) v(ena_s)
 tran 0.1n 1500n 0 0.5n
 let tend = 1500
-let idesign = 200e-6
+* Design replica current, high mode: 224 uA, the replica's current at tt in this bench (224.35 uA, extracted
+* and schematic alike). bias_gen's comment says 247 uA: the reference carries 23.3 uA at tt, not 25, and the
+* mirror gives 9.67 of it (at a6aa45d: 192.4 uA against 200 uA).
+let idesign = 224e-6
 * ---- case a ----
 let rrep = v(rcal)[0]/100e-6
-let ia = v(xbga.srep)/rrep
+let ia = (v(xbga.srep) - v(scma))/rrep
 let fina = -1
 meas tran fina avg ia from=1450n to=1500n
 let pda = -1
 meas tran pda avg i(vdda) from=100n to=200n
+let pdca = -1
+meas tran pdca avg i(vida) from=100n to=200n
 let tea = -1
 meas tran tea when v(ena_s)=0.5*vddc rise=1
 let ta = tend
@@ -78,10 +92,11 @@ if fina > 0.5*idesign
   end
 end
 echo time_ns = $&ta
-let pdua = -pda*1e6
+* bias path alone: the bench supply less the core's drains
+let pdua = (-pda - pdca)*1e6
 echo i_pd_ua = $&pdua
 * ---- case b ----
-let ib = v(xbgb.srep)/rrep
+let ib = (v(xbgb.srep) - v(scmb))/rrep
 let finb = -1
 meas tran finb avg ib from=1450n to=1500n
 let t90 = -1

@@ -47,6 +47,31 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
 - **Fast-charge switch at 981 Ohm at ss_cold** with NMOS 10 um + PMOS 30 um: at ss_cold VB is 0.54-0.59 V, not
   the 0.63 V of the plan, and there the NMOS conducts more than the body-tied PMOS. Fix: NMOS 40 um + PMOS
   30 um (`ron`: 575 Ohm at ss_cold with the final bias_gen, 78 Ohm at tt).
+- **Bias benches broke on bias_gen's new SCM port** (`signoff sim signoff/lna.toml startup` and `ron` after
+  1022009: the decks instantiated bias_gen with eleven ports), and they loaded each gate with 2 pF and VCAS
+  with 2 pF (review finding) where the real gate node is about 5 pF behind Cin, Lg and the port. Fix:
+  benches/next_stage.spice, the real next stage as lna_rf wires it (Cin, Lg, bondwire and 50 Ohm port; the
+  core through its gate and source trunks, Ls, the 4 nH tail and Ld; the VCAS network at the core), with
+  bias_gen's SCM on its S_CM; the core's drains take their own ammeter, so i_pd_ua and ibias_ua stay the bias
+  path's. The replica current is (V(SREP) - V(SCM)) over a calibration rsil 1u x 4.5u. Extracted leaves:
+  start-up 17.6 / 20.6 ns at tt, 33.8 / 62.6 ns at ss_cold, 27.2 / 27.3 ns at ff_hot (EN / supply ramp);
+  fc_ron 112, 497 and 47 Ohm.
+- **Replica current 9% under its design value** (`startup` at tt: 224.35 uA against the 247 uA of bias_gen's
+  comment; the core 6.79 mA, 3.4 mA a side against 3.95). Cause: the reference carries 23.3 uA (0.1665 V over
+  the rppd's 7.135 kOhm), not 25 uA; shortening it from 8 kOhm raised the replica 16.6% over a6aa45d's
+  192.4 uA (itself 3.8% under its 200 uA), not the 23% of a square law. The SCM return is not the cause:
+  225.4 uA with SCM grounded. Fix in the bench: `startup` judges against 224 uA, the figure at tt. Open:
+  bias_gen's comment (247 / 82 uA, 3.95 / 1.3 mA a side) is not the simulated current; the reference
+  resistor or the comment is its owner's to change.
+- **The planted start-up fault passed at ss_cold** with the real loads (tests/faults/startup_open.patch,
+  `startup --corner ss_cold` in a patched copy: 55.8 / 159.0 ns, met; the patch said 924.7 ns). Cause: with
+  MODE_Q = 1, MST pulls PSTART and MTN passes it to the switched units' gates; MTP (on, MQB = 0) joins them to
+  PGATE, so the reference starts anyway, and the units' gates then creep back to PGATE through MTP alone. At
+  ss_cold MTP is too weak: the replica settles at 669 uA, three times its design, and stays within 5% of that
+  over the run. At ss_hot it still creeps: 328.9 / 1179.3 ns, missed (tt 180.9, ff_hot 54.9, ff_cold 63.0 ns,
+  met). With the old 2 pF loads (SCM grounded) the same copy misses at ss_cold too (608.6 ns): the catch rests
+  on how fast a sub-threshold creep runs, which the load moves. Fix: the patch's text names ss_hot. Open: the
+  settling rule catches a bias that stays under half its design current, not one that settles far above it.
 
 ## Sizing and the RF path
 
