@@ -1,13 +1,7 @@
-* The bias network's real next stage, for the bias benches (startup, ron)
+* Next stage of the bias network
 
-* Wired as cells/lna_rf.spice wires it, with its element values and the runs between blocks at zero length
-* (keep the two alike). G_P and G_N reach Cin (cap_cmim 55u, 4.5 pF) to Lg (7 nH), the 1 nH bondwire and
-* the 50 Ohm port half, and the core's M1 gate through the 3 Ohm gate trunk: about 5 pF a gate with the
-* core's Cgs. The core's sources go through the 1.3 Ohm source trunk and Ls (0.8 nH) to S_CM, which the
-* 4 nH tail takes to VSS and bias_gen's SCM senses; its drains reach VDD through Ld (3.85 nH) and Rd.
-* VCAS reaches the cascode gates through the local cap_cmim 30u and the rsil 2u x 4u. The output tap and
-* the mixer load only the drains, not the bias, and are left out. Needs cells/ind_q10.spice and
-* benches/ports.spice.
+* Keep it wired as cells/lna_rf.spice, with the runs between blocks at zero length. The output tap and the
+* mixer load only the drains, so they are left out.
 .subckt next_stage G_P G_N VCAS S_CM VDD VSS
 * Cascode gate decoupling at the core
 XCVCL VCAS VSS cap_cmim w=30u l=30u
@@ -21,8 +15,10 @@ XCORE G_PC G_NC S_PC S_NC D_P D_N VCAS_C VSS lna_core
 * Input network: Cin, Lg, bondwires, the 100 Ohm differential port (50 Ohm a side to ground)
 XCINP LG_P G_P cap_cmim w=55u l=55u
 XCINN LG_N G_N cap_cmim w=55u l=55u
-XLGP RFIN_P LG_P ind_q10 l=7.0n
-XLGN RFIN_N LG_N ind_q10 l=7.0n
+XCEXP G_P S_P cap_cmim w=8u l=8u
+XCEXN G_N S_N cap_cmim w=8u l=8u
+XLGP RFIN_P LG_P ind_q10 l=6.3n
+XLGN RFIN_N LG_N ind_q10 l=6.3n
 XBW PKG_P PKG_N RFIN_P RFIN_N bondwires
 XPI 0 PKG_P PKG_N rfport noisy=0
 * Source degeneration and common-mode tail
@@ -30,8 +26,9 @@ XLSP S_P S_CM ind_q10 l=0.8n
 XLSN S_N S_CM ind_q10 l=0.8n
 XLCM S_CM VSS ind_q10 l=4n
 * Drain loads
-XLDP VDD D_P ind_q10 l=3.85n
-XLDN VDD D_N ind_q10 l=3.85n
+XLDP LDC D_P ind_q10 l=3.7n
+XLDN LDC D_N ind_q10 l=3.7n
+XRLDC VDD LDC VSS rsil w=20u l=50u
 XRDP VDD D_P VSS rppd w=1u l=45u
 XRDN VDD D_N VSS rppd w=1u l=45u
 * Wire loads

@@ -154,6 +154,8 @@ IDNT 0 DNT dc 0 ac 1 180
 * Input capacitor, trunks and wire loads alone, at the corner
 VCIN CINX 0 dc 0 ac 1
 XCIN CINX 0 cap_cmim w={cin_s} l={cin_s}
+VCEX CEXX 0 dc 0 ac 1
+XCEX CEXX 0 cap_cmim w={cex_s} l={cex_s}
 VRG RGX 0 dc 0 ac 1
 XRG RGX 0 Rparasitic r={rg_r}
 VRS RSX 0 dc 0 ac 1
@@ -181,12 +183,15 @@ let cwg_all = imag(-i(VWG))/w
 let cws_all = imag(-i(VWS))/w
 let cwd_all = imag(-i(VWD))/w
 let cin = cin_all[1]
+let cex_all = imag(-i(VCEX))/w
+let cex = cex_all[1]
 let rg_trunk = rg_all[1]
 let rs_trunk = rs_all[1]
 let cw_g = cwg_all[1]
 let cw_s = cws_all[1]
 let cw_d = cwd_all[1]
 echo "cin = $&cin"
+echo "cex = $&cex"
 echo "rg_trunk = $&rg_trunk"
 echo "rs_trunk = $&rs_trunk"
 echo "cw_g = $&cw_g"

@@ -11,8 +11,8 @@ VDDP VDD VDDP 0
 * Bias path and core as lna_rf wires them, each gate loaded by Cin and the 50 Ohm port: bias_gen's SCM on
 * the common source node, the cascode gate through the local MIM and the series rsil, the trunks and the
 * wire loads
-.subckt wake_copy VDD EN ENB FC FCB MQ OK GP GN ls=0.8n lcm=4n cin_s=55u rg_r=3 rs_r=1.3 cw_g=10f cw_s=10f
-+ cw_d=10f
+.subckt wake_copy VDD EN ENB FC FCB MQ OK GP GN ls=0.8n lcm=4n cin_s=55u cex_s=8u rg_r=3 rs_r=1.3 cw_g=10f
++ cw_s=10f cw_d=10f
 XB VDD 0 EN ENB MQ FC VB OK PG NG VC SCM bias_gen
 XF VB GP GN FC FCB 0 VDD fast_charge
 XP EN ENB GP GN VB VC PG NG VDD 0 power_down
@@ -27,6 +27,8 @@ XCINP GP LP cap_cmim w={cin_s} l={cin_s}
 XCINN GN LN cap_cmim w={cin_s} l={cin_s}
 RPP LP 0 50
 RPN LN 0 50
+XCEXP GP SP cap_cmim w={cex_s} l={cex_s}
+XCEXN GN SN cap_cmim w={cex_s} l={cex_s}
 XLSP SP SCM ind_q10 l={ls}
 XLSN SN SCM ind_q10 l={ls}
 XLCM SCM 0 ind_q10 l={lcm}
@@ -36,22 +38,22 @@ XWSP SP 0 cparasitic c={cw_s}
 XWSN SN 0 cparasitic c={cw_s}
 XWDP DP 0 cparasitic c={cw_d}
 XWDN DN 0 cparasitic c={cw_d}
-* Drains through Ld's loss, about 6 Ohm (3.85 nH at a Q of 10)
+* Drains through Ld's loss, about 6 Ohm (3.7 nH at a Q of 10)
 RDP VDD DP 6
 RDN VDD DN 6
 .ends wake_copy
 
 * Switches closed while EN = 1, as the sequencer holds them; the high-mode copy has its own supply for
 * the power-down current
-XHF VDDP ENS ENBS ENS ENBS HI OKHF GHF GHFN wake_copy ls={ls} lcm={lcm} cin_s={cin_s} rg_r={rg_r} rs_r={rs_r}
+XHF VDDP ENS ENBS ENS ENBS HI OKHF GHF GHFN wake_copy ls={ls} lcm={lcm} cin_s={cin_s} cex_s={cex_s} rg_r={rg_r} rs_r={rs_r}
 + cw_g={cw_g} cw_s={cw_s} cw_d={cw_d}
-XLF VDD ENS ENBS ENS ENBS LO OKLF GLF GLFN wake_copy ls={ls} lcm={lcm} cin_s={cin_s} rg_r={rg_r} rs_r={rs_r}
+XLF VDD ENS ENBS ENS ENBS LO OKLF GLF GLFN wake_copy ls={ls} lcm={lcm} cin_s={cin_s} cex_s={cex_s} rg_r={rg_r} rs_r={rs_r}
 + cw_g={cw_g} cw_s={cw_s} cw_d={cw_d}
 
 * Switches open throughout
-XHR VDD ENS ENBS LO HI HI OKHR GHR GHRN wake_copy ls={ls} lcm={lcm} cin_s={cin_s} rg_r={rg_r} rs_r={rs_r}
+XHR VDD ENS ENBS LO HI HI OKHR GHR GHRN wake_copy ls={ls} lcm={lcm} cin_s={cin_s} cex_s={cex_s} rg_r={rg_r} rs_r={rs_r}
 + cw_g={cw_g} cw_s={cw_s} cw_d={cw_d}
-XLR VDD ENS ENBS LO HI LO OKLR GLR GLRN wake_copy ls={ls} lcm={lcm} cin_s={cin_s} rg_r={rg_r} rs_r={rs_r}
+XLR VDD ENS ENBS LO HI LO OKLR GLR GLRN wake_copy ls={ls} lcm={lcm} cin_s={cin_s} cex_s={cex_s} rg_r={rg_r} rs_r={rs_r}
 + cw_g={cw_g} cw_s={cw_s} cw_d={cw_d}
 
 .control

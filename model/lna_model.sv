@@ -197,6 +197,13 @@ module lna_model #(parameter string PARAMS = "lna_model.params") (
       node_im[0] += w * mode_param("cfc", high, "f");
     end
 
+    // Cex between gate and source, taken at the core's pins: its 0.1 pF is some 650 Ohm beside the
+    // trunks' few Ohm
+    node_im[0] += w * param("cex_f");
+    node_im[1] -= w * param("cex_f");
+    node_im[3] -= w * param("cex_f");
+    node_im[4] += w * param("cex_f");
+
     // Source: the source trunk and Ls
     zr = source_z_re(w);
     zi = source_z_im(w);
@@ -300,7 +307,7 @@ module lna_model #(parameter string PARAMS = "lna_model.params") (
     w = 2.0 * PI * param("f0_hz");
     rs = param("rs_ohm");
     gm = c_abs(core_g(high, 2, 0), w * core_c(high, 2, 0));
-    cgs = core_c(high, 0, 0) + param("cw_g_f");
+    cgs = core_c(high, 0, 0) + param("cw_g_f") + param("cex_f");
     rloss = param("rbw_ohm") + w * (param("lg_h") + param("ls_h")) / param("q_ind") + param("rg_ohm") +
             param("rst_ohm");
     tr = rs + zin_part(high, 1'b0);

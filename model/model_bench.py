@@ -17,7 +17,7 @@ RBW = 0.2               # bondwire loss
 Q_IND = 10.0            # ind_q10
 TAU_OPEN_NS = 0.5       # the switches open within one buffer edge
 GATE_OFFSET_V = 0.010   # copy F's gates below the bias
-SIZE_KEYS = ("lg", "ls", "lcm", "ld", "cin_s", "cd1_s", "cd2_s", "rd_l")
+SIZE_KEYS = ("lg", "ls", "lcm", "ld", "cin_s", "cex_s", "cd1_s", "cd2_s", "rd_l")
 # Trunks and wire loads of lna_rf, each an element of its own with its value: (deck parameter, the P and N
 # sides' instances, the value's key). The block decks take them as parameters, as they do the sizes.
 ELEMENTS = (("rg_r", ("XRGP", "XRGN"), "r"), ("rs_r", ("XRSP", "XRSN"), "r"), ("cw_g", ("XWGP", "XWGN"), "c"),
@@ -222,6 +222,7 @@ def model_parameters(ac, tran, sizes, vdd, temp_c):
         ("ls_h", spice_number(sizes["ls"]), "lna_rf default"),
         ("q_ind", Q_IND, "ind_q10"),
         ("cin_f", need(ac, "cin"), "cap_cmim at the corner"),
+        ("cex_f", need(ac, "cex"), "cap_cmim at the corner"),
         ("rg_ohm", need(ac, "rg_trunk"), "gate trunk, Rparasitic at the corner"),
         ("rst_ohm", need(ac, "rs_trunk"), "source trunk, Rparasitic at the corner"),
         ("cw_g_f", need(ac, "cw_g"), "gate wire load, cparasitic at the corner"),

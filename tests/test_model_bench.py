@@ -43,20 +43,21 @@ def test_cell_sizes_of_the_cell():
 
 
 def test_cell_sizes_continuation_and_missing(tmp_path):
-    # Continuation lines, a comment between them, keys the model does not take (lwire, rdc, a former cex_s)
+    # Continuation lines, a comment between them, keys the model does not take (lwire, rdc)
     path = tmp_path / "lna_rf.spice"
     path.write_text("* a cell\n.SUBCKT lna_rf A B lg=7n ls=0.8n lcm=2n\n"
                     "+ ld=4n cin_s=55u cex_s=8u cd1_s=25u cd2_s = 38u\n"
                     "* a comment\n"
                     "+ rd_l=25u lwire=0 rdc=1\n.ends\n")
     sizes = model_bench.cell_sizes(str(path))
-    assert sizes == {"lg": "7n", "ls": "0.8n", "lcm": "2n", "ld": "4n", "cin_s": "55u", "cd1_s": "25u",
-                     "cd2_s": "38u", "rd_l": "25u"}
+    assert sizes == {"lg": "7n", "ls": "0.8n", "lcm": "2n", "ld": "4n", "cin_s": "55u", "cex_s": "8u",
+                     "cd1_s": "25u", "cd2_s": "38u", "rd_l": "25u"}
     path.write_text(".subckt lna_rf A B lg=7n ls=0.8n lcm=2n\n+ ld=4n cin_s=55u cex_s=8u cd1_s=25u\n"
                     "+ rd_l=25u\n.ends\n")
     with pytest.raises(BenchError, match="cd2_s"):
         model_bench.cell_sizes(str(path))
-    path.write_text(".subckt lna_rf A B lg=7n ls=0.8n lcm=2n ld=4n cin_s=55u cd1_s=25u cd2_s=34u rd_l=4x5u\n"
+    path.write_text(".subckt lna_rf A B lg=7n ls=0.8n lcm=2n ld=4n cin_s=55u cex_s=8u cd1_s=25u cd2_s=34u "
+                    "rd_l=4x5u\n"
                     ".ends\n")
     with pytest.raises(BenchError, match="4x5u"):
         model_bench.cell_sizes(str(path))
@@ -123,7 +124,6 @@ def test_deck_parameters_all_given(deck):
                                     for name in re.findall(r"(\w+)\s*=", name)}
     used = {name.lower() for name in re.findall(r"\{\(?([A-Za-z_]\w*)", text)}
     assert used <= own, used - own
-    assert "cex" not in text.lower()
 
 
 def test_read_figures_values_and_repeats():
@@ -208,11 +208,11 @@ def test_parameters_from_block_runs():
 
     # Passives alone at the corner: Cin, the trunks, the wire loads
     assert params["cin_f"] == pytest.approx(4.54623e-12)
+    assert params["cex_f"] == pytest.approx(1.0e-13)
     assert params["rg_ohm"] == pytest.approx(3.0)
     assert params["rst_ohm"] == pytest.approx(1.3)
     for node in "gsd":
         assert params[f"cw_{node}_f"] == pytest.approx(1e-14)
-    assert "cex_f" not in params
 
     # Currents in mA, times in ns; the worst start-up is copy hr's
     assert params["idd_high_ma"] == pytest.approx(7.19861)
