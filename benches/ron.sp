@@ -4,12 +4,8 @@
 .include $ROOT/benches/ports.spice
 .include $ROOT/benches/next_stage.spice
 
-* The gates, VCAS and SCM carry their real next stage (benches/next_stage.spice: Cin to the input network,
-* the core with its trunks, Ls, tail and Ld, the VCAS network, as lna_rf wires them), so VB is the operating
-* VB with the core's current in the tail. +1 uA into GP and -1 uA into GN is stepped on with FC = 1, then
-* with FC = 0: ron = 1 / (1/R_on_par - 1/R_off_par), and offset_uv is the gate's leakage times Rb. Cin blocks
-* DC, so the steps reach only the switch and Rb; with FC = 0 they settle through Rb and the gate's 5 pF
-* (155 ns at tt) well before the 1.49 us marks.
+* The gates, VCAS and SCM carry their real next stage. +1 uA into GP and -1 uA into GN is stepped on with
+* FC = 1, then with FC = 0: ron = 1 / (1/R_on_par - 1/R_off_par), and offset_uv is the gate's leakage times Rb.
 VDD vdd 0 {vdd}
 VEN en_s 0 {vdd}
 REN en_s en 50

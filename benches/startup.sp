@@ -4,10 +4,8 @@
 .include $ROOT/benches/ports.spice
 .include $ROOT/benches/next_stage.spice
 
-* Each copy drives its real next stage (benches/next_stage.spice: Cin to the input network, the core with its
-* trunks, Ls, tail and Ld, the VCAS network, as lna_rf wires them); bias_gen's SCM is the core's S_CM.
-* The core draws its mA from the bench supply through an ammeter of its own (VIDA, VIDB): i_pd_ua is the
-* bias path's supply current alone (bias_gen, power_down, fast_charge and the line buffers), as before.
+* Each copy drives its real next stage. The core draws from an ammeter of its own (VIDA, VIDB), so i_pd_ua
+* stays the bias path's own supply current.
 
 * ---------------- case a: EN rising from the forced zero-current state ----------------
 VDDA vdda 0 {vdd}
@@ -69,9 +67,8 @@ option method=gear reltol=1e-4
 save v(xbga.srep) v(xbgb.srep) v(scma) v(scmb) v(rcal) i(viba) i(vibb) i(vdda) i(vida) v(vddb) v(ena_s)
 tran 0.1n 1500n 0 0.5n
 let tend = 1500
-* Design replica current, high mode: 224 uA, the replica's current at tt in this bench (224.35 uA, extracted
-* and schematic alike). bias_gen's comment says 247 uA: the reference carries 23.3 uA at tt, not 25, and the
-* mirror gives 9.67 of it (at a6aa45d: 192.4 uA against 200 uA).
+* Design replica current, high mode, at tt. A final current outside half to twice of it prints the run's
+* length: a start-up that settles far above its design is no start-up either.
 let idesign = 224e-6
 * ---- case a ----
 let rrep = v(rcal)[0]/100e-6
@@ -85,7 +82,7 @@ meas tran pdca avg i(vida) from=100n to=200n
 let tea = -1
 meas tran tea when v(ena_s)=0.5*vddc rise=1
 let ta = tend
-if fina > 0.5*idesign
+if (fina > 0.5*idesign) & (fina < 2*idesign)
   if tea > 0
     let outa = abs(ia - fina) gt 0.05*fina
     let ta = (vecmax(outa*time) - tea)*1e9
@@ -102,7 +99,7 @@ meas tran finb avg ib from=1450n to=1500n
 let t90 = -1
 meas tran t90 when v(vddb)=0.9*vddc rise=1
 let tb = tend
-if finb > 0.5*idesign
+if (finb > 0.5*idesign) & (finb < 2*idesign)
   if t90 > 0
     let outb = abs(ib - finb) gt 0.05*finb
     let tb = (vecmax(outb*time) - t90)*1e9

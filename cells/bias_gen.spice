@@ -4,13 +4,13 @@
 * zero-current state) only leakage flows. FC and ENB have no device here: the interface carries them.
 .subckt bias_gen VDD VSS EN ENB MODE_Q FC VB BIAS_OK PGATE NGATE VCAS SCM
 
-* Reference, 25 uA a branch
+* Reference, 23 uA a branch
 * K = 4, L = 2 um: strong inversion keeps DIBL in MNB low (17% over 1.02-1.26 V at ss_cold)
 XMNA NGATE NGATE VSS VSS sg13_lv_nmos w=2u l=2u ng=2
 XMNB PGATE NGATE NSRC VSS sg13_lv_nmos w=8u l=2u ng=8
-* 7.2 kOhm at tt: 23% more current than 8 kOhm, the gain that the finger-by-finger netlist form needs
+* 7.1 kOhm at tt: 17% more current than 8 kOhm, for the gain that the finger-by-finger netlist form needs
 XRREF NSRC VSS VSS rppd w=1u l=27.5u
-* Mirror's finger, 3 of 10: 82 uA a unit; L = 0.5 um keeps PGATE near 0.3 pF
+* Mirror's finger, 3 of 10: 75 uA a unit; L = 0.5 um keeps PGATE near 0.3 pF
 XMPA NGATE PGATE VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3
 XMPB PGATE PGATE VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3
 
@@ -40,7 +40,7 @@ XMTP PGS MQB PGATE VDD sg13_lv_pmos w=1u l=0.13u
 XMOFF PGS MODE_Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * Replica of M1a
-* W/16 of M1a (11 fingers of 2 um): 247 / 82 uA give 3.95 / 1.3 mA per side
+* W/16 of M1a (11 fingers of 2 um): 224 / 75 uA give 3.6 / 1.2 mA per side
 XMREP VB VB SREP VSS sg13_lv_nmos w=22u l=0.13u ng=11
 * Sources return to the core's common source node SCM, so the tail's drop is no bias error whatever the
 * inductors' DC resistance. 40 Ohm = 16 x (Ls's 1.23 Ohm at its RF loss + the 1.3 Ohm source trunk).

@@ -1,9 +1,7 @@
 * Power-down switches and VCAS decoupling
 .subckt power_down EN ENB GP GN VB VCAS PGATE NGATE VDD VSS
 * Gate and bias pull-downs
-* Small, to keep a few fF on the RF gates. Each gate pull-down takes its 5 pF (Cin and the core's Cgs) from
-* the operating point to 10% in 11 ns at tt (15 ns at ss_cold, 9 ns at ff_hot) and to 1 mV in 26 ns (33 ns,
-* 23 ns): the startup deck with EN falling after the bias is up, extracted leaves; VCAS to 10% in 11 ns
+* Small, to keep a few fF on the RF gates; each still takes its 5 pF gate to 10% in 9-15 ns
 XPDGP GP ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPDGN GN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPDVB VB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u

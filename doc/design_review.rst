@@ -74,3 +74,37 @@ Design review
      - low
      - Stated in the pin table: ignore READY for three CLK cycles
      - ``make test-rtl``; ``wake`` mode_ns
+   * - R12: the replicas copied a DC drop that only the inductor model had; with the inductors' DC
+       resistance at 30% of their loss, 7.32 mA at tt and ratio 0.296 at ff_hot
+     - high
+     - The replica's and the VCAS stack's sources return to S_CM (Kelvin), each through 40 Ohm that copies
+       the Ls and source-trunk drop; ``ind_q10`` has its own DC resistance (``rdc``)
+     - ``current`` at rdc 1 and 0, every corner (rows power_high, mode_ratio, power_high_dc0,
+       mode_ratio_dc0)
+   * - R13: the match rested on the merged netlist form; finger by finger, low-mode S21 4.53 dB at
+       ss_cold and S11 -7.91 dB at ff_cold
+     - high
+     - Match and tank centred between the two forms (Lg 6.3 nH, Ld 3.7 nH, Cd2 34 um, Rd 45 um), 17% more
+       bias current; wire loads on G, S and D
+     - ``signoff/lna_fingers.toml``: sparam, noise, stability and startup on signoff's own finger-by-finger
+       extraction, every corner
+   * - R14: stability rested on an ideal VCAS connection; 0.1 nH gave common-mode mu 0.89
+     - high
+     - 1.35 pF MIM at the core's cascode gates behind 18 Ohm of rsil; 0.3 nH in each run to an AC ground
+       between blocks (VB, VCAS, the SCM sense) in the bench
+     - ``stability`` with 0.3 nH in each run, both two-ports and modes, every corner; least mu above
+       0.3 GHz printed with its frequency
+   * - R15: the replica's fingers sat at diffusion ends, unlike the core's
+     - low
+     - Replica and stack copies each one 11-finger device of the core's kind, 2-finger dummies at both ends
+     - ``lna_drawn`` lvs and drc; no simulation shows the edge effect (the model has no SA/SB)
+   * - R16: NF left out the gate and source trunks' resistance
+     - low
+     - Rparasitic of 3 Ohm (gate) and 1.3 Ohm (source) per side, from the drawn trunks at 0.088 Ohm/sq
+     - ``noise`` and ``sparam`` (rows nf_high, nf_high_fingers)
+   * - R17: the common mode was stable only near 1 nH of supply bondwire (mu 0.977 at 1.5 nH, ff_cold)
+     - high
+     - 4 nH tail, 38.4 pF decoupling behind 15 Ohm, 18 Ohm common-mode load at the coils' joint, Cex
+       0.1 pF
+     - ``stability`` at 0.5, 1 and 2 nH, every corner, both forms (rows stability, stability_package,
+       stability_fingers, stability_package_fingers)

@@ -60,9 +60,8 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   comment; the core 6.79 mA, 3.4 mA a side against 3.95). Cause: the reference carries 23.3 uA (0.1665 V over
   the rppd's 7.135 kOhm), not 25 uA; shortening it from 8 kOhm raised the replica 16.6% over a6aa45d's
   192.4 uA (itself 3.8% under its 200 uA), not the 23% of a square law. The SCM return is not the cause:
-  225.4 uA with SCM grounded. Fix in the bench: `startup` judges against 224 uA, the figure at tt. Open:
-  bias_gen's comment (247 / 82 uA, 3.95 / 1.3 mA a side) is not the simulated current; the reference
-  resistor or the comment is its owner's to change.
+  225.4 uA with SCM grounded. Fix: `startup` judges against 224 uA, the figure at tt, and bias_gen's
+  comments give 224 / 75 uA and 3.6 / 1.2 mA a side.
 - **The planted start-up fault passed at ss_cold** with the real loads (tests/faults/startup_open.patch,
   `startup --corner ss_cold` in a patched copy: 55.8 / 159.0 ns, met; the patch said 924.7 ns). Cause: with
   MODE_Q = 1, MST pulls PSTART and MTN passes it to the switched units' gates; MTP (on, MQB = 0) joins them to
@@ -70,8 +69,8 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   ss_cold MTP is too weak: the replica settles at 669 uA, three times its design, and stays within 5% of that
   over the run. At ss_hot it still creeps: 328.9 / 1179.3 ns, missed (tt 180.9, ff_hot 54.9, ff_cold 63.0 ns,
   met). With the old 2 pF loads (SCM grounded) the same copy misses at ss_cold too (608.6 ns): the catch rests
-  on how fast a sub-threshold creep runs, which the load moves. Fix: the patch's text names ss_hot. Open: the
-  settling rule catches a bias that stays under half its design current, not one that settles far above it.
+  on how fast a sub-threshold creep runs, which the load moves. Fix: the settling rule also prints the run's
+  length for a final current above twice the design, so a bias that settles far above it fails too.
 
 ## Sizing and the RF path
 
@@ -281,7 +280,7 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
 - **Buried-layer notch (NBL.b)** at that break: the deck grows nBuLay from large n-wells. Fix: a small
   nBuLay box in the break only; a larger one over the inverters' P+ made Magic extract a pnp.
 - **EXTBlock slit (EXTB.b)** between the two replica resistors, 0.4 um apart. Fix: one EXTBlock box over
-  their common length. (Gone with R12's 4u x 4.3u resistors, each below its own device.)
+  their common length. (Gone with R12's resistors, each below its own device.)
 - **Off-grid vias on bias_gen's SCM bar** (drc of `signoff run signoff/lna_drawn.toml --only drc,lvs`
   in the R12/R15 redraw: 132 Via1 and 396 Via2 off the 5 nm grid, 5 V1.a and 15 V2.a). Cause:
   kit.cut_array centres its cuts between the box's edges, and the bar's left end followed the
@@ -292,3 +291,33 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   moved 0.6 um left, and the Metal1 bridge over the tie strip's break, 0.2 um into the strip, stopped
   0.03 um short of its Metal1: the ntap1 PCell insets its Metal1 by 0.07 to 0.24 um, with the strip's
   width. Fix: the bridge reaches 0.6 um into the strips.
+
+## Robust to the die (R12-R17)
+
+- **The Kelvin return made the common mode unstable near 2-3 GHz** (`stability`, extracted leaves, high
+  mode, after the replicas' sources moved to S_CM: common-mode mu 0.954 at 2.52 GHz at ff_hot with 1 nH
+  supply bondwires, 0.77 at 2.2-2.4 GHz at ss_hot and ff_hot with 0.5 nH). Cause: the replica on S_CM.
+  Scratch runs with only its source resistor back on VSS were stable in all fifteen corner and package
+  cases; a 2 kOhm and 2 pF filter between VB and the switches, a decoupled sense node (much worse: mu below
+  0) and a larger or less damped VCAS MIM did not help. Fix: an 18 Ohm rsil from the two output coils'
+  joint to VDD, a load that the differential signal does not see, and Cex (0.1 pF across each Cgs) back:
+  mu at least 1.0008 over 0.1-40 GHz at 0.5, 1 and 2 nH, every corner, both netlist forms.
+- **Loss in the tail made the common mode worse** (R17 scratch runs with 2 nH supply bondwires: 15 to 60 Ohm
+  across the 2 nH tail gave mu from -0.01 to 0.97, 10 or 20 Ohm in series 0.74 to 0.95). Fix: a 4 nH tail
+  and 38.4 pF of decoupling behind 15 Ohm, which held 0.5 to 2 nH before the Kelvin return; 2 nH held only to
+  about 1.2 nH.
+- **0.3 nH in the cascode gates' run** (`stability` at tt): without damping at the core, common-mode mu
+  0.994 at 15 GHz. Fix: a 1.35 pF MIM at the core's cascode gates behind 18 Ohm of rsil: 1.0033.
+- **Low-mode gain on the finger-by-finger form** (Magic's extraction of the core, fast_charge and
+  power_down, ss_cold: 3.97 dB with the trunks, wire loads and Kelvin return in, against 6). No size of
+  Cex, Lg, Ld, the tap, Rd or Ls in a sweep of 324 combinations on the merged form and 56 on both forms
+  passed both forms at ss_cold with more than 0.44 dB to spare. Fix: 17% more bias current (the reference
+  rppd 30.5 to 27.5 um), the replica's sense resistor copying the Ls and source-trunk drop (40 Ohm), then
+  Lg 6.3 nH, Ld 3.7 nH, Cd2 34 um and Rd 45 um, centred between the forms: 6.68 dB at ss_cold finger by
+  finger, the least margin of any RF row.
+- **CI time of the wake and current transients** (one run each at tt, the same machine). Gear at reltol
+  1e-3 had read the wake gain 0.21 dB low. Trapezoids at 1e-3: the first 760 ns of `wake` in 40 s against
+  153 s, settle and ready times to 0.01 ns, gain 15.419 dB against 15.379 dB (gear, 1e-4) and 15.389 dB
+  (the model bench's AC S21); the whole `wake` 4.4 min against about 15. `current` 53 s against 167 s, its
+  figures within 0.01%. With the sequencer's RTL in place of its gates `current` took 3 s, so the gates
+  are 110 s of the 167; the gates stay, for the clocked logic's current (R5).
