@@ -7,9 +7,15 @@ VENS ens 0 pwl(0 0 40n 0 40.1n {vdd})
 VMODES modes 0 pwl(0 {vdd} 446n {vdd} 446.1n 0)
 .control
 set num_threads=1
-* Integrate by trapezoids at reltol 1e-3: the same figures to 0.01% as gear at 1e-4, three times faster
-option method=trap reltol=1e-3
 tran 100p 817.5n 0 1n
+
+* Print nothing if the transient stopped short: gear at reltol 1e-3 once ended at 44 ns with no error, and
+* its windows then read zero
+let t_end = time[length(time) - 1]
+if t_end < 817e-9
+  echo "current: the transient ended at $&t_end s"
+  quit 1
+end
 
 * Whole CLK cycles (rising edges at 5n + k*31.25n): power-down one, high and low two each,
 * 340 ns after EN and 309 ns after MODE

@@ -4,7 +4,7 @@
 .subckt fast_charge VB GP GN FC FCB VSS VDD
 
 * Gate-bias resistors
-* 30 kOhm: little gate noise. Charge injection decays through Rb and the gate's 5 pF in about 155 ns.
+* 30 kOhm: little gate noise. Charge injection decays through Rb and the gate in about 190-210 ns at tt.
 XRBP VB GP VSS rppd w=0.5u l=57u
 XRBN VB GN VSS rppd w=0.5u l=57u
 

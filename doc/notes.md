@@ -315,9 +315,15 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   rppd 30.5 to 27.5 um), the replica's sense resistor copying the Ls and source-trunk drop (40 Ohm), then
   Lg 6.3 nH, Ld 3.7 nH, Cd2 34 um and Rd 45 um, centred between the forms: 6.68 dB at ss_cold finger by
   finger, the least margin of any RF row.
-- **CI time of the wake and current transients** (one run each at tt, the same machine). Gear at reltol
-  1e-3 had read the wake gain 0.21 dB low. Trapezoids at 1e-3: the first 760 ns of `wake` in 40 s against
-  153 s, settle and ready times to 0.01 ns, gain 15.419 dB against 15.379 dB (gear, 1e-4) and 15.389 dB
-  (the model bench's AC S21); the whole `wake` 4.4 min against about 15. `current` 53 s against 167 s, its
-  figures within 0.01%. With the sequencer's RTL in place of its gates `current` took 3 s, so the gates
-  are 110 s of the 167; the gates stay, for the clocked logic's current (R5).
+- **CI time of the wake transient** (one run at tt, the same machine). Gear at reltol 1e-3 had read the
+  wake gain 0.21 dB low. Trapezoids at 1e-3: the first 760 ns of `wake` in 40 s against 153 s, settle and
+  ready times to 0.01 ns, gain 15.419 dB against 15.379 dB (gear, 1e-4) and 15.389 dB (the model bench's AC
+  S21); the whole `wake` 4.4 min against about 15, and all five corners passed in two clean-clone runs.
+- **The current transient at trapezoids stopped at the supply bondwire** (clean-clone `.ci/run` and
+  `signoff sim ... current` at every corner: "Timestep too small, trouble with node xsup.bvdd" near EN's
+  rise, at ss_cold, at ss_hot and ff_cold with the coils' DC resistance at zero, and in mismatch samples;
+  damping the trapezoids, xmu 0.4, moved the failures to other runs). At tt trapezoids at 1e-3 had given
+  the same figures as gear at 1e-4 to 0.01% in 53 s against 167 s. Gear at 1e-3 ended the transient at
+  44 ns with no error at ss_cold, and its windows read zero. Fix: `current` stays at gear, 1e-4, and prints
+  nothing when the transient ends short of its last window. With the sequencer's RTL in place of its gates
+  the deck took 3 s, so the gates are 110 s of the 167; they stay, for the clocked logic's current (R5).
