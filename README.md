@@ -9,18 +9,19 @@ is simulated as a transient of the whole circuit, transistors and sequencer toge
 ## Block diagram (one side of the pair; the other mirrors it)
 
 ```
- PKG_P ─ 1 nH bondwire ─┤RFIN_P├─ Lg ─ Cin ─┬─ G_P ────────────┐                 VDD
- (bench port, 100 Ω                         │                  │                  │
-  differential)               fast_charge: Rb (rppd 30 kΩ)  ┌──┴─────────┐     Ld ∥ Rd
-                              + switch across Rb  ◄── FC    │ lna_core   ├─ D_P ─ Cd1 ─┬─┤RFOUT_P├─ mixer
-                                            │               │ M1 CS      │            Cd2
-                                            VB ── VCAS ───► │ M2 cascode │             │
-                                            │               └──┬─────────┘            VSS
-                                            │       Cex (G_P–S_P), Ls ─ S_CM ─ 2 nH tail ─ VSS
- VDD ─ 15 Ω ─ 19.2 pF ─ VSS (damped decoupling); the package puts 1 nH + 0.2 Ω in VDD and VSS too
+ PKG_P ─ 1 nH bondwire ─┤RFIN_P├─ Lg ─ Cin ─┬─ G_P ─ 3 Ω trunk ─┐              VDD ─ 18 Ω ─ coils' joint
+ (bench port, 100 Ω                         │                   │                               │
+  differential)               fast_charge: Rb (rppd 30 kΩ)   ┌──┴─────────┐                   Ld ∥ Rd
+                              + switch across Rb  ◄── FC     │ lna_core   ├─ D_P ─ Cd1 ─┬─┤RFOUT_P├─ mixer
+                                            │                │ M1 CS      │            Cd2
+                                            VB    VCAS ─ MIM │ M2 cascode │             │
+                                            │        18 Ω ─► │            │            VSS
+                                            │                └──┬─────────┘
+                                            │  Cex (G_P–S_P), 1.3 Ω trunk, Ls ─ S_CM ─ 4 nH tail ─ VSS
+ VDD ─ 15 Ω ─ 38.4 pF ─ VSS (damped decoupling); the package puts 1 nH + 0.2 Ω in VDD and VSS too
  bias_gen: β-multiplier + start-up → PMOS mirror (3 units, 2 off in low mode) → replica M1/16 → VB,
-           replica stack M1/16 + M2/16 → VCAS (M1's drain at VB, as the replica's), each replica on
-           32 × the tail's resistance   ──► BIAS_OK
+           replica stack M1/16 + M2/16 → VCAS (M1's drain at VB, as the replica's); both replicas return
+           to S_CM (SCM), each through 16 × the Ls and source-trunk resistance   ──► BIAS_OK
  power_down: EN = 0 pulls G, VB, VCAS and the reference's gate lines to their off rails
  lna_seq (SystemVerilog): EN MODE CLK CNT[3:0] BIAS_OK ──► FC, MODE_Q, READY
  lna_rf = the four blocks + passives + kit-cell buffers;  lna_top = lna_rf + lna_seq
@@ -37,7 +38,7 @@ is simulated as a transient of the whole circuit, transistors and sequencer toge
 | MODE | in | 1 = high sensitivity, 0 = low power (one third of the high-mode current); applied through the sequencer |
 | CLK | in | bench clock, 32 MHz; must run while EN = 1 |
 | CNT[3:0] | in | fast-charge hold, in CLK cycles after the bias is up; values below 4 count 4, the least that lets VB settle in low mode at ss_cold |
-| READY | out | 1 one CLK cycle after the hold has ended (FC falls) after EN rose or MODE changed: the gain is then within 1 dB. After a MODE change READY stays 1 for up to three CLK cycles before it falls (two synchroniser stages and the load): ignore READY for three CLK cycles after changing MODE, and hold MODE until READY has risen again |
+| READY | out | 1 one CLK cycle after the hold has ended (FC falls) after EN rose or MODE changed: the gain is then within 1 dB. Two exceptions: after a MODE change READY stays 1 for up to three CLK cycles before it falls (two synchroniser stages and the load), so ignore READY for three CLK cycles after changing MODE and hold MODE until READY has risen again; and during a supply ramp with EN high READY can rise before the gain is within 1 dB, so hold EN low until the supply is up |
 
 ## Results (extracted leaves, kit models, ngspice)
 
@@ -80,8 +81,9 @@ the logic).
   fingers merged (build/pex), which the configurations simulate.
 - `make test`: pytest, the sequencer's Icarus smoke bench and the d_cosim smoke deck.
 - CI (`.ci/run`) runs `make && make test`, then `signoff run` on `signoff/lna.toml` (every row on the whole
-  circuit, the model, the sequencer's benches and flow, the planted faults) and `signoff/lna_drawn.toml`
-  (DRC, LVS and one row on each drawn leaf), and prints `signoff/pending`.
+  circuit, the model, the sequencer's benches and flow, the planted faults), `signoff/lna_drawn.toml`
+  (DRC, LVS and one row on each drawn leaf) and `signoff/lna_fingers.toml` (the drawn leaves' rows and the
+  whole circuit's RF rows on the kit's other netlist form, finger by finger), and prints `signoff/pending`.
 - Outside CI, each writing its table in doc/: `make crossings`, `make mc`, `make model-sweep`,
   `make supply-ramp`, `make layout-png`; `make current-routed` runs the current bench with the routed
   sequencer; `make flow` runs the stock OpenROAD flow alone,

@@ -5,11 +5,11 @@ Verdict: `SIGNOFF PARTIAL crossings (not signed off): 1 passed; not run: lock, d
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| high-mode S21, least over 2.40-2.48 GHz | at least 10 | 13.919 | dB | ss_cold_bcs | 13.919 | 15.206 | met |
-| low-mode S21, least over 2.40-2.48 GHz | at least 6 | 8.8462 | dB | ss_cold_bcs | 8.8462 | 10.634 | met |
-| S11, greatest over 2.40-2.48 GHz, each mode | at most -8 | -12.322 | dB | ss_cold_bcs | -18.867 | -12.322 | met |
-| high-mode noise figure at 2.44 GHz | at most 4 | 1.7231 | dB | ff_hot_wcs_low | 1.2843 | 1.7231 | met |
-| least mu, differential and common-mode two-ports, each mode | at least 1 | 1.0003 |  | tt | 1.0003 | 1.0026 | met |
-| bias start-up, from power-down and from a supply ramp | at most 300 | 66.326 | ns | ss_hot_bcs | -7.9592 | 66.326 | met |
-| bias path supply current in power-down | at most 2 | 0.11923 | uA | ff_hot_wcs_low | 8.1799e-05 | 0.11923 | met |
-| fast-charge switch on-resistance | at most 1000 | 537.38 | ohm | ss_cold_bcs | 40.784 | 537.38 | met |
+| high-mode S21, least over 2.40-2.48 GHz | at least 10 | 12.866 | dB | ss_cold_bcs | 12.866 | 14.898 | met |
+| low-mode S21, least over 2.40-2.48 GHz | at least 6 | 7.81 | dB | ss_cold_bcs | 7.81 | 10.146 | met |
+| S11, greatest over 2.40-2.48 GHz, each mode | at most -8 | -9.6959 | dB | ss_hot_bcs | -17.267 | -9.6959 | met |
+| high-mode noise figure at 2.44 GHz | at most 4 | 1.8215 | dB | ss_hot_bcs | 1.2806 | 1.8215 | met |
+| least mu, differential and common-mode two-ports, each mode | at least 1 | 1.0009 |  | ss_cold_bcs | 1.0009 | 1.0029 | met |
+| bias start-up, from power-down and from a supply ramp | at most 300 | 77.264 | ns | ss_hot_bcs | 1.7376 | 77.264 | met |
+| bias path supply current in power-down | at most 2 | 0.11933 | uA | ff_hot_wcs_low | 8.1794e-05 | 0.11933 | met |
+| fast-charge switch on-resistance | at most 1000 | 402.59 | ohm | ss_cold_bcs | 47.133 | 402.59 | met |

@@ -5,7 +5,7 @@ The mode ratio is taken at the operating point of the sparam bench. Verdict: `SI
 
 | row | samples | least | greatest | mean | sigma | limit | missed |
 |---|---|---|---|---|---|---|---|
-| s21_high (dB) | 100 | 14.82 | 15.61 | 15.2 | 0.166 | at least 10.0 | 0 |
-| s21_low (dB) | 100 | 9.745 | 11.11 | 10.43 | 0.326 | at least 6.0 | 0 |
-| s11 (dB) | 200 | -18.25 | -12.55 | -15.29 | 2.36 | at most -8.0 | 0 |
-| mode_ratio | 100 | 0.3207 | 0.3506 | 0.3359 | 0.00597 | 0.3 to 0.37 | 0 |
+| s21_high (dB) | 100 | 13.81 | 14.76 | 14.26 | 0.176 | at least 10.0 | 0 |
+| s21_low (dB) | 100 | 8.421 | 10.24 | 9.344 | 0.341 | at least 6.0 | 0 |
+| s11 (dB) | 200 | -14.91 | -10.14 | -12.58 | 1.87 | at most -8.0 | 0 |
+| mode_ratio | 100 | 0.3227 | 0.3502 | 0.3379 | 0.00595 | 0.3 to 0.37 | 0 |
