@@ -22,6 +22,8 @@ XWVC VCAS VCAS_M wire l={lwire}
 XWSC SCM_B S_CM wire l={lwire}
 
 * Cascode gate decoupling at the core
+* 1.35 pF behind 18 Ohm: with 0.3 nH in the run to power_down's 4.8 pF and no damping at the core, the
+* cascodes' common mode fell to mu 0.994 at 15 GHz
 XCVCL VCAS_M VSS cap_cmim w=30u l=30u
 XRVC VCAS_M VCAS_C VSS rsil w=2u l=4u
 
@@ -44,12 +46,12 @@ XCINP LG_P G_P cap_cmim w={cin_s} l={cin_s}
 XCINN LG_N G_N cap_cmim w={cin_s} l={cin_s}
 
 * Gate-source extension
-* 0.1 pF across each Cgs damps the pair's common mode near 2.5 GHz (mu 0.95 at ff_hot without it)
+* 0.1 pF across each Cgs damps the pair's common mode near 2.5 GHz (mu 0.99 at ff_hot without it)
 XCEXP G_P S_P cap_cmim w={cex_s} l={cex_s}
 XCEXN G_N S_N cap_cmim w={cex_s} l={cex_s}
 
 * Source degeneration
-* Ls 0.8 nH: Re Zin = wT Ls + losses, about 60 Ohm high mode, 35 Ohm low
+* Ls 0.8 nH: Re Zin = wT Ls + losses, above 50 Ohm in high mode and below it in low mode
 XLSP S_P S_CM ind_q10 l={ls} rdc={rdc}
 XLSN S_N S_CM ind_q10 l={ls} rdc={rdc}
 

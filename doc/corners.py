@@ -28,6 +28,13 @@ def worst(values, low, high):
     return min(values, key=margin)
 
 
+# Values of one corner, with each of a row's `at` settings there ("tt lsup=2n"); samples are other rows'
+def at_corner(by_where, corner):
+    return [value for where, found in by_where.items()
+            if where == corner or (where.startswith(corner + " ") and "sample" not in where)
+            for value in found]
+
+
 def table(values, rows):
     lines = ["| row | limit | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 2) + "|"]
     for spec in rows:
@@ -39,7 +46,7 @@ def table(values, rows):
         unit = spec.get("unit", "")
         cells = []
         for corner in CORNERS:
-            found = values[spec["name"]].get(corner)
+            found = at_corner(values[spec["name"]], corner)
             cells.append(f"{worst(found, low, high):.5g}" if found else "")
         lines.append(f"| {spec['name']} | {limit} {unit} | " + " | ".join(cells) + " |")
     return "\n".join(lines)

@@ -43,6 +43,19 @@ def test_table():
     assert "sample" not in text
 
 
+# Settings of an `at` row count at their corner, in both orders; samples stay out
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_at_settings_join_their_corner(order):
+    pairs = [("tt lsup=0.5n", [1.0015]), ("tt lsup=2n", [0.9990])]
+    by_where = dict(pairs[i] for i in order)
+    by_where["tt sample 3"] = [0.5]
+    by_where["ss_cold lsup=2n"] = [0.7]
+    found = corners.at_corner(by_where, "tt")
+    assert sorted(found) == [0.9990, 1.0015]
+    assert corners.worst(found, 1.0, None) == 0.9990
+    assert corners.at_corner(by_where, "ss_hot") == []
+
+
 # Garbled and missing inputs fail
 def test_garbled_value(tmp_path):
     bad = tmp_path / "values.csv"

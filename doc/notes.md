@@ -324,6 +324,8 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   rise, at ss_cold, at ss_hot and ff_cold with the coils' DC resistance at zero, and in mismatch samples;
   damping the trapezoids, xmu 0.4, moved the failures to other runs). At tt trapezoids at 1e-3 had given
   the same figures as gear at 1e-4 to 0.01% in 53 s against 167 s. Gear at 1e-3 ended the transient at
-  44 ns with no error at ss_cold, and its windows read zero. Fix: `current` stays at gear, 1e-4, and prints
+  44 ns with no error at ss_cold, and its windows read zero. Fix: trapezoids at 1e-4, which passed all
+  twenty of CI's current runs and the six that had failed, with gear's figures to 0.002% in about three
+  quarters of gear's time (clean-clone `.ci/run` of 018973e with gear: 107 CPU-minutes); the deck prints
   nothing when the transient ends short of its last window. With the sequencer's RTL in place of its gates
   the deck took 3 s, so the gates are 110 s of the 167; they stay, for the clocked logic's current (R5).
