@@ -42,7 +42,7 @@ is simulated as a transient of the whole circuit, transistors and sequencer toge
 
 ## Results (extracted leaves, kit models, ngspice)
 
-Worst figure over the five locked corners, from the clean-clone `.ci/run` of commit 018973e, where
+Worst figure over the five locked corners, from the clean-clone `.ci/run` of commit 660cc31, where
 `signoff run` ended SIGNOFF PASS for all three configurations. The four leaf blocks are drawn (`layout/`,
 doc/layout_*.png) and simulated as signoff extracts them (Magic, capacitance). `signoff/lna.toml` merges
 their parallel fingers (`make pex`); `signoff/lna_fingers.toml` simulates the kit's other netlist form, one
@@ -74,10 +74,11 @@ nothing (`make mc`, doc/mc.md), and the model with the sequencer's RTL never rai
 CNT, mode and EN phase (`make model-sweep`, doc/model_sweep.md), each run on commit 7adc89e. During a supply
 ramp with EN tied high, READY rises 152 ns before the gain is within 1 dB (`make supply-ramp`,
 doc/supply_ramp.md, commit 018973e): hold EN low until the supply is up; this stays on `signoff/pending`.
-With the sequencer as the stock flow routed it, the power-down current was 0.995 µA at ff_hot (`make
-current-routed` on commit 64b4fcf, before this circuit; not rerun).
+With the sequencer as the stock flow routed it, high-mode power is 8.59 mW at tt and the power-down current
+0.995 µA at ff_hot (`make current-routed` on commit 018973e, extracted leaves, no wire parasitics in the
+logic).
 
-`.ci/run` on that clean clone took 21.5 min on 8 cores and 107 CPU-minutes (user and sys), within the 120
+`.ci/run` on that clean clone took 16.8 min on 8 cores and 84 CPU-minutes (user and sys), within the 120
 that a 2-core machine allows.
 
 ## Commands

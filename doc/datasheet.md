@@ -95,7 +95,7 @@ ss_cold in low mode while VB was still rising, and the gates then recovered thro
 
 ## Results
 
-From the clean-clone `.ci/run` of commit 018973e, where `signoff run` ended SIGNOFF PASS for all three
+From the clean-clone `.ci/run` of commit 660cc31, where `signoff run` ended SIGNOFF PASS for all three
 configurations. Each cell is the
 worst value at that corner (a row printed per mode, per wake-up or per package gives its worst); the tables
 are written by `python3 doc/corners.py build/signoff/NAME/spec/values.csv signoff/NAME.toml`. Corners: tt
@@ -117,9 +117,9 @@ inductors' DC resistance at their RF loss, the rows ending in _dc0 at zero.
 | s11 | <= -8.0 dB | -10.755 | -11.298 | -11.157 | -10.57 | -10.743 |
 | s21_low | >= 6.0 dB | 9.3916 | 10.046 | 8.4078 | 9.8797 | 8.2582 |
 | stability | >= 1.0  | 1.0014 | 1.0022 | 1.0016 | 1.0012 | 1.0009 |
-| power_high | <= 10.0 mW | 8.5823 |  |  |  |  |
-| mode_ratio | 0.3 to 0.37  | 0.33945 | 0.34456 | 0.34315 | 0.33663 | 0.33052 |
-| pd_current | <= 2.0 uA | 0.021216 | 0.023099 | 0.0013194 | 0.80586 | 0.031383 |
+| power_high | <= 10.0 mW | 8.5824 |  |  |  |  |
+| mode_ratio | 0.3 to 0.37  | 0.33945 | 0.34456 | 0.34314 | 0.33663 | 0.33052 |
+| pd_current | <= 2.0 uA | 0.021013 | 0.023009 | 0.0012231 | 0.80571 | 0.031152 |
 | wake | <= 500.0 ns | 220.01 | 220.03 | 220.03 | 220.02 | 220.02 |
 | startup | <= 300.0 ns | 20.707 | 59.838 | 63.853 | 27.402 | 29.747 |
 | function_tt | >= 10.0 dB | 14.958 |  |  |  |  |
@@ -139,7 +139,7 @@ inductors' DC resistance at their RF loss, the rows ending in _dc0 at zero.
 | mode_change | <= 500.0 ns | 230.27 | 230.26 | 230.27 | 230.27 | 230.27 |
 | stability_package | >= 1.0  | 1.0014 | 1.0021 | 1.0016 | 1.0011 | 1.0009 |
 | power_high_dc0 | <= 10.0 mW | 9.2841 |  |  |  |  |
-| mode_ratio_dc0 | 0.3 to 0.37  | 0.32283 | 0.32727 | 0.33 | 0.31799 | 0.31708 |
+| mode_ratio_dc0 | 0.3 to 0.37  | 0.32282 | 0.32726 | 0.33 | 0.31799 | 0.31708 |
 | model_power_high | <= 10.0 mW | 8.638 |  |  |  |  |
 
 Mismatch in the same run (10 fixed-seed samples at tt): high-mode S21 13.90–14.46 dB, mode ratio 0.332–0.346.
@@ -180,7 +180,10 @@ supply): high mode 7.15 mA (tt), 4.08 mA (ss_cold), 11.42 mA (ff_hot); low mode 
 (ss_cold), 3.84 mA (ff_hot); power-down 0.81 µA at ff_hot. With the inductors' DC resistance at zero, high
 mode 7.74 mA (tt), 4.36 mA (ss_cold), 12.51 mA (ff_hot). NF in low mode (printed, no row) is 2.20 dB at tt and
 2.59 dB at ss_hot. Power-down is averaged over one CLK cycle from the forced-off operating point with CLK
-running, before EN rises; high and low mode over two cycles each, 340 ns after EN and 309 ns after MODE.
+running, before EN rises; high and low mode over two cycles each, 340 ns after EN and 309 ns after MODE. With
+the sequencer as the stock flow routed it (74 cells with its clock-tree, hold and port buffers, against 46
+synthesised; no wire parasitics; `make current-routed` on commit 018973e, extracted layout, merged): 8.587 mW
+and ratio 0.3398 at tt, power-down 0.025 µA at tt and 0.995 µA at ff_hot.
 
 ## Mismatch and range crossings
 
@@ -217,7 +220,7 @@ before the gain is within 1 dB (`make model-sweep`, doc/model_sweep.md, run on c
 ## Curves
 
 From the tt runs of the same CI run (extracted layout, merged), drawn by
-`python3 doc/plots.py build/signoff/lna "CI run of 018973e"`:
+`python3 doc/plots.py build/signoff/lna "CI run of 660cc31"`:
 
 ![S21 and S11 in band](sparams.png)
 
@@ -275,3 +278,4 @@ and ngspice's devices are silent in a transient.
   systematic error that this puts on the 16:1 ratio.
 - The bias generator's 1 µm wide sense resistors and the cascode gate's rsil run above the resistor model's
   default current density (ngspice warns); the kit sets no limit of its own.
+
