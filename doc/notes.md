@@ -70,7 +70,8 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   over the run. At ss_hot it still creeps: 328.9 / 1179.3 ns, missed (tt 180.9, ff_hot 54.9, ff_cold 63.0 ns,
   met). With the old 2 pF loads (SCM grounded) the same copy misses at ss_cold too (608.6 ns): the catch rests
   on how fast a sub-threshold creep runs, which the load moves. Fix: the settling rule also prints the run's
-  length for a final current above twice the design, so a bias that settles far above it fails too.
+  length for a final current above twice the design, so a bias that settles far above it fails too
+  (clean-clone `.ci/run` of 660cc31: 1500 ns at ss_cold, 1179 ns at ss_hot).
 
 ## Sizing and the RF path
 
