@@ -155,32 +155,11 @@ module lna_model #(parameter string PARAMS = "lna_model.params") (
     return c_div_im(param("rs_ohm") + series_re(w), series_im(w), outer_den_re(w), outer_den_im(w));
   endfunction
 
-  // Everything from the core's source pin to the common source node (a virtual ground for the pair):
-  // Zs = Rst + 1 / (Yw + 1 / (r_Ls + jw Ls)), the source trunk, then Ls with its loss and the source's wire
-  // load across it
-  function automatic real source_z_re(input real w);
-    real lr, li, yr, yi;
-    lr = 2.0 * PI * param("f0_hz") * param("ls_h") / param("q_ind");
-    li = w * param("ls_h");
-    yr = c_div_re(1.0, 0.0, lr, li);
-    yi = c_div_im(1.0, 0.0, lr, li) + w * param("cw_s_f");
-    return param("rst_ohm") + c_div_re(1.0, 0.0, yr, yi);
-  endfunction
-
-  function automatic real source_z_im(input real w);
-    real lr, li, yr, yi;
-    lr = 2.0 * PI * param("f0_hz") * param("ls_h") / param("q_ind");
-    li = w * param("ls_h");
-    yr = c_div_re(1.0, 0.0, lr, li);
-    yi = c_div_im(1.0, 0.0, lr, li) + w * param("cw_s_f");
-    return c_div_im(1.0, 0.0, yr, yi);
-  endfunction
-
   // Node matrix of one side, row-major: the core at its own pins, and the terminations
   real node_re[9], node_im[9];
 
   function automatic void build_nodes(input logic high, input logic closed, input int k, input real w);
-    real zr, zi;
+    real zr, zi, yr, yi;
     for (int row = 0; row < 3; row++)
       for (int column = 0; column < 3; column++) begin
         node_re[3 * row + column] = core_g(high, row, column);
@@ -204,9 +183,14 @@ module lna_model #(parameter string PARAMS = "lna_model.params") (
     node_im[3] -= w * param("cex_f");
     node_im[4] += w * param("cex_f");
 
-    // Source: the source trunk and Ls
-    zr = source_z_re(w);
-    zi = source_z_im(w);
+    // Source: to the common source node (a virtual ground for the pair), Zs = Rst + 1 / (Yw + 1 / (r_Ls +
+    // jw Ls)), the source trunk, then Ls with its loss and the source's wire load across it
+    zr = 2.0 * PI * param("f0_hz") * param("ls_h") / param("q_ind");
+    zi = w * param("ls_h");
+    yr = c_div_re(1.0, 0.0, zr, zi);
+    yi = c_div_im(1.0, 0.0, zr, zi) + w * param("cw_s_f");
+    zr = param("rst_ohm") + c_div_re(1.0, 0.0, yr, yi);
+    zi = c_div_im(1.0, 0.0, yr, yi);
     node_re[4] += c_div_re(1.0, 0.0, zr, zi);
     node_im[4] += c_div_im(1.0, 0.0, zr, zi);
 
