@@ -1,10 +1,10 @@
 * RF harness for small-signal benches
 .include $ROOT/cells/lna_rf.spice
 .include $ROOT/cells/ind_q10.spice
-.include $ROOT/cells/wire.spice
+.include $ROOT/cells/lna_die.spice
 .include $ROOT/cells/mixer_load.spice
 .include $ROOT/benches/ports.spice
-.param modeq=1 noisy_load=1 lwire=0 lsup=1n rdc=1
+.param modeq=1 noisy_load=1 lsup=1n rdc=1
 
 * Supply through the package, FC held open through its buffer (R8)
 VDD VDD_PKG 0 {vdd}
@@ -12,7 +12,7 @@ XSUP VDD_PKG VDD VSS supply_pkg l={lsup}
 VEN EN 0 {vdd}
 VFC FC 0 0
 VMQ MQ 0 {modeq*vdd}
-XDUT VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N EN FC MQ BIAS_OK lna_rf lwire={lwire} rdc={rdc}
+XDUT VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N EN FC MQ BIAS_OK lna_rf rdc={rdc}
 XBW PKG_P PKG_N RFIN_P RFIN_N bondwires
 XPI VS VSC PKG_P PKG_N rfport_ct
 XPO VO VOC RFOUT_P RFOUT_N rfport_ct noisy={noisy_load}

@@ -12,8 +12,8 @@ foreach m 1 0
   op
   * R8: FC open through its buffer, and the gate at VB (no drop across Rb)
   let fc_v = v(FC)
-  let gate_vb_mv = 1000*(v(xdut.g_p) - v(xdut.vb))
-  let vb_v = v(xdut.vb)
+  let gate_vb_mv = 1000*(v(xdut.xdie.g_p) - v(xdut.xdie.vb))
+  let vb_v = v(xdut.xdie.vb)
   let op_idd_ma = -1000*i(VDD)
   echo "op_idd_ma = $&op_idd_ma"
   echo "fc_v = $&fc_v"

@@ -7,9 +7,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Put 0.3 nH in each run that reaches an AC ground between blocks
-alterparam lwire=0.3n
-
 foreach m 1 0
   alterparam modeq=$m
   reset

@@ -2,7 +2,7 @@
 .include $ROOT/cells/lna_top.spice
 .include $ROOT/cells/lna_rf.spice
 .include $ROOT/cells/ind_q10.spice
-.include $ROOT/cells/wire.spice
+.include $ROOT/cells/lna_die.spice
 .include $ROOT/cells/mixer_load.spice
 .include $ROOT/benches/ports.spice
 
