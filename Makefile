@@ -13,7 +13,7 @@ PEX       := $(patsubst %,build/pex/%.spice,$(LEAVES))
 
 SEQ_PORTS := VDD VSS EN MODE CLK CNT3 CNT2 CNT1 CNT0 BIAS_OK FC MODE_Q READY
 
-.PHONY: all layout pex layout-png crossings mc flow model-params model-sweep supply-ramp supply-ramp-doc current-routed test test-rtl test-cosim test-py sizing wake signoff clean
+.PHONY: all layout pex lef layout-png crossings mc flow model-params model-sweep supply-ramp supply-ramp-doc current-routed test test-rtl test-cosim test-py sizing wake signoff clean
 
 # Build everything
 all: build/rtl/lna_seq.vvp build/rtl/lna_seq_gates.spice layout pex
@@ -34,6 +34,12 @@ build/pex/%.spice: build/gds/%.gds cells/%.spice layout/merge_fingers.py
 	signoff extract layout/extract.toml $*
 	mkdir -p build/pex
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
+# LEF abstract of the die, named from its top cell's port labels (not yet part of all)
+lef: build/lef/lna_die.lef
+
+build/lef/%.lef: build/gds/%.gds cells/%.spice layout/lef.py layout/kit.py
+	$(KLAYOUT_PYTHON) layout/lef.py build/gds/$*.gds cells/$*.spice $@
 
 layout-png: $(GDS)
 	$(KLAYOUT_PYTHON) layout/png.py build/gds doc
