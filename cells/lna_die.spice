@@ -21,7 +21,8 @@ XPD EN_I ENB_I G_P G_N VB VCAS PGATE NGATE VDD VSS power_down
 * Cascode gate decoupling at the core
 * 1.35 pF behind 18 Ohm where the run from power_down's 4.8 pF arrives: undamped, the cascodes' common
 * mode fell to mu 0.994 at 15 GHz with 0.3 nH in that run
-XCVCL VCAS VSS cap_cmim w=30u l=30u
+XCVCLP VCAS VSS cap_cmim w=15u l=30u
+XCVCLN VCAS VSS cap_cmim w=15u l=30u
 XRVC VCAS VCAS_C VSS rsil w=2u l=4u
 
 * Core
@@ -53,10 +54,16 @@ XCD2N RFOUT_N VSS cap_cmim w={cd2_s} l={cd2_s}
 
 * Supply decoupling
 * 38.4 pF behind 15 Ohm: undamped, it resonates with the supply bondwires at 0.5-1.2 GHz, where die VSS
-* turns capacitive and the pair's common mode sees negative input resistance
-XRDEC VDD DEC VSS rsil w=4u l=7.5u
-XCDEC1 DEC VSS cap_cmim w=80u l=80u
-XCDEC2 DEC VSS cap_cmim w=80u l=80u
-XCDEC3 DEC VSS cap_cmim w=80u l=80u
-XCDEC4 DEC VSS cap_cmim w=80u l=80u
+* turns capacitive and the pair's common mode sees negative input resistance. Each side holds half behind
+* 30 Ohm; the kit allows 5625 um2 a MIM.
+XRDECP VDD DECP VSS rsil w=2u l=7.5u
+XCDEC1 DECP VSS cap_cmim w=40u l=80u
+XCDEC2 DECP VSS cap_cmim w=40u l=80u
+XCDEC3 DECP VSS cap_cmim w=40u l=80u
+XCDEC4 DECP VSS cap_cmim w=40u l=80u
+XRDECN VDD DECN VSS rsil w=2u l=7.5u
+XCDEC5 DECN VSS cap_cmim w=40u l=80u
+XCDEC6 DECN VSS cap_cmim w=40u l=80u
+XCDEC7 DECN VSS cap_cmim w=40u l=80u
+XCDEC8 DECN VSS cap_cmim w=40u l=80u
 .ends lna_die

@@ -8,7 +8,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 
-CELLS = ["lna_core", "bias_gen", "fast_charge", "power_down"]
+CELLS = ["lna_core", "bias_gen", "fast_charge", "power_down", "lna_die"]
 
 
 def main():

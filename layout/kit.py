@@ -20,7 +20,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
     "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "nBuLay": (32, 0), "EXTBlock": (111, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "nBuLay": (32, 0), "EXTBlock": (111, 0),
 }
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
@@ -200,6 +200,8 @@ def stdcell(ly, name):
     """A kit standard cell read from its GDS, without its labels."""
     source = db.Layout()
     source.read(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELL_GDS))
+    if ly.has_cell(name):
+        return ly.cell(name)
     cell = ly.create_cell(name)
     cell.copy_tree(source.cell(name))
     # Drop its texts: two instances would otherwise give two nets the same names
