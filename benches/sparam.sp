@@ -33,6 +33,28 @@ foreach m 1 0
     wrdata sp_low.dat s21 s11
   end
   echo "s11_db = $&s11_max"
+
+  * Drive the output port with the input EMF at zero: S22 at the RFOUT pins and S12 at the package plane,
+  * from the EMF Vo across 100 Ohm. The reference is the 100 Ohm port with the mixer quad left on the pins,
+  * so S22 is the LNA's output in parallel with the mixer's input, the stage that the port stands for.
+  alter Vs acmag = 0
+  alter Vo acmag = 1
+  ac lin 81 2.40G 2.48G
+  let s22 = db(mag(2*(v(RFOUT_P)-v(RFOUT_N)) - 1) + 1e-12)
+  let s12 = db(2*mag(v(PKG_P)-v(PKG_N)) + 1e-12)
+  let s22_max = vecmax(s22)
+  let s12_max = vecmax(s12)
+  if $m = 1
+    echo "s22_high_db = $&s22_max"
+    echo "s12_high_db = $&s12_max"
+    wrdata sp_high_rev.dat s22 s12
+  else
+    echo "s22_low_db = $&s22_max"
+    echo "s12_low_db = $&s12_max"
+    wrdata sp_low_rev.dat s22 s12
+  end
+  alter Vs acmag = 1
+  alter Vo acmag = 0
 end
 
 * Take the mode ratio at the operating points (op1 high, op2 low)
