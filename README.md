@@ -84,7 +84,8 @@ that a 2-core machine allows.
 ## Commands
 
 - `make wake`: the main job, the wake-up transient of the whole circuit at tt (transistors with the
-  sequencer's RTL in d_cosim).
+  sequencer's RTL in d_cosim). It runs for about 20 minutes with nothing printed until the figures, then
+  draws the wake-up curve into build/sim_wake/wake.png.
 - `make`: the sequencer's views, the four leaf layouts (build/gds) and their extraction with parallel
   fingers merged (build/pex), which the configurations simulate.
 - `make test`: pytest, the sequencer's Icarus smoke bench and the d_cosim smoke deck.
@@ -101,7 +102,7 @@ that a 2-core machine allows.
 ## Tools it needs
 
 ngspice 45 with XSPICE d_cosim, Icarus Verilog, Yosys, KLayout's Python module (`$PYTHON_EXE`), Python 3 with
-NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff` (which runs the kit's DRC, Magic and Netgen), the project's sign-off tool (`signoff help`). `signoff run` ends with one
+NumPy, Matplotlib and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff` (which runs the kit's DRC, Magic and Netgen), the project's sign-off tool (`signoff help`). `signoff run` ends with one
 verdict line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list `signoff/pending`, which CI prints.
 
