@@ -95,9 +95,9 @@ wake: all
 	@echo "wake: lna_top with the sequencer's RTL through d_cosim, on the extracted blocks at tt: four wake-ups"
 	@echo "wake: (two in each mode) and a fifth with two MODE changes, 4.12 us of transient at 25 ps steps."
 	@echo "wake: It takes about 20 minutes on one core and prints nothing until the figures."
-	signoff sim signoff/lna.toml wake --corner tt -j 1 --out $(WAKE_RUN); status=$$?; \
-	  $(PYTHON) doc/plots.py --wake $(WAKE_RUN)/wake.png $(WAKE_RUN) \
-	    "make wake, commit $$(git describe --always --dirty 2>/dev/null || echo unknown)" || status=1; \
+	label="make wake, commit $$(git describe --always --dirty 2>/dev/null || echo unknown)"; \
+	  signoff sim signoff/lna.toml wake --corner tt -j 1 --out $(WAKE_RUN); status=$$?; \
+	  $(PYTHON) doc/plots.py --wake $(WAKE_RUN)/wake.png $(WAKE_RUN) "$$label" || status=1; \
 	  echo "wake: run folder $(WAKE_RUN)/spec/wake/tt; wake-up curve $(WAKE_RUN)/wake.png"; exit $$status
 
 # Sign-off of every configuration
