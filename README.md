@@ -84,8 +84,8 @@ that a 2-core machine allows.
 ## Commands
 
 - `make wake`: the main job, the wake-up transient of the whole circuit at tt (transistors with the
-  sequencer's RTL in d_cosim). It runs for about 20 minutes with nothing printed until the figures, then
-  draws the wake-up curve into build/sim_wake/wake.png.
+  sequencer's RTL in d_cosim). It takes about 4 CPU-minutes, longer on a busy machine, with nothing printed
+  until the figures, and then draws the wake-up curve into build/sim_wake/wake.png.
 - `make`: the sequencer's views, the four leaf layouts (build/gds) and their extraction with parallel
   fingers merged (build/pex), which the configurations simulate.
 - `make test`: pytest, the sequencer's Icarus smoke bench and the d_cosim smoke deck.
