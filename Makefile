@@ -8,17 +8,21 @@ VVP       ?= vvp
 YOSYS     ?= yosys
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LEAVES    := lna_core bias_gen fast_charge power_down
-GDS       := $(patsubst %,build/gds/%.gds,$(LEAVES))
-PEX       := $(patsubst %,build/pex/%.spice,$(LEAVES))
+CELLS     := $(LEAVES) lna_die
+GDS       := $(patsubst %,build/gds/%.gds,$(CELLS))
+PEX       := $(patsubst %,build/pex/%.spice,$(CELLS))
 
 SEQ_PORTS := VDD VSS EN MODE CLK CNT3 CNT2 CNT1 CNT0 BIAS_OK FC MODE_Q READY
 
-.PHONY: all layout pex lef layout-png crossings mc flow model-params model-sweep supply-ramp supply-ramp-doc current-routed test test-rtl test-cosim test-py sizing wake signoff clean
+.PHONY: all die layout pex lef layout-png crossings mc flow model-params model-sweep supply-ramp supply-ramp-doc current-routed test test-rtl test-cosim test-py sizing wake signoff clean
 
 # Build everything
-all: build/rtl/lna_seq.vvp build/rtl/lna_seq_gates.spice layout pex
+all: build/rtl/lna_seq.vvp build/rtl/lna_seq_gates.spice layout pex lef
 
-# Leaf layouts from the kit's PCells
+# The whole die, drawn, extracted and abstracted
+die: build/gds/lna_die.gds build/pex/lna_die.spice build/lef/lna_die.lef
+
+# Layouts from the kit's PCells: the leaves, then the die
 layout: $(GDS)
 
 # The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder, so
@@ -27,7 +31,11 @@ build/gds/%.gds: layout/%.py layout/kit.py layout/draw.py
 	tmp=$$(mktemp -d) && PDK_ROOT=$(PDK_ROOT) TMPDIR=$$tmp $(KLAYOUT_PYTHON) layout/draw.py build/gds $*; \
 	  status=$$?; rm -rf $$tmp; exit $$status
 
-# Extracted leaves for simulation: one instance a finger slowed the transients about twentyfold
+# The die places the leaves as drawn by their own scripts; its LVS reads their schematics
+build/gds/lna_die.gds: $(patsubst %,layout/%.py,$(LEAVES))
+build/pex/lna_die.spice: $(patsubst %,cells/%.spice,$(LEAVES))
+
+# Extracted cells for simulation: one instance a finger slowed the transients about twentyfold
 pex: $(PEX)
 
 build/pex/%.spice: build/gds/%.gds cells/%.spice layout/merge_fingers.py
@@ -35,7 +43,7 @@ build/pex/%.spice: build/gds/%.gds cells/%.spice layout/merge_fingers.py
 	mkdir -p build/pex
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
-# LEF abstract of the die, named from its top cell's port labels (not yet part of all)
+# LEF abstract of the die, named from its top cell's port labels
 lef: build/lef/lna_die.lef
 
 build/lef/%.lef: build/gds/%.gds cells/%.spice layout/lef.py layout/kit.py

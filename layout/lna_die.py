@@ -17,7 +17,7 @@ CORE = (-30.34, 30.0)     # lna_core origin: its pins are Metal4 bars, symmetric
 FAST = (0.0, 66.0)        # fast_charge origin, on the axis above the core
 PDOWN = (0.0, 136.4)      # power_down origin, its switch row facing fast_charge
 BIAS = (-46.24, 12.0)     # bias_gen origin, mirrored so that its ports face the axis
-INV = (-44.0, 2.6)        # the six line buffers, left to right
+INV = (-46.0, 2.6)        # the six line buffers, left to right
 LINE_W = 0.3              # Metal3 and Metal4 signal lines
 LINE_PITCH = 0.8
 LANE_X = 29.34            # drain lanes on TopMetal2, up from the drain bars to the top edge
@@ -27,7 +27,7 @@ SPINE_W = 4.0
 VSS_SPINE_W = 6.0         # VSS spine on TopMetal2 up the axis
 
 # Core pin bars (x span, relative to the core's origin), as lna_core draws them
-CORE_BARS = {"D": (0.0, 2.0), "S": (2.3, 4.3), "G": (5.5, 6.0), "VCAS": (30.09, 30.59)}
+CORE_BARS = {"D": (0.0, 2.0), "S": (2.3, 4.3), "G": (4.6, 5.2), "VCAS": (30.09, 30.59)}
 CORE_VSS = (29.34, 31.34, 0.05, 0.8)
 
 # Passives (um): MIM side lengths and resistor width x length, as cells/lna_die.spice sizes them
@@ -174,7 +174,7 @@ def draw(ly):
         # Source bar down to a pin on the bottom edge
         s1, s2 = core_bar("S", sign)
         sc = (s1 + s2) / 2
-        die.box("Metal4", s1, 10.0, s2, CORE[1] + 2.0)
+        die.box("Metal4", s1, 10.0, s2, CORE[1] + 4.0)
         die.stack(sc, 10.5, "Metal4", "TopMetal2", nx=3, ny=2)
         die.box("TopMetal2", s1, PIN, s2, 11.5)
         die.pin(f"S_{side}", "TopMetal2", sc - PIN / 2, 0.0, sc + PIN / 2, PIN)
@@ -182,8 +182,8 @@ def draw(ly):
         # Gate bar down to a TopMetal1 bar out to Cin, and up to the gate-bias network
         g1, g2 = core_bar("G", sign)
         gc = (g1 + g2) / 2
-        die.box("Metal4", g1, 15.5, g2, CORE[1] + 4.0)
-        die.box("Metal4", g1, CORE[1] + 23.0, g2, 61.0)
+        die.box("Metal4", g1, 15.5, g2, CORE[1] + 2.0)
+        die.box("Metal4", g1, CORE[1] + 27.0, g2, 61.0)
         die.stack(gc, 17.0, "Metal4", "TopMetal1", nx=1, ny=2)
         die.box("TopMetal1", *span(44.0, 15.0)[:1], 15.0, *span(44.0, 15.0)[1:], 19.0)
         die.box("TopMetal1", *span(44.0, 40.0)[:1], 15.0, *span(44.0, 40.0)[1:], CIN_Y + 8.0)
