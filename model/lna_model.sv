@@ -16,7 +16,7 @@ module lna_model #(parameter string PARAMS = "lna_model.params") (
   localparam real K_BOLTZMANN = 1.380649e-23;
   localparam real T0 = 290.0;
   localparam real STEP_NS = 0.25;
-  localparam int  MAX_KEYS = 128;
+  localparam int  MAX_KEYS = 256;
 
   // Parameter file
   string key_names [MAX_KEYS];
@@ -110,170 +110,139 @@ module lna_model #(parameter string PARAMS = "lna_model.params") (
     return 20.0 * $log10(magnitude);
   endfunction
 
-  // Input series network: bondwire, Lg with its loss, Cin
-  function automatic real series_re(input real w);
-    return param("rbw_ohm") + 2.0 * PI * param("f0_hz") * param("lg_h") / param("q_ind");
+  // Loss of an ind_q10 coil, in series at every frequency
+  function automatic real coil_loss(input string inductance);
+    return 2.0 * PI * param("f0_hz") * param(inductance) / param("q_ind");
   endfunction
 
-  function automatic real series_im(input real w);
-    return w * (param("lbw_h") + param("lg_h")) - 1.0 / (w * param("cin_f"));
+  // Source side of the die's LG pin: the port, the bondwire, Lg and the gate trunk in series
+  function automatic real source_z_re();
+    return param("rs_ohm") + param("rbw_ohm") + coil_loss("lg_h") + param("rg_ohm");
   endfunction
 
-  // Core as a three-port (0 gate, 1 source, 2 drain): Y = G + jwC for each entry, per mode
-  function automatic string port_letter(input int port);
-    if (port == 0) return "g";
-    if (port == 1) return "s";
-    return "d";
+  function automatic real source_z_im(input real w);
+    return w * (param("lbw_h") + param("lg_h"));
   endfunction
 
-  function automatic real core_g(input logic high, input int row, input int column);
-    return mode_param({"y_", port_letter(row), port_letter(column)}, high, "g_s");
+  // The die at its pins of one side (0 LG, 1 S, 2 D, 3 RFOUT): Y = G + jwC for each entry, per mode, with
+  // the switches open or closed
+  function automatic string pin_letter(input int pin);
+    if (pin == 0) return "g";
+    if (pin == 1) return "s";
+    if (pin == 2) return "d";
+    return "o";
   endfunction
 
-  function automatic real core_c(input logic high, input int row, input int column);
-    return mode_param({"y_", port_letter(row), port_letter(column)}, high, "c_f");
+  function automatic string die_key(input logic closed, input int row, input int column);
+    return {closed ? "yfc_" : "y_", pin_letter(row), pin_letter(column)};
   endfunction
 
-  // Gate's outer node G (between Cin and the gate trunk): the port through the series network, shunted by
-  // the gate's wire load. Thevenin EMF per volt of source EMF 1 / (1 + Zp Yw), impedance Zp / (1 + Zp Yw),
-  // with Zp = Rs + series network and Yw = jw Cw.
-  function automatic real outer_den_re(input real w);
-    return 1.0 - w * param("cw_g_f") * series_im(w);
-  endfunction
+  // Node matrix of one side, row-major: the die's Y and the elements off the die at its pins. S_CM and LDC,
+  // where the coils meet, are the pair's virtual grounds: the tail and the die's 18 Ohm common-mode load
+  // carry no differential current.
+  real node_re[16], node_im[16];
 
-  function automatic real outer_den_im(input real w);
-    return w * param("cw_g_f") * (param("rs_ohm") + series_re(w));
+  function automatic void add_shunt(input int pin, input real zr, input real zi);
+    node_re[5 * pin] += c_div_re(1.0, 0.0, zr, zi);
+    node_im[5 * pin] += c_div_im(1.0, 0.0, zr, zi);
   endfunction
-
-  // Everything from the core's gate pin out: the gate trunk and the outer node, Zg = Rg + Zp / (1 + Zp Yw)
-  function automatic real gate_z_re(input real w);
-    return param("rg_ohm") + c_div_re(param("rs_ohm") + series_re(w), series_im(w), outer_den_re(w),
-                                      outer_den_im(w));
-  endfunction
-
-  function automatic real gate_z_im(input real w);
-    return c_div_im(param("rs_ohm") + series_re(w), series_im(w), outer_den_re(w), outer_den_im(w));
-  endfunction
-
-  // Node matrix of one side, row-major: the core at its own pins, and the terminations
-  real node_re[9], node_im[9];
 
   function automatic void build_nodes(input logic high, input logic closed, input int k, input real w);
-    real zr, zi, yr, yi;
-    for (int row = 0; row < 3; row++)
-      for (int column = 0; column < 3; column++) begin
-        node_re[3 * row + column] = core_g(high, row, column);
-        node_im[3 * row + column] = w * core_c(high, row, column);
+    for (int row = 0; row < 4; row++)
+      for (int column = 0; column < 4; column++) begin
+        node_re[4 * row + column] = mode_param(die_key(closed, row, column), high, "g_s");
+        node_im[4 * row + column] = w * mode_param(die_key(closed, row, column), high, "c_f");
       end
 
-    // Gate: the port network through the gate trunk, and the closed switches' shunt (measured at the pin)
-    zr = gate_z_re(w);
-    zi = gate_z_im(w);
-    node_re[0] += c_div_re(1.0, 0.0, zr, zi);
-    node_im[0] += c_div_im(1.0, 0.0, zr, zi);
-    if (closed) begin
-      node_re[0] += mode_param("gfc", high, "s");
-      node_im[0] += w * mode_param("cfc", high, "f");
+    // LG: the source side; S: the source trunk and Ls to S_CM; D: Ld to LDC
+    add_shunt(0, source_z_re(), source_z_im(w));
+    add_shunt(1, param("rst_ohm") + coil_loss("ls_h"), w * param("ls_h"));
+    add_shunt(2, coil_loss("ld_h"), w * param("ld_h"));
+
+    // RFOUT: the output port and the mixer's load
+    node_re[15] += 1.0 / param("rs_ohm") + param($sformatf("load%0d_y_re", k));
+    node_im[15] += param($sformatf("load%0d_y_im", k));
+  endfunction
+
+  // Transimpedance from a current into a pin to the voltage at RFOUT, into zout: the node matrix solved for
+  // a unit current, by Gaussian elimination with row pivoting
+  real work_re[16], work_im[16], rhs_re[4], rhs_im[4];
+  real zout_re, zout_im;
+
+  function automatic void output_z(input int pin);
+    int pivot;
+    real fr, fi, tr, ti, sr, si;
+    for (int i = 0; i < 16; i++) begin
+      work_re[i] = node_re[i];
+      work_im[i] = node_im[i];
+    end
+    for (int i = 0; i < 4; i++) begin
+      rhs_re[i] = (i == pin) ? 1.0 : 0.0;
+      rhs_im[i] = 0.0;
     end
 
-    // Cex between gate and source, taken at the core's pins: its 0.1 pF is some 650 Ohm beside the
-    // trunks' few Ohm
-    node_im[0] += w * param("cex_f");
-    node_im[1] -= w * param("cex_f");
-    node_im[3] -= w * param("cex_f");
-    node_im[4] += w * param("cex_f");
+    // Eliminate below each pivot
+    for (int column = 0; column < 4; column++) begin
+      pivot = column;
+      for (int row = column + 1; row < 4; row++)
+        if (c_abs(work_re[4 * row + column], work_im[4 * row + column]) >
+            c_abs(work_re[4 * pivot + column], work_im[4 * pivot + column])) pivot = row;
+      if (pivot != column) begin
+        for (int i = 0; i < 4; i++) begin
+          tr = work_re[4 * column + i];
+          ti = work_im[4 * column + i];
+          work_re[4 * column + i] = work_re[4 * pivot + i];
+          work_im[4 * column + i] = work_im[4 * pivot + i];
+          work_re[4 * pivot + i] = tr;
+          work_im[4 * pivot + i] = ti;
+        end
+        tr = rhs_re[column];
+        ti = rhs_im[column];
+        rhs_re[column] = rhs_re[pivot];
+        rhs_im[column] = rhs_im[pivot];
+        rhs_re[pivot] = tr;
+        rhs_im[pivot] = ti;
+      end
+      for (int row = column + 1; row < 4; row++) begin
+        fr = c_div_re(work_re[4 * row + column], work_im[4 * row + column], work_re[5 * column],
+                      work_im[5 * column]);
+        fi = c_div_im(work_re[4 * row + column], work_im[4 * row + column], work_re[5 * column],
+                      work_im[5 * column]);
+        for (int i = column; i < 4; i++) begin
+          work_re[4 * row + i] -= c_mul_re(fr, fi, work_re[4 * column + i], work_im[4 * column + i]);
+          work_im[4 * row + i] -= c_mul_im(fr, fi, work_re[4 * column + i], work_im[4 * column + i]);
+        end
+        rhs_re[row] -= c_mul_re(fr, fi, rhs_re[column], rhs_im[column]);
+        rhs_im[row] -= c_mul_im(fr, fi, rhs_re[column], rhs_im[column]);
+      end
+    end
 
-    // Source: to the common source node (a virtual ground for the pair), Zs = Rst + 1 / (Yw + 1 / (r_Ls +
-    // jw Ls)), the source trunk, then Ls with its loss and the source's wire load across it
-    zr = 2.0 * PI * param("f0_hz") * param("ls_h") / param("q_ind");
-    zi = w * param("ls_h");
-    yr = c_div_re(1.0, 0.0, zr, zi);
-    yi = c_div_im(1.0, 0.0, zr, zi) + w * param("cw_s_f");
-    zr = param("rst_ohm") + c_div_re(1.0, 0.0, yr, yi);
-    zi = c_div_im(1.0, 0.0, yr, yi);
-    node_re[4] += c_div_re(1.0, 0.0, zr, zi);
-    node_im[4] += c_div_im(1.0, 0.0, zr, zi);
-
-    // Drain: the tap and the drain's wire load
-    node_re[8] += param($sformatf("tap%0d_y_re", k));
-    node_im[8] += param($sformatf("tap%0d_y_im", k)) + w * param("cw_d_f");
+    // Substitute back from the last row
+    for (int row = 3; row >= 0; row--) begin
+      sr = rhs_re[row];
+      si = rhs_im[row];
+      for (int i = row + 1; i < 4; i++) begin
+        sr -= c_mul_re(work_re[4 * row + i], work_im[4 * row + i], rhs_re[i], rhs_im[i]);
+        si -= c_mul_im(work_re[4 * row + i], work_im[4 * row + i], rhs_re[i], rhs_im[i]);
+      end
+      rhs_re[row] = c_div_re(sr, si, work_re[5 * row], work_im[5 * row]);
+      rhs_im[row] = c_div_im(sr, si, work_re[5 * row], work_im[5 * row]);
+    end
+    zout_re = rhs_re[3];
+    zout_im = rhs_im[3];
   endfunction
 
-  // Minor M[a] M[b] - M[c] M[d] of the node matrix
-  function automatic real minor_re(input int a, b, c, d);
-    return c_mul_re(node_re[a], node_im[a], node_re[b], node_im[b]) -
-           c_mul_re(node_re[c], node_im[c], node_re[d], node_im[d]);
-  endfunction
-
-  function automatic real minor_im(input int a, b, c, d);
-    return c_mul_im(node_re[a], node_im[a], node_re[b], node_im[b]) -
-           c_mul_im(node_re[c], node_im[c], node_re[d], node_im[d]);
-  endfunction
-
-  // Determinant, expanded along the first row
-  function automatic real det_re();
-    return c_mul_re(node_re[0], node_im[0], minor_re(4, 8, 5, 7), minor_im(4, 8, 5, 7)) -
-           c_mul_re(node_re[1], node_im[1], minor_re(3, 8, 5, 6), minor_im(3, 8, 5, 6)) +
-           c_mul_re(node_re[2], node_im[2], minor_re(3, 7, 4, 6), minor_im(3, 7, 4, 6));
-  endfunction
-
-  function automatic real det_im();
-    return c_mul_im(node_re[0], node_im[0], minor_re(4, 8, 5, 7), minor_im(4, 8, 5, 7)) -
-           c_mul_im(node_re[1], node_im[1], minor_re(3, 8, 5, 6), minor_im(3, 8, 5, 6)) +
-           c_mul_im(node_re[2], node_im[2], minor_re(3, 7, 4, 6), minor_im(3, 7, 4, 6));
-  endfunction
-
-  // Norton current into the core's gate pin per volt of source EMF: the outer node's EMF over Zg,
-  // 1 / ((1 + Zp Yw) Zg)
-  function automatic real drive_re(input real w);
-    return c_div_re(1.0, 0.0, c_mul_re(outer_den_re(w), outer_den_im(w), gate_z_re(w), gate_z_im(w)),
-                    c_mul_im(outer_den_re(w), outer_den_im(w), gate_z_re(w), gate_z_im(w)));
-  endfunction
-
-  function automatic real drive_im(input real w);
-    return c_div_im(1.0, 0.0, c_mul_re(outer_den_re(w), outer_den_im(w), gate_z_re(w), gate_z_im(w)),
-                    c_mul_im(outer_den_re(w), outer_den_im(w), gate_z_re(w), gate_z_im(w)));
-  endfunction
-
-  // S21 = 2 H vd per volt of EMF on one side; Cramer's rule gives vd = I (M21 M32 - M22 M31) / det M
+  // S21 = 2 vout per volt of EMF on one side: the EMF drives LG through the source side, a Norton current
+  // of 1 / Zsrc
   function automatic real s21_at(input logic high, input logic closed, input int k);
-    real w, ir, ii, nr, ni, vr, vi, hr, hi;
-    w = 2.0 * PI * param($sformatf("tap%0d_freq_hz", k));
+    real w;
+    w = 2.0 * PI * param($sformatf("load%0d_freq_hz", k));
     build_nodes(high, closed, k, w);
-    ir = drive_re(w);
-    ii = drive_im(w);
-    nr = c_mul_re(ir, ii, minor_re(3, 7, 4, 6), minor_im(3, 7, 4, 6));
-    ni = c_mul_im(ir, ii, minor_re(3, 7, 4, 6), minor_im(3, 7, 4, 6));
-    vr = c_div_re(nr, ni, det_re(), det_im());
-    vi = c_div_im(nr, ni, det_re(), det_im());
-    hr = param($sformatf("tap%0d_h_re", k));
-    hi = param($sformatf("tap%0d_h_im", k));
-    return db20(2.0 * c_abs(c_mul_re(vr, vi, hr, hi), c_mul_im(vr, vi, hr, hi)));
+    output_z(0);
+    return db20(2.0 * c_abs(zout_re, zout_im) / c_abs(source_z_re(), source_z_im(w)));
   endfunction
 
-  // Zin at the port plane, 2.44 GHz: series network + 1 / (Yw + 1 / (Rg + Zc)), with the core's gate pin
-  // impedance Zc = vg / (I - vg / Zg), vg = I (M22 M33 - M23 M32) / det M
-  function automatic real zin_part(input logic high, input logic imaginary);
-    real w, ir, ii, nr, ni, vr, vi, dr, di, yr, yi, zr, zi;
-    w = 2.0 * PI * param("f0_hz");
-    build_nodes(high, 1'b0, 1, w);
-    ir = drive_re(w);
-    ii = drive_im(w);
-    nr = c_mul_re(ir, ii, minor_re(4, 8, 5, 7), minor_im(4, 8, 5, 7));
-    ni = c_mul_im(ir, ii, minor_re(4, 8, 5, 7), minor_im(4, 8, 5, 7));
-    vr = c_div_re(nr, ni, det_re(), det_im());
-    vi = c_div_im(nr, ni, det_re(), det_im());
-    dr = ir - c_div_re(vr, vi, gate_z_re(w), gate_z_im(w));
-    di = ii - c_div_im(vr, vi, gate_z_re(w), gate_z_im(w));
-    zr = param("rg_ohm") + c_div_re(vr, vi, dr, di);
-    zi = c_div_im(vr, vi, dr, di);
-    yr = c_div_re(1.0, 0.0, zr, zi);
-    yi = c_div_im(1.0, 0.0, zr, zi) + w * param("cw_g_f");
-    if (imaginary) return series_im(w) + c_div_im(1.0, 0.0, yr, yi);
-    return series_re(w) + c_div_re(1.0, 0.0, yr, yi);
-  endfunction
-
-  // Least S21 over the band's three tap frequencies
+  // Least S21 over the band's three load frequencies
   function automatic real s21_band_min(input logic high);
     real least, value;
     least = s21_at(high, 1'b0, 0);
@@ -284,22 +253,33 @@ module lna_model #(parameter string PARAMS = "lna_model.params") (
     return least;
   endfunction
 
-  // F = 1 + (T/T0) R_loss/Rs + S_id |Rs + Zin|^2 (w Cgs)^2 / (gm^2 4 k T0 Rs), gm = |Ydg|, Cgs = Im Ygg / w
-  // with the gate's wire load; R_loss is the bondwire's, Lg's and Ls's and the gate and source trunks' loss
+  // F = 1 + each source's output noise over the port's, 4 k T0 Rs |Zog / Zsrc|^2. The source side's loss
+  // is in series with the port; the source trunk and Ls's loss drive S through their branch, Ld's loss D;
+  // the die's noise current leaves D and enters S, as a channel between them does.
   function automatic real noise_figure(input logic high);
-    real w, rs, gm, cgs, rloss, tr, ti, f_loss, f_channel;
+    real w, hot, signal, zgr, zgi, zsr, zsi, zdr, zdi, bs, bd, f_series, f_source, f_drain, f_channel;
     w = 2.0 * PI * param("f0_hz");
-    rs = param("rs_ohm");
-    gm = c_abs(core_g(high, 2, 0), w * core_c(high, 2, 0));
-    cgs = core_c(high, 0, 0) + param("cw_g_f") + param("cex_f");
-    rloss = param("rbw_ohm") + w * (param("lg_h") + param("ls_h")) / param("q_ind") + param("rg_ohm") +
-            param("rst_ohm");
-    tr = rs + zin_part(high, 1'b0);
-    ti = zin_part(high, 1'b1);
-    f_loss = (param("temp_k") / T0) * rloss / rs;
-    f_channel = mode_param("sid", high, "a2hz") * (tr * tr + ti * ti) * (w * cgs) ** 2 /
-                (gm * gm * 4.0 * K_BOLTZMANN * T0 * rs);
-    return 10.0 * $log10(1.0 + f_loss + f_channel);
+    build_nodes(high, 1'b0, 1, w);
+    output_z(0);
+    zgr = zout_re;
+    zgi = zout_im;
+    output_z(1);
+    zsr = zout_re;
+    zsi = zout_im;
+    output_z(2);
+    zdr = zout_re;
+    zdi = zout_im;
+    hot = param("temp_k") / T0;
+    signal = (zgr * zgr + zgi * zgi) / (source_z_re() ** 2 + source_z_im(w) ** 2);
+    bs = (param("rst_ohm") + coil_loss("ls_h")) ** 2 + (w * param("ls_h")) ** 2;
+    bd = coil_loss("ld_h") ** 2 + (w * param("ld_h")) ** 2;
+    f_series = hot * (param("rbw_ohm") + coil_loss("lg_h") + param("rg_ohm")) / param("rs_ohm");
+    f_source = hot * (param("rst_ohm") + coil_loss("ls_h")) * (zsr * zsr + zsi * zsi) /
+               (bs * signal * param("rs_ohm"));
+    f_drain = hot * coil_loss("ld_h") * (zdr * zdr + zdi * zdi) / (bd * signal * param("rs_ohm"));
+    f_channel = mode_param("sid", high, "a2hz") * ((zdr - zsr) ** 2 + (zdi - zsi) ** 2) /
+                (signal * 4.0 * K_BOLTZMANN * T0 * param("rs_ohm"));
+    return 10.0 * $log10(1.0 + f_series + f_source + f_drain + f_channel);
   endfunction
 
   // Settled figures of both modes

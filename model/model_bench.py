@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL_DIR = os.path.join(ROOT, "model")
@@ -16,14 +17,16 @@ LBW = 1.0e-9            # bondwire per side (benches/ports.spice)
 RBW = 0.2               # bondwire loss
 Q_IND = 10.0            # ind_q10
 TAU_OPEN_NS = 0.5       # the switches open within one buffer edge
-GATE_OFFSET_V = 0.010   # copy F's gates below the bias
-SIZE_KEYS = ("lg", "ls", "lcm", "ld", "cin_s", "cex_s", "cd1_s", "cd2_s", "rd_l")
-# Trunks and wire loads of lna_rf, each an element of its own with its value: (deck parameter, the P and N
-# sides' instances, the value's key). The block decks take them as parameters, as they do the sizes.
-ELEMENTS = (("rg_r", ("XRGP", "XRGN"), "r"), ("rs_r", ("XRSP", "XRSN"), "r"), ("cw_g", ("XWGP", "XWGN"), "c"),
-            ("cw_s", ("XWSP", "XWSN"), "c"), ("cw_d", ("XWDP", "XWDN"), "c"))
+SIZE_KEYS = ("lg", "ls", "lcm", "ld")
+# Trunks of lna_rf at the die's pins, each an element of its own with its value: (deck parameter, the P and
+# N sides' instances, the value's key). The block decks take them as parameters, as they do the coils.
+ELEMENTS = (("rg_r", ("XRGP", "XRGN"), "r"), ("rs_r", ("XRSP", "XRSN"), "r"))
 MODES = (("high", "1"), ("low", "0"))
-CORE_ENTRIES = ("gg", "gs", "gd", "sg", "ss", "sd", "dg", "ds", "dd")
+# The die's pins of one side: g for LG, s, d and o for RFOUT
+PINS = "gsdo"
+DIE_ENTRIES = tuple(row + column for row in PINS for column in PINS)
+DIE_CELL = os.path.join(ROOT, "cells", "lna_die.spice")
+LEAVES = ("lna_core", "bias_gen", "fast_charge", "power_down")
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15}
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) =(.*)$")
@@ -85,8 +88,8 @@ def assignments(line):
 
 
 def cell_sizes(path):
-    """Default sizes on the .subckt line of lna_rf, continuation lines included; other parameters there
-    (lwire, rdc) are the benches' and are left out."""
+    """Default coil sizes on the .subckt line of lna_rf, continuation lines included; rdc there is the
+    benches' and is left out."""
     sizes = assignments(lna_rf_lines(path)[0])
     missing = [key for key in SIZE_KEYS if key not in sizes]
     if missing:
@@ -97,7 +100,7 @@ def cell_sizes(path):
 
 
 def cell_elements(path):
-    """Values of lna_rf's trunk resistors and wire loads, by instance name; both sides must agree."""
+    """Values of lna_rf's trunk resistors, by instance name; both sides must agree."""
     instances = {}
     for line in lna_rf_lines(path)[1:]:
         instances[line.split()[0].upper()] = line
@@ -117,6 +120,89 @@ def cell_elements(path):
             raise BenchError(f"{path}: {names[0]} is {found[0]}, not positive")
         values[param] = repr(found[0])
     return values
+
+
+SUBCKT_NAME = re.compile(r"^\.subckt\s+(\S+)(.*)$", re.IGNORECASE)
+EXTRACTED_MARK = re.compile(r"^\*\s*(\S+), extracted\b", re.IGNORECASE)
+# The die's pins in the order that the block decks wire them
+DIE_PORTS = ("VDD", "VSS", "LG_P", "LG_N", "S_P", "S_N", "S_CM", "LDC", "D_P", "D_N", "RFOUT_P", "RFOUT_N",
+             "EN", "FC", "MODE_Q", "BIAS_OK")
+
+
+def netlist_cells(path):
+    """Subcircuits of a netlist by lowercased name: (ports, whether signoff marked it extracted with a
+    comment line '* NAME, extracted ...' before it)."""
+    cells = {}
+    extracted = set()
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    for index, line in enumerate(lines):
+        line = line.strip()
+        mark = EXTRACTED_MARK.match(line)
+        if mark:
+            extracted.add(mark.group(1).lower())
+        match = SUBCKT_NAME.match(line)
+        if not match:
+            continue
+        header = match.group(2)
+        for following in lines[index + 1:]:
+            if not following.startswith("+"):
+                break
+            header += " " + following[1:]
+        words = header.split()
+        ports = [word for word in words if "=" not in word and word.lower() != "params:"]
+        name = match.group(1).lower()
+        if name in cells:
+            raise BenchError(f"{path}: .subckt {name} defined twice")
+        cells[name] = (ports, name in extracted)
+    return cells
+
+
+def die_source(netlist):
+    """The die of the block runs: the netlist's lna_die when it defines one, else cells/lna_die.spice around
+    the netlist's leaves. Returns (files to include after the netlist, words for the parameter file)."""
+    cells = netlist_cells(netlist)
+    if "lna_die" in cells:
+        ports, extracted = cells["lna_die"]
+        source, words = netlist, ("the extracted die" if extracted else "the netlist's schematic die")
+        includes = []
+    else:
+        missing = [leaf for leaf in LEAVES if leaf not in cells]
+        if missing:
+            raise BenchError(f"{netlist}: defines neither lna_die nor the leaves {missing}")
+        forms = {leaf: cells[leaf][1] for leaf in LEAVES}
+        if all(forms.values()):
+            leaves = "extracted leaves"
+        elif not any(forms.values()):
+            leaves = "schematic leaves"
+        else:
+            leaves = "leaves " + ", ".join(f"{leaf} {'extracted' if form else 'schematic'}"
+                                           for leaf, form in forms.items())
+        schematic = netlist_cells(DIE_CELL)
+        if "lna_die" not in schematic:
+            raise BenchError(f"{DIE_CELL}: no .subckt lna_die")
+        ports = schematic["lna_die"][0]
+        source, words = DIE_CELL, f"the schematic die (cells/lna_die.spice) with {leaves}"
+        includes = [DIE_CELL]
+    if tuple(port.upper() for port in ports) != DIE_PORTS:
+        raise BenchError(f"{source}: lna_die's pins are {' '.join(ports)}, not the block decks' "
+                         f"{' '.join(DIE_PORTS)}")
+    return includes, words
+
+
+DIE_INCLUDE = re.compile(r"^\.include\s+\S*cells/lna_die\.spice[ \t]*$", re.IGNORECASE | re.MULTILINE)
+
+
+def harness_text(text, die_in_netlist):
+    """The RF harness with $ROOT replaced, less its own include of cells/lna_die.spice when the netlist
+    defines lna_die: a second definition must not reach the deck."""
+    text = text.replace("$ROOT", ROOT)
+    found = DIE_INCLUDE.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"rf_harness.spice includes cells/lna_die.spice {len(found)} times, not once")
+    if die_in_netlist:
+        text = DIE_INCLUDE.sub("* lna_die: the netlist's", text)
+    return text
 
 
 def read_figures(text):
@@ -174,11 +260,13 @@ def slew_v_per_ns(gate_v, t20, t80):
     return 0.6 * gate_v / (1e9 * (t80 - t20))
 
 
-def gain_slope(gate_v, gm, gm_offset):
-    """VG d(ln gm)/dVG from gm at the bias and 10 mV below it."""
+def gain_slope(gate_v, gm, gm_offset, offset_v):
+    """VG d(ln gm)/dVG from gm at the bias and with the gate offset_v below it."""
+    if offset_v <= 0:
+        raise BenchError(f"the lowered bias did not lower the gate: offset {offset_v} V")
     if gm <= 0 or gm_offset <= 0 or gm_offset >= gm:
         raise BenchError(f"gm does not fall below the bias: {gm} and {gm_offset}")
-    return gate_v * math.log(gm / gm_offset) / GATE_OFFSET_V
+    return gate_v * math.log(gm / gm_offset) / offset_v
 
 
 def assemble(deck, header, netlist, extra=(), sizes=None):
@@ -198,7 +286,9 @@ def run_ngspice(name, text, workdir):
     log = os.path.join(workdir, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(text)
+    start = time.monotonic()
     result = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True)
+    print(f"model: {name} ran {time.monotonic() - start:.1f} s", file=sys.stderr, flush=True)
     output = result.stdout + result.stderr
     with open(log, "w") as handle:
         handle.write(output)
@@ -220,49 +310,48 @@ def model_parameters(ac, tran, sizes, vdd, temp_c):
         ("rbw_ohm", RBW, "bondwire loss"),
         ("lg_h", spice_number(sizes["lg"]), "lna_rf default"),
         ("ls_h", spice_number(sizes["ls"]), "lna_rf default"),
+        ("ld_h", spice_number(sizes["ld"]), "lna_rf default"),
         ("q_ind", Q_IND, "ind_q10"),
-        ("cin_f", need(ac, "cin"), "cap_cmim at the corner"),
-        ("cex_f", need(ac, "cex"), "cap_cmim at the corner"),
-        ("rg_ohm", need(ac, "rg_trunk"), "gate trunk, Rparasitic at the corner"),
-        ("rst_ohm", need(ac, "rs_trunk"), "source trunk, Rparasitic at the corner"),
-        ("cw_g_f", need(ac, "cw_g"), "gate wire load, cparasitic at the corner"),
-        ("cw_s_f", need(ac, "cw_s"), "source wire load"),
-        ("cw_d_f", need(ac, "cw_d"), "drain wire load"),
+        ("rg_ohm", need(ac, "rg_trunk"), "gate trunk at LG, Rparasitic at the corner"),
+        ("rst_ohm", need(ac, "rs_trunk"), "source trunk at S, Rparasitic at the corner"),
         ("temp_k", temp_c + 273.15, "corner"),
         ("vdd_v", vdd, "corner"),
     ]
 
-    # Tap at the band edges and centre
+    # Output load at the band edges and centre
     for k in range(3):
-        freq, y_re, y_im, h_re, h_im = need(ac, f"tap_k{k}", 5)
-        params += [(f"tap{k}_freq_hz", freq, "tap alone"), (f"tap{k}_y_re", y_re, ""),
-                   (f"tap{k}_y_im", y_im, ""), (f"tap{k}_h_re", h_re, ""), (f"tap{k}_h_im", h_im, "")]
+        freq, y_re, y_im = need(ac, f"load_k{k}", 3)
+        params += [(f"load{k}_freq_hz", freq, "mixer load alone"), (f"load{k}_y_re", y_re, ""),
+                   (f"load{k}_y_im", y_im, "")]
 
-    # Core and bias path, each mode
+    # Die at its pins and bias path, each mode
     for mode, flag in MODES:
-        core = {name: need(ac, f"y_{name}_m{flag}_fc0", 2) for name in CORE_ENTRIES}
-        gate_closed = need(ac, f"y_gg_m{flag}_fc1", 2)
+        die = {name: need(ac, f"y_{name}_m{flag}_fc0", 2) for name in DIE_ENTRIES}
+        closed = {name: need(ac, f"y_{name}_m{flag}_fc1", 2) for name in DIE_ENTRIES}
         idd = need(ac, f"idd_m{flag}_fc0")
+        gate_bias, gate_low = need(ac, f"gate_m{flag}_fc0", 2)
         sid = need(ac, f"onoise_m{flag}") ** 2 / 2.0
         fast = "hf" if mode == "high" else "lf"
         slow = "hr" if mode == "high" else "lr"
         gate_v, t20, t80, t90, t99 = need(tran, f"gate_{fast}", 5)
         _, _, _, t90_slow, t99_slow = need(tran, f"gate_{slow}", 5)
         params += [
-            (f"gfc_{mode}_s", gate_closed[0] - core["gg"][0], "switches closed, added to Ygg"),
-            (f"cfc_{mode}_f", (gate_closed[1] - core["gg"][1]) / w0, ""),
-            (f"sid_{mode}_a2hz", sid, "channel noise per side"),
-            (f"idd_{mode}_ma", 1e3 * idd, "bias path and core"),
+            (f"sid_{mode}_a2hz", sid, "noise current at D, per side"),
+            (f"idd_{mode}_ma", 1e3 * idd, "die"),
             (f"gate_{mode}_v", gate_v, "settled gate"),
             (f"slew_{mode}_v_per_ns", slew_v_per_ns(gate_v, t20, t80), "mirror charging the gates"),
             (f"tau_fc_{mode}_ns", tail_tau_ns(t90, t99), "switches closed"),
             (f"tau_rb_{mode}_ns", tail_tau_ns(t90_slow, t99_slow), "through Rb"),
-            (f"gain_slope_{mode}", gain_slope(gate_v, math.hypot(*core["dg"]),
-                                              need(ac, f"gm_offset_m{flag}_fc0")), "VG d(ln gm)/dVG"),
+            (f"gain_slope_{mode}", gain_slope(gate_v, math.hypot(*die["dg"]),
+                                              need(ac, f"gm_offset_m{flag}_fc0"), gate_bias - gate_low),
+             "VG d(ln gm)/dVG"),
         ]
-        for name in CORE_ENTRIES:
-            params += [(f"y_{name}_{mode}_g_s", core[name][0], "core, Re Y"),
-                       (f"y_{name}_{mode}_c_f", core[name][1] / w0, "core, Im Y / w")]
+        for name in DIE_ENTRIES:
+            params += [(f"y_{name}_{mode}_g_s", die[name][0], "die, Re Y"),
+                       (f"y_{name}_{mode}_c_f", die[name][1] / w0, "die, Im Y / w")]
+        for name in DIE_ENTRIES:
+            params += [(f"yfc_{name}_{mode}_g_s", closed[name][0], "die, switches closed"),
+                       (f"yfc_{name}_{mode}_c_f", closed[name][1] / w0, "")]
 
     params += [
         ("idd_pd_ma", 1e3 * need(tran, "idd_pd"), "from the transient"),
@@ -331,25 +420,29 @@ def main():
         inductor = os.path.join(ROOT, "cells", "ind_q10.spice")
         mixer = os.path.join(ROOT, "cells", "mixer_load.spice")
 
+        # Take the die from the netlist once it defines one
+        die_files, die_words = die_source(netlist)
+        print(f"model: block runs on {die_words}", file=sys.stderr, flush=True)
+
         # Block runs
         print(f"model: block runs, small signal ({corner})", file=sys.stderr, flush=True)
-        deck = assemble("blocks_ac.sp", header, netlist, (inductor, mixer), sizes)
+        deck = assemble("blocks_ac.sp", header, netlist, die_files + [inductor, mixer], sizes)
         ac = read_figures(run_ngspice("blocks_ac", deck, workdir))
         print("model: block runs, wake-up", file=sys.stderr, flush=True)
-        deck = assemble("blocks_tran.sp", header, netlist, (inductor,), sizes)
+        deck = assemble("blocks_tran.sp", header, netlist, die_files + [inductor], sizes)
         tran = read_figures(run_ngspice("blocks_tran", deck, workdir))
 
         # Parameter file
         params = model_parameters(ac, tran, sizes, vdd, temp_c)
         path = os.path.join(workdir, "lna_model.params")
         write_params(path, params, f"# written by the model bench (python3 model/model_bench.py) at {corner} "
-                                   f"from the block runs in {os.path.relpath(workdir, ROOT)}")
+                                   f"from the block runs on {die_words}, in {os.path.relpath(workdir, ROOT)}")
         print(f"model: wrote {os.path.relpath(path, ROOT)}", file=sys.stderr, flush=True)
 
         # Transistors' S21 through the RF harness
         print("model: transistor S21", file=sys.stderr, flush=True)
         with open(os.path.join(ROOT, "benches", "rf_harness.spice")) as handle:
-            harness = handle.read().replace("$ROOT", ROOT)
+            harness = harness_text(handle.read(), not die_files)
         with open(os.path.join(workdir, "rf_harness.spice"), "w") as handle:
             handle.write(harness)
         deck = assemble("transistor_s21.sp", header, netlist)

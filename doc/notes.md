@@ -168,6 +168,20 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
 - **`.param cnt` not found** (`model` bench, every corner, at the Icarus run). Cause: top_harness.spice's line
   became `.param cnt=4 rdc=1`, and the bench's pattern wanted cnt alone on its line. Fix: cnt is read among
   the assignments of the harness's .param lines; none, two or a value that is not a whole number fails.
+- **The model bench stopped at the die** (`model` bench at tt after c0f3e22: "lna_rf lacks sizes ['cin_s',
+  'cex_s', 'cd1_s', 'cd2_s', 'rd_l']", and behind it the wire loads that the bench read from lna_rf). Cause:
+  lna_rf became lna_die with its coils and the core's trunks, and the block decks wired the four leaves
+  themselves, which a listed die would hide. Fix: each block copy is lna_die with lna_rf's coils and trunks at
+  its pins, and the AC run measures the die's Y matrix at LG, S, D and RFOUT of each side, switches open and
+  closed; the model solves it with the source side, Ls, Ld, the port and the mixer's load. The die comes from
+  cells/lna_die.spice while the netlist defines none, and the parameter file's first line says which. Error
+  after the fix at most 0.013 dB (ss_hot, schematic die with extracted leaves), known answers for each
+  element in tests/test_model.py.
+- **The model's noise figure read 0.4-0.65 dB above .noise.** Cause: its channel term referred the drain
+  noise to the input through gm alone, but the source's degeneration carries part of that current back
+  through the gate loop (half of it at the match, so the term was four times too large). Fix: each noise
+  source goes through the same node matrix as the signal. High mode at tt: 1.62 dB from the model against
+  1.68 dB from the `noise` bench, both on the schematic die with extracted leaves.
 
 ## Flow
 
