@@ -106,7 +106,7 @@ sizing:
 # Say what runs first: the deck prints nothing until its figures, minutes later.
 WAKE_RUN := build/sim_wake
 wake: all
-	@echo "wake: lna_top with the sequencer's RTL through d_cosim, on the extracted blocks at tt: four wake-ups"
+	@echo "wake: lna_top with the sequencer's RTL through d_cosim, on the extracted die at tt: four wake-ups"
 	@echo "wake: (two in each mode) and a fifth with two MODE changes, 4.12 us of transient at 25 ps steps."
 	@echo "wake: It takes about 4 CPU-minutes, longer on a busy machine, and prints nothing until its figures."
 	label="make wake, commit $$(git describe --always --dirty 2>/dev/null || echo unknown)"; \

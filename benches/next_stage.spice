@@ -15,8 +15,8 @@ XCEXP G_P S_P cap_cmim w=8u l=8u
 XCEXN G_N S_N cap_cmim w=8u l=8u
 XRGP LG_PC LG_P Rparasitic r=3
 XRGN LG_NC LG_N Rparasitic r=3
-XLGP RFIN_P LG_PC ind_q10 l=5.6n
-XLGN RFIN_N LG_NC ind_q10 l=5.6n
+XLGP RFIN_P LG_PC ind_q10 l=5.9n
+XLGN RFIN_N LG_NC ind_q10 l=5.9n
 XBW PKG_P PKG_N RFIN_P RFIN_N bondwires
 XPI 0 PKG_P PKG_N rfport noisy=0
 * Source trunks, degeneration and common-mode tail

@@ -85,15 +85,16 @@ Design review
        ss_cold and S11 -7.91 dB at ff_cold
      - high
      - Match and tank centred between the two forms (Lg 6.3 nH, Ld 3.7 nH, Cd2 34 um, Rd 45 um), 17% more
-       bias current; wire loads on G, S and D
+       bias current; the drawn die's wiring in place of the wire loads, and Lg 5.9 nH for it
      - ``signoff/lna_fingers.toml``: sparam, noise, stability and startup on signoff's own finger-by-finger
-       extraction, every corner
+       extraction of the die, every corner
    * - R14: stability rested on an ideal VCAS connection; 0.1 nH gave common-mode mu 0.89
      - high
-     - 1.35 pF MIM at the core's cascode gates behind 18 Ohm of rsil; 0.3 nH in each run to an AC ground
-       between blocks (VB, VCAS, the SCM sense) in the bench
-     - ``stability`` with 0.3 nH in each run, both two-ports and modes, every corner; least mu above
-       0.3 GHz printed with its frequency
+     - 1.35 pF MIM at the core's cascode gates behind 18 Ohm of rsil, drawn beside fast_charge on the die;
+       the runs to AC grounds are drawn (VB and VCAS about 135 um of Metal3 and Metal4 to bias_gen, the SCM
+       sense 130 um of Metal3)
+     - ``stability`` on the extracted die, every corner; the extraction has no inductance, so 0.3 nH in
+       each run was simulated on the schematic wiring only (clean-clone CI of 37aaff8)
    * - R15: the replica's fingers sat at diffusion ends, unlike the core's
      - low
      - Replica and stack copies each one 11-finger device of the core's kind, 2-finger dummies at both ends
@@ -108,3 +109,27 @@ Design review
        0.1 pF
      - ``stability`` at 0.5, 1 and 2 nH, every corner, both forms (rows stability, stability_package,
        stability_fingers, stability_package_fingers)
+   * - Die: the gate runs landed on the cascode node, the core's INP and XA bars read from rounded label
+       positions
+     - high
+     - Bars taken from the labels' exact positions
+     - ``lna_die`` lvs (signoff run signoff/lna_die.toml while drawing)
+   * - Die: the N side's source and gate runs stopped short of the N bars, which start up to 1.06 um higher
+     - high
+     - Each extension overlaps both sides' bars
+     - ``lna_die`` lvs; fault ``die_source_open``
+   * - Die: the 80 um decoupling squares exceeded the kit's 5625 um2 a MIM
+     - medium
+     - Two 40 x 80 um MIMs a square, each side's four behind its own 30 Ohm
+     - ``lna_die`` drc (MIM.g)
+   * - Die: a buffer output stub touched the control bank (FCB_I on MQ_I); the two VDD pins were apart
+     - high
+     - Buffer row moved clear of the bank; one TopMetal1 bar joins the VDD pins
+     - ``lna_die`` lvs
+   * - Die: finger-by-finger S11 -7.90 dB at ff_cold with Lg 6.3 nH, from the drawn gate and Lg-side
+       wiring (about 120 fF a gate net, 46 fF an LG net)
+     - high
+     - Lg 5.9 nH, the match centred between the forms again (5.6 nH held the match but not the common mode
+       with 2 nH supply bondwires: mu 0.9987 at ss_hot, CI of 6b31347)
+     - ``sparam`` and ``stability`` on both forms of the extracted die (rows s11, die_s11, s11_fingers,
+       stability_package)

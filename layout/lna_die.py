@@ -365,7 +365,7 @@ def draw(ly):
     bias_ok = bias_pin(4.7, 14.12)
     for name, x, y in (("EN", ax[0], a_y), ("FC", ax[2], a_y), ("MODE_Q", ax[4], a_y),
                        ("BIAS_OK", bias_ok[0], bias_ok[1])):
-        die.m4_line(x, 0.0, x, y)
+        die.m4_line(x, 0.15, x, y)
         die.pin(name, "Metal4", x - 0.3, 0.0, x + 0.3, 1.5)
     die.via34(*bias_ok)
 

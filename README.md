@@ -18,13 +18,14 @@ is simulated as a transient of the whole circuit, transistors and sequencer toge
                                             │        18 Ω ─► │            │            VSS
                                             │                └──┬─────────┘
                                             │  Cex (G_P–S_P), 1.3 Ω trunk, Ls ─ S_CM ─ 4 nH tail ─ VSS
- VDD ─ 15 Ω ─ 38.4 pF ─ VSS (damped decoupling); the package puts 1 nH + 0.2 Ω in VDD and VSS too
+ VDD ─ 15 Ω ─ 38.4 pF ─ VSS (damped decoupling, two halves); the package puts 1 nH + 0.2 Ω in VDD and VSS too
  bias_gen: β-multiplier + start-up → PMOS mirror (3 units, 2 off in low mode) → replica M1/16 → VB,
            replica stack M1/16 + M2/16 → VCAS (M1's drain at VB, as the replica's); both replicas return
            to S_CM (SCM), each through 16 × the Ls and source-trunk resistance   ──► BIAS_OK
  power_down: EN = 0 pulls G, VB, VCAS and the reference's gate lines to their off rails
  lna_seq (SystemVerilog): EN MODE CLK CNT[3:0] BIAS_OK ──► FC, MODE_Q, READY
- lna_rf = the four blocks + passives + kit-cell buffers;  lna_top = lna_rf + lna_seq
+ lna_die = the four blocks + passives + kit-cell buffers, drawn;  lna_rf = lna_die + Lg, Ls, Ld, tail
+ lna_top = lna_rf + lna_seq
 ```
 
 ## IP pins (`lna_top`)
@@ -86,15 +87,18 @@ that a 2-core machine allows.
 - `make wake`: the main job, the wake-up transient of the whole circuit at tt (transistors with the
   sequencer's RTL in d_cosim). It takes about 4 CPU-minutes, longer on a busy machine, with nothing printed
   until the figures, and then draws the wake-up curve into build/sim_wake/wake.png.
-- `make`: the sequencer's views, the four leaf layouts (build/gds) and their extraction with parallel
-  fingers merged (build/pex), which the configurations simulate.
+- `make`: the sequencer's views, the four leaf layouts and the die (build/gds), their extraction with
+  parallel fingers merged (build/pex), which the configurations simulate, and the die's LEF (build/lef).
+  `make die` draws, extracts and abstracts the die alone.
 - `make test`: pytest, the sequencer's Icarus smoke bench and the d_cosim smoke deck.
 - CI (`.ci/run`) runs `make && make test`, then `signoff run` on `signoff/lna.toml` (every row on the whole
-  circuit, the model, the sequencer's benches and flow, the planted faults), `signoff/lna_drawn.toml`
-  (DRC, LVS and one row on each drawn leaf) and `signoff/lna_fingers.toml` (the drawn leaves' rows and the
-  whole circuit's RF rows on the kit's other netlist form, finger by finger), and prints `signoff/pending`.
+  circuit with the extracted die, the model, the sequencer's benches and flow, the planted faults),
+  `signoff/lna_die.toml` (DRC, LVS, extraction and LEF of the die, its S11 row and wiring fault),
+  `signoff/lna_drawn.toml` (DRC, LVS and one row on each drawn leaf) and `signoff/lna_fingers.toml` (the
+  die's row and the whole circuit's RF rows on the kit's other netlist form, finger by finger), and prints
+  `signoff/pending`.
 - Outside CI, each writing its table in doc/: `make crossings`, `make mc`, `make model-sweep`,
-  `make supply-ramp`, `make layout-png`; `make current-routed` runs the current bench with the routed
+  `make supply-ramp`, `make layout-png` (the leaves and the die with its pins named); `make current-routed` runs the current bench with the routed
   sequencer; `make flow` runs the stock OpenROAD flow alone,
   `make model-params` rewrites model/lna_model_tt.params, and `python3 doc/plots.py RUN LABEL` draws the
   datasheet's curves from a run folder.
@@ -109,9 +113,10 @@ pending list `signoff/pending`, which CI prints.
 ## Layout of the repository
 
 `cells/` one block a file · `benches/` ngspice decks and their measurement scripts · `layout/` the layout
-script (`draw.py`, one file a leaf, `kit.py`), the finger merge and the PNG writer · `rtl/` the sequencer,
+script (`draw.py`, one file a leaf and `lna_die.py` for the die, `kit.py`), the finger merge, the LEF writer
+and the PNG writer · `rtl/` the sequencer,
 its synthesis and its Icarus benches' runner · `model/` the real-number model and its bench · `flow/` the stock
 OpenROAD flow · `sizing/` the ACM script · `sweeps/` crossings, mismatch, model-sweep and supply-ramp runs ·
 `signoff/` the configurations, the locked limits' copies, the pending list · `tests/` pytest, the Icarus
 bench, `tests/cases/` inputs written here, `tests/faults/` planted faults · `doc/` design notes, the review
-table, the datasheet, the sweeps' tables, plots and layout pictures.
+table, the datasheet, the sweeps' tables, the pin table's script, plots and layout pictures.

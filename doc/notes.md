@@ -344,3 +344,37 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   quarters of gear's time (clean-clone `.ci/run` of 018973e with gear: 107 CPU-minutes); the deck prints
   nothing when the transient ends short of its last window. With the sequencer's RTL in place of its gates
   the deck took 3 s, so the gates are 110 s of the 167; they stay, for the clocked logic's current (R5).
+
+## The whole die (lna_die)
+
+- **The gate runs landed on the cascode node** (first LVS of lna_die during drawing: Rb and the gate
+  switches on the net of 180 cascode sources). Cause: the core's INP and XA bars were read from label
+  positions printed to the nearest micron; INP is the bar at 4.6-5.2 um, XA the one at 5.5-6.0 um. Fix: the
+  bars' spans taken from the labels' exact positions (`CORE_BARS` in layout/lna_die.py).
+- **The N side's source and gate runs stopped short of their bars** (LVS: "port S_N lacks 1 sg13_lv_nmos
+  source/drain"; DRC M4.b at the gate). Cause: the core's ABBA rows start the N side's bars 1.06 um (source)
+  and 0.9 um (gate) higher than the P side's, and the extensions were drawn to the P side's ends. Fix: each
+  extension overlaps both sides' bars. This slip is the planted fault `die_source_open`.
+- **The decoupling squares were over the kit's MIM size** (DRC MIM.g: 5625 um2 at most a MIM, the four
+  80 um squares 6400). Fix: each square drawn as two 40 x 80 um MIMs; each side's four behind its own 30 Ohm
+  rsil, the same 38.4 pF behind 15 Ohm.
+- **A buffer's output stub touched a bank line** (LVS: FCB_I and MQ_I one net). Cause: the Metal3 bank of
+  control lines ran over the last buffer's output column. Fix: the buffer row 2 um further left, clear of
+  the bank.
+- **The two VDD pins were not joined** (LVS: "the port VDD is open"): each fed its own side. Fix: one
+  TopMetal1 bar across the top, under the drain lanes.
+- **The cmim PCell's top plate is not inset by a fixed amount** (DRC TM1.a and TM1.b at the decoupling
+  bridges and the Cin link): 0.22 um on 8 um, 0.41 um on 55 um, 0.47 x 0.31 um on 40 x 80 um, -0.06 um on
+  15 um. Fix: the plates are read from the PCell.
+- **The input match moved on the finger-by-finger form** (`signoff sim signoff/lna_fingers.toml sparam` on
+  the extracted die, Lg 6.3 nH: S11 -7.90 dB at ff_cold, -8.09 dB at ss_cold; merged, -10.52 dB). Cause: the
+  drawn gate and Lg-side wiring (about 120 fF on each gate net and 46 fF on each LG net in the extraction,
+  mostly Cin's Metal5 plate and the leaves' own) lowered both forms' input resonance, the merged one towards
+  the band and the finger-by-finger one away from it. First fix, Lg 5.6 nH: S11 at most -9.49 dB finger by
+  finger and -9.58 dB merged over the five corners.
+- **Lg 5.6 nH made the common mode unstable with 2 nH supply bondwires** (clean-clone `.ci/run` of 6b31347,
+  row stability_package: high-mode common-mode mu 0.9987 at 1.42 GHz, ss_hot, merged; finger by finger
+  1.0022). Scratch runs at ss_hot and 2 nH: Lg 5.8 nH gave 1.0001, 5.9 nH 1.0008, 6.3 nH 1.0022. Fix:
+  Lg 5.9 nH, mu at least 1.0008 at every corner and package on both forms; S11 at most -8.82 dB finger by
+  finger (ff_cold) and -10.52 dB merged. Ld 3.5 to 3.9 nH at this Lg lowered the finger-by-finger low-mode
+  S21 at ss_cold (6.27 dB at 3.7 nH), so Ld stays.
