@@ -122,14 +122,14 @@ signoff: all
 crossings: all
 	signoff run sweeps/crossings.toml --only spec > build/crossings.log 2>&1 || true
 	{ echo "# Range crossings"; echo; \
-	  echo "Written by \`make crossings\` (\`signoff run sweeps/crossings.toml --only spec\`), on the extracted leaves."; \
+	  echo "Written by \`make crossings\` (\`signoff run sweeps/crossings.toml --only spec\`), on the extracted die, and the leaves for the bias start-up and the switch."; \
 	  echo "Verdict: \`$$(tail -n 1 build/crossings.log)\`"; echo; \
 	  cat build/signoff/crossings/spec/table.md; } > doc/crossings.md
 
 mc: all
 	signoff run sweeps/mc.toml --only spec > build/mc.log 2>&1 || true
 	{ echo "# Mismatch, 100 samples at tt"; echo; \
-	  echo "Written by \`make mc\` (\`signoff run sweeps/mc.toml --only spec\`, then sweeps/mcstats.py), on the extracted leaves."; \
+	  echo "Written by \`make mc\` (\`signoff run sweeps/mc.toml --only spec\`, then sweeps/mcstats.py), on the extracted die."; \
 	  echo "The mode ratio is taken at the operating point of the sparam bench. Verdict: \`$$(tail -n 1 build/mc.log)\`"; echo; \
 	  $(PYTHON) sweeps/mcstats.py build/signoff/mc/spec/values.csv sweeps/mc.toml; } > doc/mc.md
 
@@ -183,7 +183,7 @@ current-routed: all build/rtl/lna_seq_routed.spice
 
 supply-ramp-doc:
 	{ echo "# Power-up from a supply ramp"; echo; \
-	  echo "Written by \`make supply-ramp\` (\`signoff sim sweeps/supply_ramp.toml supply_ramp --corner tt\`), on the extracted leaves,"; \
+	  echo "Written by \`make supply-ramp\` (\`signoff sim sweeps/supply_ramp.toml supply_ramp --corner tt\`), on the extracted die,"; \
 	  echo "from build/supply_ramp/spec/supply_ramp/tt/post.log. The supply ramps from 0 V to 1.2 V in 1 us with EN and MODE"; \
 	  echo "tied to it, CNT = 4, the gate-level sequencer; the tone and the table start at 600 ns, the supply's"; \
 	  echo "90% point is at 900 ns, and every time below is counted from there."; echo; \

@@ -5,7 +5,7 @@ The mode ratio is taken at the operating point of the sparam bench. Verdict: `SI
 
 | row | samples | least | greatest | mean | sigma | limit | missed |
 |---|---|---|---|---|---|---|---|
-| s21_high (dB) | 100 | 13.81 | 14.76 | 14.26 | 0.176 | at least 10.0 | 0 |
-| s21_low (dB) | 100 | 8.421 | 10.24 | 9.344 | 0.341 | at least 6.0 | 0 |
-| s11 (dB) | 200 | -14.91 | -10.14 | -12.58 | 1.87 | at most -8.0 | 0 |
-| mode_ratio | 100 | 0.3227 | 0.3502 | 0.3379 | 0.00595 | 0.3 to 0.37 | 0 |
+| s21_high (dB) | 100 | 13.68 | 14.65 | 14.18 | 0.185 | at least 10.0 | 0 |
+| s21_low (dB) | 100 | 8.378 | 10.12 | 9.238 | 0.343 | at least 6.0 | 0 |
+| s11 (dB) | 200 | -14.68 | -10.4 | -12.49 | 1.74 | at most -8.0 | 0 |
+| mode_ratio | 100 | 0.3242 | 0.3554 | 0.3396 | 0.00604 | 0.3 to 0.37 | 0 |
