@@ -15,8 +15,8 @@ XCEXP G_P S_P cap_cmim w=8u l=8u
 XCEXN G_N S_N cap_cmim w=8u l=8u
 XRGP LG_PC LG_P Rparasitic r=3
 XRGN LG_NC LG_N Rparasitic r=3
-XLGP RFIN_P LG_PC ind_q10 l=5.9n
-XLGN RFIN_N LG_NC ind_q10 l=5.9n
+XLGP RFIN_P LG_PC ind_q10 l=5.8n
+XLGN RFIN_N LG_NC ind_q10 l=5.8n
 XBW PKG_P PKG_N RFIN_P RFIN_N bondwires
 XPI 0 PKG_P PKG_N rfport noisy=0
 * Source trunks, degeneration and common-mode tail
@@ -24,7 +24,7 @@ XRSP S_P S_PC Rparasitic r=1.3
 XRSN S_N S_NC Rparasitic r=1.3
 XLSP S_PC S_CM ind_q10 l=0.8n
 XLSN S_NC S_CM ind_q10 l=0.8n
-XLCM S_CM VSS ind_q10 l=4n
+XLCM S_CM VSS ind_q10 l=5n
 * Drain loads
 XLDP LDC D_P ind_q10 l=3.7n
 XLDN LDC D_N ind_q10 l=3.7n

@@ -1,6 +1,6 @@
 * RF path of Cerulean-wake
 .subckt lna_rf VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N EN FC MODE_Q BIAS_OK
-+ lg=5.9n ls=0.8n lcm=4n ld=3.7n rdc=1
++ lg=5.8n ls=0.8n lcm=5n ld=3.7n rdc=1
 
 * Die
 XDIE VDD VSS LG_PT LG_NT S_PT S_NT S_CM LDC D_P D_N RFOUT_P RFOUT_N EN FC MODE_Q BIAS_OK lna_die
@@ -15,7 +15,7 @@ XRSP S_PT S_P Rparasitic r=1.3
 XRSN S_NT S_N Rparasitic r=1.3
 
 * Input match
-* Lg 5.9 nH with Cin 4.5 pF. The kit gives the core 140 fF more gate capacitance per side finger by
+* Lg 5.8 nH with Cin 4.5 pF. The kit gives the core 140 fF more gate capacitance per side finger by
 * finger than merged, 300 MHz of input resonance: the match is centred between the two forms, which an
 * input Q near 1.4 tolerates. The drawn die's gate and Lg-side wiring moved it down, so Lg fell from 6.3 nH.
 XLGP RFIN_P LG_P ind_q10 l={lg} rdc={rdc}
@@ -28,8 +28,9 @@ XLSN S_N S_CM ind_q10 l={ls} rdc={rdc}
 
 * Common-mode tail
 * The package's VSS bondwire made the pair's common mode unstable (mu < 0 near 0.9 GHz). The tail carries
-* no differential current and lowers the common-mode gain: 4 nH holds mu above 1 with 0.5 to 2 nH in each
-* supply bondwire, where 2 nH did only up to about 1.2 nH. Loss in the tail made it worse.
+* no differential current and lowers the common-mode gain: 4 nH held mu above 1 with 0.5 to 2 nH in each
+* supply bondwire, where 2 nH did only up to about 1.2 nH. Loss in the tail made it worse. The drawn die
+* needs 5 nH: with 4 nH the common mode fell to mu 0.992 at 1.8 GHz at the ff, 1.14 V, hot crossing.
 XLCM S_CM VSS ind_q10 l={lcm} rdc={rdc}
 
 * Output tank

@@ -85,7 +85,7 @@ Design review
        ss_cold and S11 -7.91 dB at ff_cold
      - high
      - Match and tank centred between the two forms (Lg 6.3 nH, Ld 3.7 nH, Cd2 34 um, Rd 45 um), 17% more
-       bias current; the drawn die's wiring in place of the wire loads, and Lg 5.9 nH for it
+       bias current; the drawn die's wiring in place of the wire loads, and Lg 5.8 nH for it
      - ``signoff/lna_fingers.toml``: sparam, noise, stability and startup on signoff's own finger-by-finger
        extraction of the die, every corner
    * - R14: stability rested on an ideal VCAS connection; 0.1 nH gave common-mode mu 0.89
@@ -105,7 +105,7 @@ Design review
      - ``noise`` and ``sparam`` (rows nf_high, nf_high_fingers)
    * - R17: the common mode was stable only near 1 nH of supply bondwire (mu 0.977 at 1.5 nH, ff_cold)
      - high
-     - 4 nH tail, 38.4 pF decoupling behind 15 Ohm, 18 Ohm common-mode load at the coils' joint, Cex
+     - 4 nH tail (5 nH on the drawn die), 38.4 pF decoupling behind 15 Ohm, 18 Ohm common-mode load at the coils' joint, Cex
        0.1 pF
      - ``stability`` at 0.5, 1 and 2 nH, every corner, both forms (rows stability, stability_package,
        stability_fingers, stability_package_fingers)
@@ -129,7 +129,8 @@ Design review
    * - Die: finger-by-finger S11 -7.90 dB at ff_cold with Lg 6.3 nH, from the drawn gate and Lg-side
        wiring (about 120 fF a gate net, 46 fF an LG net)
      - high
-     - Lg 5.9 nH, the match centred between the forms again (5.6 nH held the match but not the common mode
-       with 2 nH supply bondwires: mu 0.9987 at ss_hot, CI of 6b31347)
+     - Lg 5.8 nH, the match centred between the forms again, and a 5 nH tail: with 4 nH, Lg 5.6 nH left
+       the common mode at mu 0.9987 (ss_hot, 2 nH supply bondwires, CI of 6b31347) and 5.9 nH at 0.9918
+       (crossing ff_hot_wcs_low, make crossings on e9d1409)
      - ``sparam`` and ``stability`` on both forms of the extracted die (rows s11, die_s11, s11_fingers,
        stability_package)

@@ -17,7 +17,7 @@ is simulated as a transient of the whole circuit, transistors and sequencer toge
                                             VB    VCAS ─ MIM │ M2 cascode │             │
                                             │        18 Ω ─► │            │            VSS
                                             │                └──┬─────────┘
-                                            │  Cex (G_P–S_P), 1.3 Ω trunk, Ls ─ S_CM ─ 4 nH tail ─ VSS
+                                            │  Cex (G_P–S_P), 1.3 Ω trunk, Ls ─ S_CM ─ 5 nH tail ─ VSS
  VDD ─ 15 Ω ─ 38.4 pF ─ VSS (damped decoupling, two halves); the package puts 1 nH + 0.2 Ω in VDD and VSS too
  bias_gen: β-multiplier + start-up → PMOS mirror (3 units, 2 off in low mode) → replica M1/16 → VB,
            replica stack M1/16 + M2/16 → VCAS (M1's drain at VB, as the replica's); both replicas return

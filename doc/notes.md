@@ -374,7 +374,10 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   finger and -9.58 dB merged over the five corners.
 - **Lg 5.6 nH made the common mode unstable with 2 nH supply bondwires** (clean-clone `.ci/run` of 6b31347,
   row stability_package: high-mode common-mode mu 0.9987 at 1.42 GHz, ss_hot, merged; finger by finger
-  1.0022). Scratch runs at ss_hot and 2 nH: Lg 5.8 nH gave 1.0001, 5.9 nH 1.0008, 6.3 nH 1.0022. Fix:
-  Lg 5.9 nH, mu at least 1.0008 at every corner and package on both forms; S11 at most -8.82 dB finger by
-  finger (ff_cold) and -10.52 dB merged. Ld 3.5 to 3.9 nH at this Lg lowered the finger-by-finger low-mode
-  S21 at ss_cold (6.27 dB at 3.7 nH), so Ld stays.
+  1.0022). Scratch runs at ss_hot and 2 nH: Lg 5.8 nH gave 1.0001, 5.9 nH 1.0008, 6.3 nH 1.0022. Lg 5.9 nH
+  passed the five corners and three packages on both forms, but `make crossings` (e9d1409) then found the
+  same mode at mu 0.9918 at 1.78 GHz at ff with worst-case passives, 1.14 V and 85 C, and Lg 6.3 nH gave
+  only 0.9952 there. Ld 3.6 or 3.8 nH did not help (0.9939, 0.9896), a 3 nH tail made it worse (0.9678). Fix:
+  a 5 nH tail (1.0021 at that crossing; 6 nH also 1.0021), with which Lg 5.8 nH holds mu at least 1.0008 at
+  every corner and package on both forms and every crossing; S11 at most -9.05 dB finger by finger
+  (ff_cold) and -10.21 dB merged, low-mode S21 6.33 dB finger by finger at ss_cold.
