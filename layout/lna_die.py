@@ -74,6 +74,7 @@ class Die:
 
     def via_array(self, cut, x1, y1, x2, y2, size, pitch, inset):
         """Cuts of a given size and pitch filling a box, inset from its edges."""
+        x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
         nx = max(1, int((x2 - x1 - 2 * inset - size) // pitch) + 1)
         ny = max(1, int((y2 - y1 - 2 * inset - size) // pitch) + 1)
         sx = (x1 + x2 - (nx - 1) * pitch - size) / 2
@@ -185,8 +186,8 @@ def draw(ly):
         die.box("Metal4", g1, 15.5, g2, CORE[1] + 2.0)
         die.box("Metal4", g1, CORE[1] + 27.0, g2, 61.0)
         die.stack(gc, 17.0, "Metal4", "TopMetal1", nx=1, ny=2)
-        die.box("TopMetal1", *span(44.0, 15.0)[:1], 15.0, *span(44.0, 15.0)[1:], 19.0)
-        die.box("TopMetal1", *span(44.0, 40.0)[:1], 15.0, *span(44.0, 40.0)[1:], CIN_Y + 8.0)
+        die.box("TopMetal1", sx(44.0), 15.0, sx(15.0), 19.0)
+        die.box("TopMetal1", sx(44.0), 15.0, sx(40.0), CIN_Y + 8.0)
 
         # Gate-source extension: Metal5 plate on the source, tied to the source bar
         lo, hi = span(23.0, 15.0)
@@ -198,12 +199,11 @@ def draw(ly):
         # Input coupling: Metal5 plate on the Lg pin at the side edge
         lo, hi = span(100.0, 45.0)
         m5, tm1 = die.mim(lo, CIN_Y, CIN, CIN)
-        die.box("TopMetal1", *span(46.0, 40.0)[:1], tm1[1], *span(46.0, 40.0)[1:], CIN_Y + 8.0)
+        die.box("TopMetal1", sx(46.0), tm1[1], sx(40.0), CIN_Y + 8.0)
         outer = m5[0] if sign < 0 else m5[2]
         die.box("Metal5", outer, CIN_Y + 19.0, sx(HALF_W), CIN_Y + 25.0)
         die.stack(sx(HALF_W - 4.0), CIN_Y + 22.0, "Metal5", "TopMetal2", nx=4, ny=4, nt=2)
-        die.pin(f"LG_{side}", "TopMetal2", *span(HALF_W - PIN, HALF_W)[:1], CIN_Y + 18.0,
-                *span(HALF_W - PIN, HALF_W)[1:], CIN_Y + 26.0)
+        die.pin(f"LG_{side}", "TopMetal2", sx(HALF_W - PIN), CIN_Y + 18.0, sx(HALF_W), CIN_Y + 26.0)
 
         # Gate up to fast_charge's and power_down's gate pins on Metal5
         die.stack(gc, 59.5, "Metal4", "Metal5", nx=1, ny=2)
@@ -221,8 +221,7 @@ def draw(ly):
         die.stack(sx(LANE_X), 62.0, "Metal4", "TopMetal2", nx=3, ny=2)
         lane = span(LANE_X - LANE_W / 2, LANE_X + LANE_W / 2)
         die.box("TopMetal2", lane[0], 61.0, lane[1], TOP)
-        die.pin(f"D_{side}", "TopMetal2", *span(LANE_X - PIN / 2, LANE_X + PIN / 2)[:1], TOP - PIN,
-                *span(LANE_X - PIN / 2, LANE_X + PIN / 2)[1:], TOP)
+        die.pin(f"D_{side}", "TopMetal2", sx(LANE_X - PIN / 2), TOP - PIN, sx(LANE_X + PIN / 2), TOP)
 
         # Drain resistor under the VDD spine, from VDD at its top
         low, high = die.resistor("rppd", RD[0], RD[1], sx(SPINE_X) - RD[0] / 2, 175.0)
@@ -233,13 +232,13 @@ def draw(ly):
 
         # Capacitive tap: Cd1 from the lane, Cd2 from the output pin to VSS
         m5, tm1 = die.mim(span(66.0, 41.0)[0], 226.0, CD1, CD1)
-        inside = tm1[2] if sign < 0 else tm1[0]
-        die.box("TopMetal2", *span(LANE_X, abs(inside) + 3.5)[:1], 240.0, *span(LANE_X, abs(inside) + 3.5)[1:], 246.0)
-        die.topvia2(*span(abs(inside) + 3.5, abs(inside))[:1], 240.0, *span(abs(inside) + 3.5, abs(inside))[1:], 246.0)
+        inner = abs(tm1[2] if sign < 0 else tm1[0])
+        die.box("TopMetal2", sx(LANE_X), 240.0, sx(inner + 3.5), 246.0)
+        die.topvia2(sx(inner + 3.5), 240.0, sx(inner), 246.0)
         die.mim(span(108.0, 74.0)[0], 222.0, CD2, CD2)
         die.box("Metal5", sx(66.6), 230.0, sx(71.5), 236.0)
         die.box("TopMetal1", sx(68.0), 230.0, sx(74.5), 236.0)
-        die.topvia1(span(71.5, 68.0)[0], 230.0, span(71.5, 68.0)[1], 236.0)
+        die.topvia1(sx(71.5), 230.0, sx(68.0), 236.0)
         lo, hi = span(95.0, 87.0)
         die.box("TopMetal1", lo, 255.0, hi, TOP)
         die.topvia2(lo, TOP - PIN, hi, TOP)
@@ -259,7 +258,7 @@ def draw(ly):
         die.box("TopMetal2", vdd[0], vdd[1] - 1.0, sx(SPINE_X), vdd[1] + 1.0)
         # Tie the VSS plates: Cd2's down to the decoupling, the decoupling's down a Metal4 strip
         die.box("Metal5", sx(106.0), CDEC_Y + CDEC[1], sx(100.0), 222.0)
-        die.via4(*span(121.0, 119.0)[:1], CDEC_Y + 2.0, *span(121.0, 119.0)[1:], CDEC_Y + 7.0)
+        die.via4(sx(121.0), CDEC_Y + 2.0, sx(119.0), CDEC_Y + 7.0)
         strip_bottom = BIAS[1] + 0.5 if sign < 0 else 9.4
         die.box("Metal4", sx(121.0), strip_bottom - 0.5, sx(119.0), CDEC_Y + 7.0)
 
@@ -282,7 +281,7 @@ def draw(ly):
         m5, tm1 = die.mim(span(24.0, 9.0)[0], FAST[1], *CVCAS)
         die.stack(sx(16.5), 63.5, "Metal4", "TopMetal1")
         die.box("TopMetal1", sx(17.5), 62.5, sx(15.5), FAST[1] + 1.0)
-        die.via4(*span(20.0, 12.0)[:1], 89.5, *span(20.0, 12.0)[1:], 90.5)
+        die.via4(sx(20.0), 89.5, sx(12.0), 90.5)
 
     # ---- the axis: VSS spine, cascode gate damping, fast_charge and power_down ----
     die.box("TopMetal2", -13.0, 22.0, 13.0, 26.0)

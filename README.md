@@ -41,46 +41,48 @@ is simulated as a transient of the whole circuit, transistors and sequencer toge
 | CNT[3:0] | in | fast-charge hold, in CLK cycles after the bias is up; values below 4 count 4, the least that lets VB settle in low mode at ss_cold |
 | READY | out | 1 one CLK cycle after the hold has ended (FC falls) after EN rose or MODE changed: the gain is then within 1 dB. Two exceptions: after a MODE change READY stays 1 for up to three CLK cycles before it falls (two synchroniser stages and the load), so ignore READY for three CLK cycles after changing MODE and hold MODE until READY has risen again; and during a supply ramp with EN high READY can rise before the gain is within 1 dB, so hold EN low until the supply is up |
 
-## Results (extracted leaves, kit models, ngspice)
+## Results (the extracted die, kit models, ngspice)
 
-Worst figure over the five locked corners, from the clean-clone `.ci/run` of commit 660cc31, where
-`signoff run` ended SIGNOFF PASS for all three configurations. The four leaf blocks are drawn (`layout/`,
-doc/layout_*.png) and simulated as signoff extracts them (Magic, capacitance). `signoff/lna.toml` merges
-their parallel fingers (`make pex`); `signoff/lna_fingers.toml` simulates the kit's other netlist form, one
-device a finger, whose gate capacitance is 140 fF a side higher. The passives and the wiring between blocks
-stay schematic, with estimated wire loads and trunk resistances. Every row at every corner, the model beside
-the transistors and the curves are in the datasheet, doc/datasheet.md.
+Worst figure over the five locked corners, from the clean-clone `.ci/run` of commit @@CI_COMMIT@@, where
+`signoff run` ended SIGNOFF PASS for all four configurations. The whole die, `lna_die` (every block but the
+inductors), is drawn by `layout/lna_die.py` (doc/layout_lna_die.png) and simulated as signoff extracts it
+(Magic, capacitance), with Lg, Ls, Ld and the tail lumped off the die and the core's trunk resistance
+estimated at its pins. `signoff/lna.toml` merges the extraction's parallel fingers (`make pex`);
+`signoff/lna_fingers.toml` simulates the kit's other netlist form, one device a finger, whose gate
+capacitance is 140 fF a side higher. Every row at every corner, the die's pins, the model beside the
+transistors and the curves are in the datasheet, doc/datasheet.md.
 
 | figure | limit | merged | finger by finger |
 |---|---|---|---|
-| high-mode S21, least in 2.40–2.48 GHz | ≥ 10 dB | 13.34 dB (ff_cold) | 12.06 dB (ss_cold) |
-| low-mode S21, least in band | ≥ 6 dB | 8.26 dB (ff_cold) | 6.68 dB (ss_cold) |
-| S11, greatest in band, either mode | ≤ −8 dB | −10.57 dB (ff_hot) | −9.53 dB (ff_cold) |
-| high-mode NF at 2.44 GHz (.noise) | ≤ 4 dB | 1.86 dB (ss_hot) | 2.16 dB (ss_hot) |
-| least μ, both two-ports, 0.1–40 GHz, 0.5, 1 and 2 nH supply bondwires, 0.3 nH in each run between blocks | ≥ 1 | 1.0009 (ff_cold) | 1.0008 (ff_cold, 0.5 nH) |
-| high-mode supply power, inductors' DC resistance at their loss, at zero | ≤ 10 mW at tt | 8.58, 9.28 mW | |
-| mode current ratio, corners, 10 mismatch samples, DC resistance at zero | 0.30–0.37 | 0.331–0.346, 0.317 at zero | |
+| high-mode S21, least in 2.40–2.48 GHz | ≥ 10 dB | 13.36 dB (ff_cold) | 11.76 dB (ss_cold) |
+| low-mode S21, least in band | ≥ 6 dB | 8.19 dB (ss_cold) | 6.32 dB (ss_cold) |
+| S11, greatest in band, either mode (die_s11 on both forms) | ≤ −8 dB | −10.21 dB (ff_cold) | −9.05 dB (ff_cold) |
+| high-mode NF at 2.44 GHz (.noise) | ≤ 4 dB | 2.00 dB (ss_hot) | 2.33 dB (ss_hot) |
+| least μ, both two-ports, 0.1–40 GHz, 0.5, 1 and 2 nH supply bondwires | ≥ 1 | 1.0009 (ff_cold) | 1.0008 (ff_cold, 0.5 nH) |
+| high-mode supply power, inductors' DC resistance at their loss, at zero | ≤ 10 mW at tt | 8.52, 9.28 mW | |
+| mode current ratio, corners, 10 mismatch samples, DC resistance at zero | 0.30–0.37 | 0.331–0.348, 0.317 at zero | |
 | power-down current | ≤ 2 µA | 0.81 µA (ff_hot) | |
 | wake-up, EN to S21 within 1 dB and READY | ≤ 500 ns | 220 ns (every corner) | |
 | MODE change to READY with the new gain | ≤ 500 ns | 230 ns (every corner) | |
-| bias start-up | ≤ 300 ns | 63.9 ns (ss_cold) | 66.7 ns (ss_cold) |
-| model S21 against the transistors | ≤ 1 dB | 0.14 dB (ff_hot) | |
+| bias start-up | ≤ 300 ns | 61.7 ns (ss_cold) | @@FINGER_STARTUP@@ |
+| model S21 against the transistors | ≤ 1 dB | 0.009 dB (ss_hot) | |
 | sequencer bench failures, reset unknowns | 0 | 0, 0 (RTL) | |
 | routed sequencer: setup, hold slack (5% derate), violations | ≥ 0, ≥ 0, 0 | 23.4 ns, 0.10 ns, 0 | |
 
-The least μ above 0.3 GHz, where the ports are no longer reactive, is 1.0021 at 12.6 GHz (ss_cold).
+The die is 416 × 264 µm (0.110 mm²); DRC finds nothing, LVS matches, its LEF abstract passes signoff's
+check, and the planted wiring slip fails LVS (`signoff/lna_die.toml`).
 
 Outside CI: every range crossing is met (`make crossings`, doc/crossings.md), 100 mismatch samples at tt miss
 nothing (`make mc`, doc/mc.md), and the model with the sequencer's RTL never raises READY early over every
-CNT, mode and EN phase (`make model-sweep`, doc/model_sweep.md), each run on commit 7adc89e. During a supply
-ramp with EN tied high, READY rises 152 ns before the gain is within 1 dB (`make supply-ramp`,
-doc/supply_ramp.md, commit 018973e): hold EN low until the supply is up; this stays on `signoff/pending`.
-With the sequencer as the stock flow routed it, high-mode power is 8.59 mW at tt and the power-down current
-0.995 µA at ff_hot (`make current-routed` on commit 018973e, extracted leaves, no wire parasitics in the
-logic).
+CNT, mode and EN phase (`make model-sweep`, doc/model_sweep.md), each run on the extracted die of commit
+18e3523. During a supply ramp with EN tied high, READY rises 152 ns before the gain is within 1 dB (`make
+supply-ramp`, doc/supply_ramp.md, extracted leaves, commit 018973e): hold EN low until the supply is up; this
+stays on `signoff/pending`. With the sequencer as the stock flow routed it, high-mode power was 8.59 mW at tt
+and the power-down current 0.995 µA at ff_hot (`make current-routed` on commit 018973e, extracted leaves, no
+wire parasitics in the logic).
 
-`.ci/run` on that clean clone took 16.8 min on 8 cores and 84 CPU-minutes (user and sys), within the 120
-that a 2-core machine allows.
+`.ci/run` on that clean clone took @@CI_WALL@@ min on 8 cores and @@CI_CPU@@ CPU-minutes (user and sys), within
+the 120 that a 2-core machine allows.
 
 ## Commands
 
