@@ -12,8 +12,8 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-SOURCE = "extracted leaves, tt, signoff run signoff/lna.toml"
-WAKE_SOURCE = "extracted leaves, tt, signoff sim signoff/lna.toml wake"
+SOURCE = "extracted die, tt, signoff run signoff/lna.toml"
+WAKE_SOURCE = "extracted die, tt, signoff sim signoff/lna.toml wake"
 
 
 def finish(fig, ax, xlabel, ylabel, title, out, legend="lower right"):
@@ -40,6 +40,8 @@ def sparams(run, label, out):
         f = np.real(t["frequency"]) / 1e9
         ax.plot(f, np.real(t["s21"]), "C0" + style, label=f"S21, {mode} mode")
         ax.plot(f, np.real(t["s11"]), "C3" + style, label=f"S11, {mode} mode")
+        r = table(run, "sparam", f"sp_{mode}_rev.dat")
+        ax.plot(np.real(r["frequency"]) / 1e9, np.real(r["s22"]), "C2" + style, label=f"S22, {mode} mode")
     ax.set_ylim(-25, 20)
     finish(fig, ax, "frequency (GHz)", "dB", f"lna_rf S-parameters\n{SOURCE}, {label}", out,
            "center right")

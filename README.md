@@ -43,7 +43,7 @@ is simulated as a transient of the whole circuit, transistors and sequencer toge
 
 ## Results (the extracted die, kit models, ngspice)
 
-Worst figure over the five locked corners, from the clean-clone `.ci/run` of commit @@CI_COMMIT@@, where
+Worst figure over the five locked corners, from the clean-clone `.ci/run` of commit f879082, where
 `signoff run` ended SIGNOFF PASS for all four configurations. The whole die, `lna_die` (every block but the
 inductors), is drawn by `layout/lna_die.py` (doc/layout_lna_die.png) and simulated as signoff extracts it
 (Magic, capacitance), with Lg, Ls, Ld and the tail lumped off the die and the core's trunk resistance
@@ -64,7 +64,7 @@ transistors and the curves are in the datasheet, doc/datasheet.md.
 | power-down current | ≤ 2 µA | 0.81 µA (ff_hot) | |
 | wake-up, EN to S21 within 1 dB and READY | ≤ 500 ns | 220 ns (every corner) | |
 | MODE change to READY with the new gain | ≤ 500 ns | 230 ns (every corner) | |
-| bias start-up | ≤ 300 ns | 61.7 ns (ss_cold) | @@FINGER_STARTUP@@ |
+| bias start-up | ≤ 300 ns | 61.7 ns (ss_cold) | 65.1 ns (ss_cold) |
 | model S21 against the transistors | ≤ 1 dB | 0.009 dB (ss_hot) | |
 | sequencer bench failures, reset unknowns | 0 | 0, 0 (RTL) | |
 | routed sequencer: setup, hold slack (5% derate), violations | ≥ 0, ≥ 0, 0 | 23.4 ns, 0.10 ns, 0 | |
@@ -81,7 +81,7 @@ stays on `signoff/pending`. With the sequencer as the stock flow routed it, high
 and the power-down current 0.995 µA at ff_hot (`make current-routed` on commit 018973e, extracted leaves, no
 wire parasitics in the logic).
 
-`.ci/run` on that clean clone took @@CI_WALL@@ min on 8 cores and @@CI_CPU@@ CPU-minutes (user and sys), within
+`.ci/run` on that clean clone took 14.6 min on 8 cores and 79.7 CPU-minutes (user and sys), within
 the 120 that a 2-core machine allows.
 
 ## Commands

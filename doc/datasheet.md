@@ -5,37 +5,38 @@ duty-cycled IEEE 802.15.4 receiver. It has a high-sensitivity mode and a low-pow
 high-mode current. A sequencer fast-charges the gate-bias network after power-down, so that the amplifier is
 ready, and says so on READY, about 220 ns after enable.
 
+You get a drawn die, `lna_die`: every block of the RF path except its inductors, placed and wired by
+`layout/lna_die.py`. You add Lg, Ls, Ld and the common-mode tail off the die, and the sequencer beside it.
 Every figure below names the run that made it and says whether it comes from the extracted layout, the
-schematic or the model. "Extracted" means that the four leaf blocks (lna_core, bias_gen, fast_charge,
-power_down) are drawn by `layout/` and extracted by signoff (Magic, capacitance). The passives outside the
-core (Lg, Ls, Ld, Rd, Cin, Cex, Cd1, Cd2, the decoupling and the common-mode load) and the wiring between
-blocks stay schematic. That wiring carries estimated loads: 10 fF on LG, G, S and D of each side, 30 fF on
-each output, and the gate and source trunks' resistance (3 and 1.3 Ω a side, Rparasitic).
+schematic or the model. "Extracted" means the whole die as signoff extracts it (Magic, capacitance). The
+inductors are lumped (`ind_q10`, Q = 10). The core's gate and source trunks' resistance, which a
+capacitance-only extraction leaves out, is simulated as the kit's Rparasitic at the die's LG and S pins
+(3 and 1.3 Ω a side).
 
 The kit's PSP card gives the same fingers two gate capacitances: one multi-finger device has about 140 fF a
 side less than the same fingers as one-finger devices, which is how Magic extracts them. Both forms are
 judged. Tables marked "merged" simulate the extraction with its parallel fingers merged (`make pex`,
-`signoff/lna.toml` and `signoff/lna_drawn.toml`); tables marked "finger by finger" simulate signoff's own
-extraction (`signoff/lna_fingers.toml`).
+`signoff/lna.toml`, `signoff/lna_die.toml` and `signoff/lna_drawn.toml`); tables marked "finger by finger"
+simulate signoff's own extraction of the die (`signoff/lna_fingers.toml`).
 
 ## Block diagram
 
-One side of the pair; the other mirrors it.
+One side of the pair; the other mirrors it. Everything between the die's pins (┤ ├) is drawn.
 
 ```
- PKG_P ─ 1 nH bondwire ─┤RFIN_P├─ Lg 6.3 nH ─ Cin 4.5 pF ─┬─ G_P ─ 3 Ω ─┐          VDD ─ 18 Ω ─ joint
-                                                         │             │                        │
-                            fast_charge: Rb (rppd)       │          ┌──┴─────────┐         Ld ∥ Rd
-                            + switch across Rb ◄── FC    │          │ lna_core   ├─ D_P ─ Cd1 ─┬─┤RFOUT_P├
-                                                         │          │ M1 CS      │            Cd2
-                                        VB       VCAS ─ 1.35 pF ─ 18 Ω ─► M2     │             │
-                                                                    └──┬─────────┘            VSS
-                                  Cex 0.1 pF (G_P–S_P), 1.3 Ω, Ls 0.8 nH ─ S_CM ─ 4 nH tail ─ VSS
- VDD ─ 15 Ω ─ 38.4 pF ─ VSS: damped on-chip decoupling
+ PKG_P ─ 1 nH bondwire ─ RFIN_P ─ Lg 5.8 nH ─┤LG_P├─ Cin 4.5 pF ─┬─ G_P ──────┐      VDD ─ 18 Ω ─┤LDC├─ Ld 3.7 nH ─┐
+                                                                │            │                                  │
+                             fast_charge: Rb (rppd) + switch ◄── FC     ┌────┴───────┐                          │
+                                                                │       │ lna_core   ├─ D_P ─ Rd to VDD ───┤D_P├┘
+                                          VB      VCAS ─ 1.35 pF ─ 18 Ω ─► M2        │   └─ Cd1 ─┬─┤RFOUT_P├
+                                                                        └────┬───────┘          Cd2 ─ VSS
+                                  Cex 0.1 pF (G_P–S_P)                     ┤S_P├─ Ls 0.8 nH ─ S_CM ─ 5 nH tail ─ VSS
+ VDD ─ 2 × 30 Ω ─ 2 × 19.2 pF ─ VSS: damped on-chip decoupling
  bias_gen: β-multiplier with start-up → PMOS mirror (3 units; 2 off in low mode) → replica M1/16 → VB;
-           replica stack M1/16 + M2/16 → VCAS; both return to S_CM (SCM pin); BIAS_OK = reference running
+           replica stack M1/16 + M2/16 → VCAS; both return to the S_CM pin; BIAS_OK = reference running
  power_down: EN = 0 pulls the gates, VB and VCAS low and the reference into its zero-current state
- lna_seq: EN MODE CLK CNT[3:0] BIAS_OK ──► FC, MODE_Q, READY
+ six kit inverters buffer EN, FC and MODE_Q on the die
+ lna_seq (off the die): EN MODE CLK CNT[3:0] BIAS_OK ──► FC, MODE_Q, READY
 ```
 
 The two output coils join VDD through 18 Ω, which the differential signal does not see: it damps the
@@ -55,6 +56,59 @@ coils' DC resistance.
 | CNT[3:0] | in | fast-charge hold in CLK cycles after the bias is up; values below 4 count 4 |
 | READY | out | 1 one CLK cycle after the hold ends, when the gain is within 1 dB of its final value; not so for up to three CLK cycles after a MODE change, nor during a supply ramp with EN high (see below) |
 
+## The die
+
+![lna_die with its pins](layout_lna_die.png)
+
+`lna_die` is
+416 µm wide and 264 µm high, 0.110 mm² (lna_die.area_um2 in the same run: 109824 µm²).
+The core sits low on the vertical axis with fast_charge and power_down above it. The sources go straight
+down to the bottom edge and the drains run up TopMetal2 lanes to the top edge, beside VDD spines. Each Cin
+stands beside the core with its Lg pin on the side edge, and the decoupling fills the side columns. The RF
+runs of the two halves are mirror images about the axis, wire for wire. bias_gen and the line buffers sit at
+the lower left and their lines rise in a Metal3 bank beside the P side's lane, so more of them cross under
+the P side's gate run than under the N side's:
+the merged extraction gives G_P 121.3 fF of wiring and G_N 119.7 fF, 1.3% apart.
+The LEF abstract is `make lef` (build/lef/lna_die.lef); the table below is
+`python3 doc/pins.py build/gds/lna_die.gds lna_die`, with coordinates from the die's lower-left corner.
+
+| pin | metal | x (um) | y (um) | width x height (um) |
+|---|---|---|---|---|
+| BIAS_OK | Metal4 | 157.06 | 0.75 | 0.6 x 1.5 |
+| D_N | TopMetal2 | 237.34 | 260 | 8 x 8 |
+| D_P | TopMetal2 | 178.66 | 260 | 8 x 8 |
+| EN | Metal4 | 162.46 | 0.75 | 0.6 x 1.5 |
+| FC | Metal4 | 165.34 | 0.75 | 0.6 x 1.5 |
+| LDC | TopMetal2 | 208 | 260 | 8 x 8 |
+| LG_N | TopMetal2 | 412 | 78 | 8 x 8 |
+| LG_P | TopMetal2 | 4 | 78 | 8 x 8 |
+| MODE_Q | Metal4 | 168.22 | 0.75 | 0.6 x 1.5 |
+| RFOUT_N | TopMetal2 | 299 | 260 | 8 x 8 |
+| RFOUT_P | TopMetal2 | 117 | 260 | 8 x 8 |
+| S_CM | TopMetal2 | 208 | 4 | 8 x 8 |
+| S_N | TopMetal2 | 235.04 | 4 | 8 x 8 |
+| S_P | TopMetal2 | 180.96 | 4 | 8 x 8 |
+| VDD | TopMetal2 | 194 | 260 | 8 x 8 |
+| VDD | TopMetal2 | 222 | 260 | 8 x 8 |
+| VSS | TopMetal2 | 195 | 4 | 8 x 8 |
+| VSS | TopMetal2 | 221 | 4 | 8 x 8 |
+
+Connect the inductors at these pins:
+
+| inductor | between | value in the figures |
+|---|---|---|
+| Lg, each side | RFIN_x (the package lead) and LG_x, on the side edges | 5.8 nH, Q 10 |
+| Ls, each side | S_x and S_CM, on the bottom edge | 0.8 nH, Q 10 |
+| common-mode tail | S_CM and VSS | 5 nH, Q 10 |
+| Ld, each side | D_x and LDC, on the top edge | 3.7 nH, Q 10 |
+
+The differential current of Ls and of Ld flows through the joint of each pair (S_CM, LDC), so join the two
+coils of a pair at that pin, as the two halves of one centre-tapped coil, and not by a wire across the die.
+The die's extraction has capacitance only: the drain lanes (about 200 µm of 4 µm TopMetal2 from the core to
+the D pins) add roughly 0.2 nH in series with each Ld that no figure here contains, so count them into Ld.
+Fill for the metal densities is yours to add (the DRC here runs without the density rules), as is the supply
+decoupling named under Integration.
+
 ## Modes
 
 | mode | MODE | core current | use |
@@ -67,9 +121,9 @@ coils' DC resistance.
 
 EN rising closes the fast-charge switches (FC = 1) before any clock edge and starts the bias. The bias
 reference reports BIAS_OK once it carries about a tenth of its current, about 4 ns after EN (the model's
-block run at tt: 3.6 ns). After two synchroniser stages the sequencer counts CNT cycles, opens the switches
-(FC = 0) and raises READY one cycle later. The cycle between FC falling and READY rising lets the gates
-settle after the switches' charge injection.
+block run at tt: 4.6 ns). After two synchroniser stages the sequencer counts CNT cycles, opens the
+switches (FC = 0) and raises READY one cycle later. The cycle between FC falling and READY rising lets the
+gates settle after the switches' charge injection.
 
 ```
  CLK    _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_
@@ -95,165 +149,174 @@ ss_cold in low mode while VB was still rising, and the gates then recovered thro
 
 ## Results
 
-From the clean-clone `.ci/run` of commit 660cc31, where `signoff run` ended SIGNOFF PASS for all three
-configurations. Each cell is the
-worst value at that corner (a row printed per mode, per wake-up or per package gives its worst); the tables
-are written by `python3 doc/corners.py build/signoff/NAME/spec/values.csv signoff/NAME.toml`. Corners: tt
-1.20 V 27 °C; ss_hot 1.14 V 85 °C and ss_cold 1.14 V −40 °C with worst-case passives; ff_hot 1.26 V 85 °C and
-ff_cold 1.26 V −40 °C with best-case passives.
+From the clean-clone `.ci/run` of commit f879082, where `signoff run` ended SIGNOFF PASS for all four configurations. Each cell is
+the worst value at that corner (a row printed per mode, per wake-up or per package gives its worst); the
+tables are written by `python3 doc/corners.py build/signoff/NAME/spec/values.csv signoff/NAME.toml`. Corners:
+tt 1.20 V 27 °C; ss_hot 1.14 V 85 °C and ss_cold 1.14 V −40 °C with worst-case passives; ff_hot 1.26 V 85 °C
+and ff_cold 1.26 V −40 °C with best-case passives.
 
 ### The whole circuit, merged
 
-`signoff/lna.toml`, extracted layout, merged. The model rows come from the model, the seq and flow rows from
-the RTL and the routed sequencer; iip3_high and s11_stretch are stretch rows, ka_* known-answer decks.
-stability holds 1 nH in each supply bondwire, stability_package 0.5 and 2 nH; both put 0.3 nH in each run
-that reaches an AC ground between blocks (VB, VCAS, the SCM sense). power_high and mode_ratio take the
-inductors' DC resistance at their RF loss, the rows ending in _dc0 at zero.
+`signoff/lna.toml`, the extracted die, merged. The model rows come from the model, the seq and flow rows
+from the RTL and the routed sequencer; iip3_high and s11_stretch are stretch rows, ka_* known-answer decks.
+stability holds 1 nH in each supply bondwire, stability_package 0.5 and 2 nH. power_high and mode_ratio take
+the inductors' DC resistance at their RF loss, the rows ending in _dc0 at zero.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| s21_high | >= 10.0 dB | 14.272 | 14.768 | 13.748 | 14.369 | 13.342 |
-| nf_high | <= 4.0 dB | 1.5666 | 1.8591 | 1.3693 | 1.7397 | 1.2354 |
-| s11 | <= -8.0 dB | -10.755 | -11.298 | -11.157 | -10.57 | -10.743 |
-| s21_low | >= 6.0 dB | 9.3916 | 10.046 | 8.4078 | 9.8797 | 8.2582 |
+| s21_high | >= 10.0 dB | 14.161 | 14.519 | 13.582 | 14.314 | 13.362 |
+| nf_high | <= 4.0 dB | 1.6594 | 2.0044 | 1.4442 | 1.8443 | 1.2831 |
+| s11 | <= -8.0 dB | -10.446 | -11.097 | -10.511 | -10.515 | -10.212 |
+| s21_low | >= 6.0 dB | 9.2293 | 9.7442 | 8.1948 | 9.7649 | 8.2024 |
 | stability | >= 1.0  | 1.0014 | 1.0022 | 1.0016 | 1.0012 | 1.0009 |
-| power_high | <= 10.0 mW | 8.5824 |  |  |  |  |
-| mode_ratio | 0.3 to 0.37  | 0.33945 | 0.34456 | 0.34314 | 0.33663 | 0.33052 |
-| pd_current | <= 2.0 uA | 0.021013 | 0.023009 | 0.0012231 | 0.80571 | 0.031152 |
-| wake | <= 500.0 ns | 220.01 | 220.03 | 220.03 | 220.02 | 220.02 |
-| startup | <= 300.0 ns | 20.707 | 59.838 | 63.853 | 27.402 | 29.747 |
-| function_tt | >= 10.0 dB | 14.958 |  |  |  |  |
-| function | >= 10.0 dB | 14.958 | 15.171 | 14.267 | 15.138 | 14.196 |
-| model_s21 | <= 1.0 dB | 0.059 | 0.044 | 0.023 | 0.142 | 0.078 |
+| power_high | <= 10.0 mW | 8.5247 |  |  |  |  |
+| mode_ratio | 0.3 to 0.37  | 0.34109 | 0.34653 | 0.34515 | 0.33849 | 0.33135 |
+| pd_current | <= 2.0 uA | 0.021028 | 0.023003 | 0.0012394 | 0.80558 | 0.031161 |
+| wake | <= 500.0 ns | 220.01 | 220.03 | 220.03 | 220.02 | 220.01 |
+| startup | <= 300.0 ns | 19.094 | 60.241 | 61.728 | 30.591 | 34.678 |
+| function_tt | >= 10.0 dB | 14.786 |  |  |  |  |
+| function | >= 10.0 dB | 14.786 | 14.843 | 14.013 | 15.037 | 14.187 |
+| model_s21 | <= 1.0 dB | 0.007 | 0.009 | 0.005 | 0.009 | 0.005 |
 | seq_bench | <= 0  | 0 |  |  |  |  |
 | seq_reset | <= 0  | 0 |  |  |  |  |
 | flow_setup | >= 0.0 ns | 23.404 |  |  |  |  |
 | flow_hold | >= 0.0 ns | 0.103 |  |  |  |  |
 | flow_route | <= 0  | 0 |  |  |  |  |
-| iip3_high | >= -10.0 dBm | -0.15 |  |  |  |  |
-| s11_stretch | <= -10.0 dB | -10.755 | -11.298 | -11.157 | -10.57 | -10.743 |
+| iip3_high | >= -10.0 dBm | -0.38 |  |  |  |  |
+| s11_stretch | <= -10.0 dB | -10.446 | -11.097 | -10.511 | -10.515 | -10.212 |
 | ka_r100_s11 | <= -40.0 dB | -240 | -240 | -240 | -240 | -240 |
+| ka_r100_s22 | <= -40.0 dB | -240 | -240 | -240 | -240 | -240 |
 | ka_pad_s21 | -3.05 to -2.95 dB | -3.0001 | -3.0001 | -3.0001 | -3.0001 | -3.0001 |
 | ka_pad_nf | 2.95 to 3.05 dB | 3.0001 | 3.0001 | 3.0001 | 3.0001 | 3.0001 |
-| fc_ron | <= 1000.0 ohm | 112.24 | 263.15 | 497.56 | 47.182 | 53.259 |
 | mode_change | <= 500.0 ns | 230.27 | 230.26 | 230.27 | 230.27 | 230.27 |
 | stability_package | >= 1.0  | 1.0014 | 1.0021 | 1.0016 | 1.0011 | 1.0009 |
-| power_high_dc0 | <= 10.0 mW | 9.2841 |  |  |  |  |
-| mode_ratio_dc0 | 0.3 to 0.37  | 0.32282 | 0.32726 | 0.33 | 0.31799 | 0.31708 |
-| model_power_high | <= 10.0 mW | 8.638 |  |  |  |  |
+| power_high_dc0 | <= 10.0 mW | 9.2809 |  |  |  |  |
+| mode_ratio_dc0 | 0.3 to 0.37  | 0.32258 | 0.32706 | 0.33023 | 0.31774 | 0.31681 |
+| model_power_high | <= 10.0 mW | 8.531 |  |  |  |  |
 
-Mismatch in the same run (10 fixed-seed samples at tt): high-mode S21 13.90–14.46 dB, mode ratio 0.332–0.346.
-The planted faults (replica finger width, start-up branch open, the model's power, the count compare) each
-failed their row.
+Mismatch in the same run (10 fixed-seed samples at tt): high-mode S21 13.79–14.42 dB, mode ratio 0.334–0.348. The planted faults (replica finger width, start-up branch open, the model's power, the count compare) each failed their row.
+
+S-parameters at the package plane (S11, S12) and the output pins (S21, S22), the worst over 2.40–2.48 GHz,
+from the `sparam` runs of the same configuration. S22 and S12 are printed figures with no row. S22 is taken
+against the 100 Ω port with the mixer's quad left on the output, as the mixer is the stage this port faces.
+The capacitive tap is sized for gain into the mixer, not for a 100 Ω output match, so S22 is poor; match the
+mixer to it with these figures.
+
+| corner | S21 high / low (dB) | S11 high / low (dB) | S22 high / low (dB) | S12 high / low (dB) |
+|---|---|---|---|---|
+| tt | 14.16 / 9.23 | -13.71 / -10.45 | -5.93 / -4.99 | -33.93 / -34.25 |
+| ss_hot | 14.52 / 9.74 | -14.93 / -11.10 | -9.73 / -8.38 | -33.14 / -33.22 |
+| ss_cold | 13.58 / 8.19 | -13.73 / -10.51 | -8.49 / -7.76 | -35.39 / -34.03 |
+| ff_hot | 14.31 / 9.76 | -12.74 / -10.52 | -4.25 / -3.34 | -33.55 / -35.20 |
+| ff_cold | 13.36 / 8.20 | -13.13 / -10.21 | -3.64 / -3.09 | -36.14 / -36.24 |
+
+### The die
+
+`signoff/lna_die.toml`: DRC 0, LVS match, extraction and the LEF abstract of the die, and the locked row
+on it, merged. The planted fault `die_source_open` (the source runs stopping short of the N side's bar)
+failed lvs.
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| die_s11 | <= -8.0 dB | -10.446 | -11.097 | -10.511 | -10.515 | -10.212 |
 
 ### The whole circuit, finger by finger
 
-`signoff/lna_fingers.toml`, extracted layout, finger by finger; its first four rows are the drawn leaves'
-locked rows.
+`signoff/lna_fingers.toml`, signoff's own extraction of the die, finger by finger: the die's locked row, the
+whole circuit's RF rows and the bias start-up.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| core_s21_high | >= 10.0 dB | 13.073 | 12.762 | 12.065 | 13.555 | 12.632 |
-| gate_network_nf | <= 4.0 dB | 1.8133 | 2.161 | 1.6797 | 1.93 | 1.433 |
-| mirror_startup | <= 300.0 ns | 19.135 | 59.429 | 66.73 | 27.17 | 30.266 |
-| power_down_current | <= 2.0 uA | 0.003241 | 0.0086882 | 8.1801e-05 | 0.12601 | 0.0018837 |
-| s21_high_fingers | >= 10.0 dB | 13.073 | 12.762 | 12.065 | 13.555 | 12.632 |
-| s21_low_fingers | >= 6.0 dB | 8.1429 | 8.2117 | 6.683 | 9.0091 | 7.3386 |
-| s11_fingers | <= -8.0 dB | -9.6893 | -10.008 | -9.5495 | -10.116 | -9.5264 |
-| nf_high_fingers | <= 4.0 dB | 1.8133 | 2.161 | 1.6797 | 1.93 | 1.433 |
+| die_s11 | <= -8.0 dB | -9.5203 | -10.083 | -9.3476 | -9.8254 | -9.051 |
+| s21_high_fingers | >= 10.0 dB | 12.926 | 12.416 | 11.759 | 13.431 | 12.616 |
+| s21_low_fingers | >= 6.0 dB | 7.9809 | 7.778 | 6.3159 | 8.8975 | 7.3076 |
+| s11_fingers | <= -8.0 dB | -9.5203 | -10.083 | -9.3476 | -9.8254 | -9.051 |
+| nf_high_fingers | <= 4.0 dB | 1.9268 | 2.3255 | 1.7707 | 2.0593 | 1.4995 |
 | stability_fingers | >= 1.0  | 1.0014 | 1.0021 | 1.0016 | 1.0011 | 1.0009 |
 | stability_package_fingers | >= 1.0  | 1.0013 | 1.002 | 1.0016 | 1.001 | 1.0008 |
+| startup_fingers | <= 300.0 ns | 18.024 | 60.041 | 65.068 | 30.662 | 34.973 |
 
 ### The drawn leaves, merged
 
-`signoff/lna_drawn.toml`: DRC 0 and LVS match for the four cells, one row on each.
+`signoff/lna_drawn.toml`: DRC 0 and LVS match for the four leaves, one row on each, and the fast-charge
+switch's on-resistance on fast_charge.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| core_s21_high | >= 10.0 dB | 14.272 | 14.768 | 13.748 | 14.369 | 13.342 |
-| gate_network_nf | <= 4.0 dB | 1.5666 | 1.8591 | 1.3693 | 1.7397 | 1.2354 |
-| mirror_startup | <= 300.0 ns | 20.844 | 59.72 | 63.775 | 27.305 | 29.762 |
+| core_s21_high | >= 10.0 dB | 13.976 | 14.494 | 13.51 | 14.038 | 13.066 |
+| gate_network_nf | <= 4.0 dB | 1.6579 | 1.9987 | 1.4302 | 1.8525 | 1.2823 |
+| mirror_startup | <= 300.0 ns | 22.136 | 60.659 | 65.382 | 28.617 | 29.428 |
 | power_down_current | <= 2.0 uA | 0.0032415 | 0.0086882 | 8.1795e-05 | 0.12601 | 0.0018857 |
+| fc_ron | <= 1000.0 ohm | 118.74 | 265.25 | 474.1 | 49.826 | 55.714 |
 
-Supply current in the same run (`current`, extracted layout, merged, the gate-level sequencer on the same
-supply): high mode 7.15 mA (tt), 4.08 mA (ss_cold), 11.42 mA (ff_hot); low mode 2.43 mA (tt), 1.40 mA
-(ss_cold), 3.84 mA (ff_hot); power-down 0.81 µA at ff_hot. With the inductors' DC resistance at zero, high
-mode 7.74 mA (tt), 4.36 mA (ss_cold), 12.51 mA (ff_hot). NF in low mode (printed, no row) is 2.20 dB at tt and
-2.59 dB at ss_hot. Power-down is averaged over one CLK cycle from the forced-off operating point with CLK
-running, before EN rises; high and low mode over two cycles each, 340 ns after EN and 309 ns after MODE. With
-the sequencer as the stock flow routed it (74 cells with its clock-tree, hold and port buffers, against 46
-synthesised; no wire parasitics; `make current-routed` on commit 018973e, extracted layout, merged): 8.587 mW
-and ratio 0.3398 at tt, power-down 0.025 µA at tt and 0.995 µA at ff_hot.
+Supply current in the same run (`current`, the extracted die, merged, the gate-level sequencer on the same supply): high mode 7.10 mA (tt), 4.06 mA (ss_cold), 11.34 mA (ff_hot); low mode 2.42 mA (tt), 1.40 mA (ss_cold), 3.84 mA (ff_hot); power-down 0.81 µA at ff_hot. With the inductors' DC resistance at zero, high mode 7.73 mA (tt), 4.36 mA (ss_cold), 12.50 mA (ff_hot). NF in low mode (printed, no row) is 2.34 dB at tt and 2.79 dB at ss_hot. Power-down is averaged over one CLK cycle from the forced-off operating point with CLK running, before EN rises; high and low mode over two cycles each, 340 ns after EN and 309 ns after MODE.
 
 ## Mismatch and range crossings
 
-100 fixed-seed mismatch samples at tt (`make mc`, doc/mc.md, extracted layout, merged, on commit 7adc89e):
-high-mode S21 13.81–14.76 dB (σ 0.176 dB), low-mode S21 8.421–10.24 dB, S11 -14.91 to -10.14 dB, mode ratio at
-the operating point 0.3227–0.3502 (σ 0.00595); no sample misses a limit.
+100 fixed-seed mismatch samples at tt (`make mc`, doc/mc.md, the extracted die, merged, on commit
+18e3523): high-mode S21 13.65–14.61 dB (σ 0.183 dB), low-mode S21 8.363–10.11 dB, S11 -14.15 to -10.09 dB, mode ratio at the operating point 0.3259–0.3576 (σ 0.00614); no sample misses a limit.
 
-At the specification's range crossings (`make crossings`, doc/crossings.md, extracted layout, merged, on
-commit 7adc89e: ss with best-case passives at −40 and 85 °C, ff with worst-case passives at 85 °C and
-1.14 V and at −40 °C and 1.26 V) every row of the blocks' shortest benches is met: S21 ≥ 12.866 / 7.81 dB, S11
-≤ -9.6959 dB, NF ≤ 1.8215 dB, μ ≥ 1.0009, start-up ≤ 77.264 ns, bias-path power-down current ≤ 0.11933 µA,
-switch on-resistance ≤ 402.59 Ω.
+At the specification's range crossings (`make crossings`, doc/crossings.md, the extracted die and leaves,
+merged, on commit 18e3523: ss with best-case passives at −40 and 85 °C, ff with worst-case passives
+at 85 °C and 1.14 V and at −40 °C and 1.26 V) every row of the blocks' shortest benches is met:
+S21 ≥ 12.868 / 7.7526 dB, S11 ≤ -9.8415 dB, NF ≤ 1.962 dB, μ ≥ 1.0009, start-up ≤ 77.623 ns, bias-path power-down current ≤ 0.11933 µA, switch on-resistance ≤ 376.55 Ω.
 
 ## The model beside the transistors
 
-The model (model/lna_model.sv) takes its parameters from block runs of the extracted leaves at each corner
-(`model` bench: the core's Y matrix at each mode's bias, the tap, the gate and source trunks and wire loads,
-Cin and Cex, the currents and the start-up) and is compared with the transistors' S21 at 2.44 GHz from the
+The model (model/lna_model.sv) takes its parameters from block runs of the extracted die at each corner
+(`model` bench): the die's Y matrix at its LG, S, D and RFOUT pins in each mode, with the fast-charge switches
+open and closed, the mixer load, the trunks, the currents, the drain noise and the start-up. It solves them
+with Lg, Ls, Ld, the bondwires and the ports, and is compared with the transistors' S21 at 2.44 GHz from the
 same command. Same CI run, merged:
 
 | corner | S21 high, model / transistors (dB) | S21 low, model / transistors (dB) | NF high, model (dB) | high-mode current, model (mA) | wake, model (ns) |
 |---|---|---|---|---|---|
-| tt | 14.67 / 14.73 | 9.91 / 9.96 | 2.10 | 7.20 | 218 |
-| ss_hot | 15.08 / 15.07 | 10.44 / 10.48 | 2.51 | 7.13 | 218 |
-| ss_cold | 14.13 / 14.14 | 8.87 / 8.89 | 1.83 | 4.12 | 218 |
-| ff_hot | 14.73 / 14.87 | 10.38 / 10.47 | 2.32 | 11.54 | 218 |
-| ff_cold | 13.81 / 13.89 | 8.82 / 8.87 | 1.67 | 6.86 | 218 |
+| tt | 14.59 / 14.59 | 9.77 / 9.77 | 1.65 | 7.11 | 218 |
+| ss_hot | 14.78 / 14.77 | 10.12 / 10.12 | 2.00 | 7.01 | 218 |
+| ss_cold | 13.93 / 13.92 | 8.62 / 8.62 | 1.45 | 4.08 | 218 |
+| ff_hot | 14.80 / 14.79 | 10.34 / 10.34 | 1.82 | 11.36 | 218 |
+| ff_cold | 13.89 / 13.89 | 8.80 / 8.80 | 1.27 | 6.81 | 218 |
 
-The S21 error is at most 0.14 dB (row model_s21, limit 1 dB). The model's noise figure follows the sizing
-script's formula and reads above the transistors' .noise (1.24–1.86 dB); no row compares it. Over every CNT,
-both modes and 32 phases of EN against the clock, the model with the sequencer's RTL never lets READY rise
-before the gain is within 1 dB (`make model-sweep`, doc/model_sweep.md, run on commit 7adc89e).
+The S21 error is at most 0.009 dB (row model_s21, limit 1 dB). The model's noise figure, solved through the same matrix, is within 0.03 dB of the transistors' .noise (noise bench) at every corner; no row compares it. Over every CNT, both modes and 32 phases of EN against the clock, the model with the
+sequencer's RTL never lets READY rise before the gain is within 1 dB (`make model-sweep`,
+doc/model_sweep.md, on the parameters of commit 18e3523).
 
 ## Curves
 
-From the tt runs of the same CI run (extracted layout, merged), drawn by
-`python3 doc/plots.py build/signoff/lna "CI run of 660cc31"`:
+From the tt runs of the same CI run (the extracted die, merged), drawn by
+`python3 doc/plots.py build/signoff/lna "CI run of f879082"`:
 
-![S21 and S11 in band](sparams.png)
+![S21, S11 and S22 in band](sparams.png)
 
 ![Noise figure](nf.png)
 
 ![Wake-up](wake.png)
 
-Layouts of the four leaves (`make layout-png`):
+Layouts of the four leaves (`make layout-png`), each drawn into the die as it is:
 
 ![lna_core](layout_lna_core.png) ![bias_gen](layout_bias_gen.png)
 ![fast_charge](layout_fast_charge.png) ![power_down](layout_power_down.png)
 
 ## Integration
 
+- **Inductors.** Connect them at the die's pins as tabled under The die, each coil pair joined at its
+  centre pin.
 - **Supply bondwires.** The common mode is stable (μ ≥ 1 from 0.1 to 40 GHz, both two-ports and modes, every
-  corner, both netlist forms) with 0.5 to 2 nH and 0.2 Ω in each of VDD and VSS, and with 0.3 nH in each run
-  to an AC ground between blocks (rows stability, stability_package and their finger-by-finger twins). No
-  other supply inductance was simulated.
+  corner, both netlist forms) with 0.5 to 2 nH and 0.2 Ω in each of VDD and VSS (rows stability,
+  stability_package and their finger-by-finger twins). No other supply inductance was simulated.
 - **RF bondwires.** The figures include 1 nH with 0.2 Ω in each RF lead. A package with other leads moves the
-  input match: Lg (6.3 nH) and Cin are centred for 1 nH.
-- **Decoupling.** On-chip, 4 × 9.6 pF behind 15 Ω of rsil damp the supply bondwires' resonance. Add package
-  decoupling as usual; the stability figures were taken without it.
-- **Common mode.** The pair is pseudo-differential with a 4 nH common-mode tail and an 18 Ω common-mode load
+  input match: Lg (5.8 nH) and Cin are centred for 1 nH.
+- **Decoupling.** On the die, 38.4 pF of MIM behind 15 Ω of rsil (two halves of 19.2 pF behind 30 Ω) damp
+  the supply bondwires' resonance. Add package decoupling as usual; the stability figures were taken
+  without it.
+- **Common mode.** The pair is pseudo-differential with a 5 nH common-mode tail and an 18 Ω common-mode load
   at the output coils' joint. μ of the common-mode two-port is taken with 25 Ω common-mode terminations; a
   balun or antenna presenting a lossless common mode was not simulated.
-- **Wiring between blocks.** VCAS is decoupled at the core (1.35 pF behind 18 Ω). The replicas sense the
-  core's common source node through the SCM pin: route it to S_CM itself, not to VSS.
+- **Density.** Add fill for the kit's density rules around the die; the die was checked without them.
 - **CLK.** 32 MHz with real edges; it must run while EN = 1. Timing of the sequencer is closed at the kit's
   slow and fast corners with a 5% derate (`make flow`).
 - **CNT.** Values below 4 count 4. The wake-up time grows by 31.25 ns for each count above 4.
-- **Supply ramp.** With EN tied to a supply that ramps over 1 µs, READY rises at 0.91 V, 152 ns before the
-  gain is within 1 dB (`make supply-ramp`, doc/supply_ramp.md, extracted layout, merged, tt, on commit
-  018973e). Hold EN low until the supply is up.
+- **Supply ramp.** With EN tied to a supply that ramps over 1 µs, READY rises at 0.91 V, 152 ns before the gain is within 1 dB (`make supply-ramp`, doc/supply_ramp.md, tt, on commit 018973e: the extracted leaves with the schematic wiring of that commit, before the die was drawn). Hold EN low until the supply is up.
 
 ## Noise in the kit's models
 
@@ -269,8 +332,10 @@ and ngspice's devices are silent in a transient.
 
 ## Known limits of the figures
 
-- The finger-by-finger form is the tighter one: its low-mode S21 at ss_cold is the least margin of any RF
-  row (finger-by-finger table above).
+- The extraction has no inductance and no resistance. The drain lanes' inductance is left to Ld (above), the
+  trunks' resistance is estimated, and the runs to AC grounds (VB, VCAS, the SCM sense) were held at 0.3 nH
+  each only on the schematic wiring before the die was drawn (clean-clone CI of 37aaff8).
+- The finger-by-finger form is the tighter one: its low-mode S21 at ss_cold (6.32 dB against 6 dB) is the least margin of any RF row (finger-by-finger table above).
 - Inductors are lumped with a Q of 10; the kit has no inductor model. The current bench runs their DC
   resistance at their RF loss and at zero.
 - The replica and the VCAS stack's copies are each 11 fingers in a diffusion of their own, with dummies,
@@ -278,4 +343,3 @@ and ngspice's devices are silent in a transient.
   systematic error that this puts on the 16:1 ratio.
 - The bias generator's 1 µm wide sense resistors and the cascode gate's rsil run above the resistor model's
   default current density (ngspice warns); the kit sets no limit of its own.
-
