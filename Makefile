@@ -33,7 +33,7 @@ build/gds/%.gds: layout/%.py layout/kit.py layout/draw.py
 
 # The die places the leaves as drawn by their own scripts; its LVS reads their schematics
 build/gds/lna_die.gds: $(patsubst %,layout/%.py,$(LEAVES))
-build/pex/lna_die.spice: $(patsubst %,cells/%.spice,$(LEAVES))
+build/pex/lna_die.spice: $(patsubst %,cells/%.spice,$(LEAVES)) cells/lna_die.toml
 
 # Extracted cells for simulation: one instance a finger slowed the transients about twentyfold
 pex: $(PEX)
