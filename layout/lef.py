@@ -10,8 +10,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 
 # Routing layers: the kit's technology LEF names and their GDS layers
-METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
-          "TopMetal1": 126, "TopMetal2": 134}
+METALS = {name: kit.LAYERS[name][0] for name in
+          ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")}
 
 # Pin direction and use; any other pin is INOUT SIGNAL
 DIRECTIONS = {"EN": "INPUT", "ENB": "INPUT", "FC": "INPUT", "FCB": "INPUT", "MODE_Q": "INPUT",
