@@ -102,8 +102,9 @@ the 120 that a 2-core machine allows.
 - Outside CI, each writing its table in doc/: `make crossings`, `make mc`, `make model-sweep`,
   `make supply-ramp`, `make layout-png` (the leaves and the die with its pins named); `make current-routed` runs the current bench with the routed
   sequencer; `make flow` runs the stock OpenROAD flow alone,
-  `make model-params` rewrites model/lna_model_tt.params, and `python3 doc/plots.py RUN LABEL` draws the
-  datasheet's curves from a run folder.
+  `make model-params` rewrites model/lna_model_tt.params, `python3 doc/plots.py RUN LABEL` draws the
+  datasheet's curves from a run folder, and `python3 doc/datasheet.py RUN COMMIT SWEEP_COMMIT` writes
+  doc/datasheet.md from a CI run's project folder and doc/datasheet_template.md.
 
 ## Tools it needs
 

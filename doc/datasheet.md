@@ -343,3 +343,8 @@ and ngspice's devices are silent in a transient.
   systematic error that this puts on the 16:1 ratio.
 - The bias generator's 1 µm wide sense resistors and the cascode gate's rsil run above the resistor model's
   default current density (ngspice warns); the kit sets no limit of its own.
+
+---
+
+This datasheet is written by `python3 doc/datasheet.py RUN COMMIT SWEEP_COMMIT` from doc/datasheet_template.md, with
+RUN the project folder of the CI run it cites.
