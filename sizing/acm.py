@@ -152,20 +152,32 @@ def series_c(a, b):
     return a * b / (a + b)
 
 
-def z_in(f, dev, lg, ls, cin, design=DESIGN):
-    """Input impedance at the package plane (bondwire included), per side.
-    Zin = Zbw + Zlg + 1/(jw Cin) + 1/(jw Cg) + Zs (1 + gm/(jw Cg)),  Zs = R_ls + jw Ls."""
+def z_gate(f, lg, cin, design=DESIGN):
+    """Series gate-side impedance Zg = Zbw + Zlg + 1/(jw Cin), per side."""
     w = 2.0 * np.pi * np.asarray(f, dtype=float)
-    q = design["q_ind"]
     w0 = 2.0 * math.pi * design["f0"]
-    cg = dev["c_gate"]
     z = design["r_bw"] + 1j * w * design["l_bw"]
-    z = z + w0 * lg / q + 1j * w * lg
+    z = z + w0 * lg / design["q_ind"] + 1j * w * lg
     if cin is not None:
         c = np.asarray(cin, dtype=float)
         z = z + np.where(np.isfinite(c), 1.0 / (1j * w * np.where(np.isfinite(c), c, 1.0)), 0.0)
-    zs = w0 * ls / q + 1j * w * ls
-    return z + 1.0 / (1j * w * cg) + zs * (1.0 + dev["gm"] / (1j * w * cg))
+    return z
+
+
+def z_source(f, ls, design=DESIGN):
+    """Zs = R_ls + jw Ls."""
+    w = 2.0 * np.pi * np.asarray(f, dtype=float)
+    w0 = 2.0 * math.pi * design["f0"]
+    return w0 * ls / design["q_ind"] + 1j * w * ls
+
+
+def z_in(f, dev, lg, ls, cin, design=DESIGN):
+    """Input impedance at the package plane (bondwire included), per side.
+    Zin = Zg + 1/(jw Cg) + Zs (1 + gm/(jw Cg))."""
+    w = 2.0 * np.pi * np.asarray(f, dtype=float)
+    cg = dev["c_gate"]
+    zs = z_source(f, ls, design)
+    return z_gate(f, lg, cin, design) + 1.0 / (1j * w * cg) + zs * (1.0 + dev["gm"] / (1j * w * cg))
 
 
 def loss_r(lg, ls, design=DESIGN):
@@ -180,12 +192,18 @@ def gm_eff(f, dev, lg, ls, cin, design=DESIGN):
 
 
 def noise_factor(f, dev, lg, ls, cin, design=DESIGN):
-    """F = 1 + (T/T0)(R_bw + R_lg + R_ls)/Rs + S_id |Rs + Zin|^2 (w Cg)^2 / (gm^2 4 k T0 Rs)."""
+    """F = 1 + (T/T0)(R_bw + R_lg + R_ls)/Rs + S_id |1 + jw Cg (Rs + Zg + Zs)|^2 / (gm^2 4 k T0 Rs).
+    The drain noise current i_n reaches the drain current as i_n (Rs + Zg + Zs + 1/(jw Cg)) / (Rs + Zin),
+    because the degeneration returns part of it through the gate loop; the source EMF reaches it as
+    gm / (jw Cg (Rs + Zin)). At resonance and match, lossless, that is i_n/2 and
+    F - 1 = S_id Rs (w0/wT)^2 / (4 k T0)."""
     rs = design["rs"]
     w = 2.0 * np.pi * np.asarray(f, dtype=float)
-    zt = rs + z_in(f, dev, lg, ls, cin, design)
+    cg, gm = dev["c_gate"], dev["gm"]
+    zg = z_gate(f, lg, cin, design)
+    zs = z_source(f, ls, design)
     f_loss = (dev["temp"] / T0) * loss_r(lg, ls, design) / rs
-    f_chan = dev["sid"] * np.abs(zt) ** 2 * (w * dev["c_gate"]) ** 2 / (dev["gm"] ** 2 * 4 * K_B * T0 * rs)
+    f_chan = dev["sid"] * np.abs(1.0 + 1j * w * cg * (rs + zg + zs)) ** 2 / (gm ** 2 * 4 * K_B * T0 * rs)
     return 1.0 + f_loss + f_chan
 
 
@@ -222,6 +240,24 @@ def sweep_w(p, i_f, widths, design=DESIGN):
         out["lg"].append(lg)
         out["ls"].append(ls)
         out["id"].append(i_d)
+    return {k: np.array(v) for k, v in out.items()}
+
+
+def sweep_budget(p, widths, design=DESIGN):
+    """At ID = id_high: the same network as sweep_w over widths; F is inf where Lg is out of
+    0 < Lg <= lg_max. Returns arrays (F, Lg, Ls, i_f)."""
+    f0 = design["f0"]
+    out = {"F": [], "lg": [], "ls": [], "i_f": []}
+    for w in widths:
+        dev = device(p, w, design["id_high"], design)
+        ls = design["rs"] * dev["c_gate"] / dev["gm"]
+        cin = design["cin"] if design["cin_ratio"] is None else design["cin_ratio"] * dev["c_gate"]
+        lg = lg_for_resonance(f0, dev, ls, cin, design)
+        fits = 0 < lg <= design["lg_max"]
+        out["F"].append(float(noise_factor(f0, dev, lg, ls, cin, design)) if fits else np.inf)
+        out["lg"].append(lg)
+        out["ls"].append(ls)
+        out["i_f"].append(dev["i_f"])
     return {k: np.array(v) for k, v in out.items()}
 
 
@@ -300,19 +336,15 @@ def tank_response(f, ld, rd, cd1, cd2, c_dpar, c_opar, design=DESIGN):
     return (1.0 / y_d) * z_out / z_tap, y_d
 
 
-def design_tap(gm_high, c_dpar, design=DESIGN):
-    """Cd1, Cd2, Rd so that the tank resonates at f0 with loaded Q = q_load and
-    S21 = 2 |Gm| |Ztr| = the high-mode target. Start from the high-Q tap formulas, then Newton."""
+def fit_tap(ld, gm_high, c_dpar, design=DESIGN):
+    """Cd1, Cd2, Rd for a given Ld so that the tank resonates at f0 with loaded Q = q_load and
+    S21 = 2 |Gm| |Ztr| = the high-mode target. Start from the high-Q tap formulas, then Newton.
+    Raise ValueError if no tap fits."""
     f0 = design["f0"]
     w0 = 2.0 * math.pi * f0
-    ql, rl, qi = design["q_load"], design["rs"], design["q_ind"]
+    ql, rl = design["q_load"], design["rs"]
     c_opar = design["c_out_par"]
     target = 10 ** (design["s21_high_db"] / 20.0)
-    # least Ld: Rd open, the tank loaded by Ld's own loss and the tapped port only:
-    # Ztr = sqrt(Q_L X R_L (Q - Q_L) / Q), X = w0 Ld
-    ztr = target / (2.0 * abs(gm_high))
-    x_min = ztr ** 2 * qi / (ql * rl * (qi - ql))
-    ld = round(design["ld_margin"] * x_min / w0 * 1e10) / 1e10
     r_tot = ql * w0 * ld
     ptap = target / (2.0 * abs(gm_high) * r_tot)
     c_tot = 1.0 / (w0 ** 2 * ld)
@@ -334,20 +366,54 @@ def design_tap(gm_high, c_dpar, design=DESIGN):
         return np.array([np.imag(y_d) * w0 * ld,
                          math.log(2.0 * abs(gm_high) * abs(ztr) / target),
                          math.log(q_meas / ql)])
-    for _ in range(50):
-        r0 = resid(x)
-        if np.max(np.abs(r0)) < 1e-9:
-            break
-        jac = np.zeros((3, 3))
-        for j in range(3):
-            dx = np.zeros(3)
-            dx[j] = 1e-6
-            jac[:, j] = (resid(x + dx) - r0) / 1e-6
-        x = x - np.linalg.solve(jac, r0)
+
+    # Newton in log space; a singular step means the targets cannot all be met at this Ld
+    try:
+        for _ in range(50):
+            r0 = resid(x)
+            if np.max(np.abs(r0)) < 1e-9:
+                break
+            jac = np.zeros((3, 3))
+            for j in range(3):
+                dx = np.zeros(3)
+                dx[j] = 1e-6
+                jac[:, j] = (resid(x + dx) - r0) / 1e-6
+            x = x - np.linalg.solve(jac, r0)
+        ok = np.max(np.abs(resid(x))) <= 1e-6
+    except (np.linalg.LinAlgError, ValueError, OverflowError):
+        ok = False
+    if not ok:
+        raise ValueError(f"no tap fits at Ld = {ld*1e9:.2f} nH: the tap design did not converge")
     cd1, cd2, rd = np.exp(x)
-    if np.max(np.abs(resid(x))) > 1e-6:
-        raise ValueError("tap design did not converge")
-    return dict(ld=ld, rd=rd, cd1=cd1, cd2=cd2, c_dpar=c_dpar, c_opar=c_opar, ld_min=x_min / w0)
+    return dict(ld=ld, rd=rd, cd1=cd1, cd2=cd2, c_dpar=c_dpar, c_opar=c_opar)
+
+
+def design_tap(gm_high, c_dpar, design=DESIGN):
+    """Ld = ld_margin x the least Ld, in 0.1 nH steps; the tap from fit_tap.
+    The least Ld leaves the drain capacitance out, so a wide cascode can leave no tap at the margin:
+    then Ld is lowered step by step towards the least until a tap fits."""
+    w0 = 2.0 * math.pi * design["f0"]
+    ql, rl, qi = design["q_load"], design["rs"], design["q_ind"]
+    target = 10 ** (design["s21_high_db"] / 20.0)
+    # least Ld: Rd open, the tank loaded by Ld's own loss and the tapped port only:
+    # Ztr = sqrt(Q_L X R_L (Q - Q_L) / Q), X = w0 Ld
+    ztr = target / (2.0 * abs(gm_high))
+    x_min = ztr ** 2 * qi / (ql * rl * (qi - ql))
+    ld_min = x_min / w0
+    start = round(design["ld_margin"] * ld_min * 1e10)
+    steps = start
+    error = None
+    while steps * 1e-10 >= ld_min:
+        try:
+            tap = fit_tap(steps * 1e-10, gm_high, c_dpar, design)
+        except ValueError as e:
+            error = e
+            steps -= 1
+            continue
+        tap.update(ld_min=ld_min, ld_start=start * 1e-10)
+        return tap
+    raise ValueError(f"no tap fits for any Ld from {design['ld_margin']} x the least "
+                     f"({ld_min*1e9:.2f} nH) down to the least: {error}")
 
 
 # ---------------------------------------------------------------- whole method
@@ -362,14 +428,21 @@ def size(p, design=DESIGN):
         if c is not None:
             c["ft"] = ft_of_if(p, i_f)
             rows.append(c)
-    fits = [r for r in rows if r["id"] <= design["id_high"]]
-    if not fits:
-        raise ValueError("no (i_f, W) at its noise minimum fits the current budget")
-    pick = max(fits, key=lambda r: r["id"])
+    if not rows:
+        raise ValueError("no inversion level has a width with Lg <= lg_max")
+
+    # Pick the least F at the budget current, then round to fingers, ng a multiple of ng_unit
+    budget = sweep_budget(p, widths, design)
+    if not np.isfinite(budget["F"]).any():
+        raise ValueError("no width fits Lg <= lg_max at the budget current")
+    k = int(np.argmin(budget["F"]))
+    pick = dict(w=widths[k], F=budget["F"][k], i_f=budget["i_f"][k], lg=budget["lg"][k],
+                ls=budget["ls"][k], id=design["id_high"])
     unit = design["ng_unit"] * design["finger_w"]
-    w_scaled = pick["w"] * design["id_high"] / pick["id"]     # same i_f at the budget current
-    ng = int(design["ng_unit"] * max(1, round(w_scaled / unit)))
+    ng = int(design["ng_unit"] * max(1, round(pick["w"] / unit)))
     w = ng * design["finger_w"]
+    pick["F_rounded"] = float(sweep_budget(p, [w], design)["F"][0])
+
     match = two_mode_match(p, w, design)
     ld_par = None
     dev_h = match["devs"]["high"]
@@ -401,9 +474,10 @@ def report(p, res, design=DESIGN, out=sys.stdout):
            f"{r['ls']*1e9:5.2f} {r['lg']*1e9:5.2f} "
            f"{10*math.log10(r['F']):5.2f}{mark}")
     pk = res["pick"]
-    pr(f"Pick: i_f = {pk['i_f']:.2f} (largest ID <= {design['id_high']*1e3:.1f} mA at its minimum), "
-       f"scaled to the budget and to fingers of {design['finger_w']*1e6:.1f} um, ng a multiple of "
-       f"{design['ng_unit']}: ng = {res['ng']}, W = {res['w']*1e6:.0f} um")
+    pr(f"Pick: the least NF at the budget current, {design['id_high']*1e3:.1f} mA, on the same network: "
+       f"{10*math.log10(pk['F']):.2f} dB at W = {pk['w']*1e6:.0f} um (i_f = {pk['i_f']:.2f}); rounded to fingers "
+       f"of {design['finger_w']*1e6:.1f} um, ng a multiple of {design['ng_unit']}: ng = {res['ng']}, "
+       f"W = {res['w']*1e6:.0f} um, {10*math.log10(pk['F_rounded']):.2f} dB")
     m = res["match"]
     pr()
     pr(f"Step 4: both modes, least high-mode NF with worst in-band S11 <= {design['s11_goal_db']:.0f} dB:")
@@ -428,7 +502,11 @@ def report(p, res, design=DESIGN, out=sys.stdout):
            f"{z.real:6.1f}{z.imag:+6.1f}j {sb:8.1f} {nf:5.2f} {abs(g)*1e3:5.1f}")
     t = res["tap"]
     pr()
-    pr(f"Step 5: Ld = {t['ld']*1e9:.2f} nH ({design['ld_margin']} x the least, {t['ld_min']*1e9:.2f} nH), Rd = {t['rd']:.0f} Ohm, Cd1 = {t['cd1']*1e12:.3f} pF, "
+    margin = t["ld"] / t["ld_min"]
+    lowered = "" if t["ld"] >= t["ld_start"] else \
+        f", lowered from {t['ld_start']*1e9:.2f} nH for a tap beside the drain capacitance"
+    pr(f"Step 5: Ld = {t['ld']*1e9:.2f} nH ({margin:.2f} x the least, {t['ld_min']*1e9:.2f} nH{lowered}), "
+       f"Rd = {t['rd']:.0f} Ohm, Cd1 = {t['cd1']*1e12:.3f} pF, "
        f"Cd2 = {t['cd2']*1e12:.3f} pF (drain parasitic {t['c_dpar']*1e15:.0f} fF, RFOUT parasitic "
        f"{t['c_opar']*1e15:.0f} fF, loaded Q {design['q_load']:.1f})")
     for mode in ("high", "low"):
