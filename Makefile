@@ -122,16 +122,23 @@ signoff: all
 crossings: all
 	signoff run sweeps/crossings.toml --only spec > build/crossings.log 2>&1 || true
 	{ echo "# Range crossings"; echo; \
-	  echo "Written by \`make crossings\` (\`signoff run sweeps/crossings.toml --only spec\`), on the extracted die, and the leaves for the bias start-up and the switch."; \
+	  echo "Written by \`make crossings\` (\`signoff run sweeps/crossings.toml --only spec\`) on commit $$(git describe --always --dirty 2>/dev/null || echo unknown), on the extracted die, and the leaves for the bias start-up and the switch."; \
 	  echo "Verdict: \`$$(tail -n 1 build/crossings.log)\`"; echo; \
 	  cat build/signoff/crossings/spec/table.md; } > doc/crossings.md
 
 mc: all
-	signoff run sweeps/mc.toml --only spec > build/mc.log 2>&1 || true
-	{ echo "# Mismatch, 100 samples at tt"; echo; \
-	  echo "Written by \`make mc\` (\`signoff run sweeps/mc.toml --only spec\`, then sweeps/mcstats.py), on the extracted die."; \
-	  echo "The mode ratio is taken at the operating point of the sparam bench. Verdict: \`$$(tail -n 1 build/mc.log)\`"; echo; \
-	  $(PYTHON) sweeps/mcstats.py build/signoff/mc/spec/values.csv sweeps/mc.toml; } > doc/mc.md
+	commit=$$(git describe --always --dirty 2>/dev/null || echo unknown); \
+	  signoff run sweeps/mc.toml --only spec > build/mc.log 2>&1; \
+	  signoff run sweeps/mc_fingers.toml --only spec > build/mc_fingers.log 2>&1; \
+	  { echo "# Mismatch, 100 fixed-seed samples"; echo; \
+	  echo "Written by \`make mc\` on commit $$commit, on the extracted die. Each row's sigma and least and greatest"; \
+	  echo "sample come from sweeps/mcstats.py; currents and power are taken at the operating point of the sparam bench."; echo; \
+	  echo "## Merged fingers, tt"; echo; \
+	  echo "\`signoff run sweeps/mc.toml --only spec\`, verdict: \`$$(tail -n 1 build/mc.log)\`"; echo; \
+	  $(PYTHON) sweeps/mcstats.py build/signoff/mc/spec/values.csv sweeps/mc.toml; echo; \
+	  echo "## Finger by finger, ss_cold (power at tt)"; echo; \
+	  echo "\`signoff run sweeps/mc_fingers.toml --only spec\`, verdict: \`$$(tail -n 1 build/mc_fingers.log)\`"; echo; \
+	  $(PYTHON) sweeps/mcstats.py build/signoff/mc_fingers/spec/values.csv sweeps/mc_fingers.toml; } > doc/mc.md
 
 clean:
 	rm -rf build

@@ -15,10 +15,18 @@ foreach m 1 0
   let gate_vb_mv = 1000*(v(xdut.xdie.g_p) - v(xdut.xdie.vb))
   let vb_v = v(xdut.xdie.vb)
   let op_idd_ma = -1000*i(VDD)
+  let op_icore_ma = 1000*(l.xdut.xlsp.l1#branch + l.xdut.xlsn.l1#branch)
   echo "op_idd_ma = $&op_idd_ma"
   echo "fc_v = $&fc_v"
   echo "gate_vb_mv = $&gate_vb_mv"
   echo "vb_v = $&vb_v"
+  if $m = 1
+    let op_p_high_mw = op_idd_ma*v(VDD_PKG)
+    echo "op_p_high_mw = $&op_p_high_mw"
+    echo "op_icore_high_ma = $&op_icore_ma"
+  else
+    echo "op_icore_low_ma = $&op_icore_ma"
+  end
   * Take S21 at the outputs and S11 at the package plane, from the EMF Vs across 100 Ohm
   ac lin 81 2.40G 2.48G
   let s21 = db(2*mag(v(RFOUT_P)-v(RFOUT_N)))

@@ -134,3 +134,23 @@ Design review
        (crossing ff_hot_wcs_low, make crossings on e9d1409)
      - ``sparam`` and ``stability`` on both forms of the extracted die (rows s11, die_s11, s11_fingers,
        stability_package)
+   * - R18: the bias current's mismatch fails low-mode S21 at ss_cold finger by finger (4.81 to 6.88 dB
+       over 20 samples, 5 under 6 dB); the reference PMOS pair, the replica and the reference NMOS pair
+       carry most of the spread
+     - high
+     - Open: the spread by group was measured (doc/notes.md, bias matching), and a resized bias_gen with a
+       two-segment cascoded replica met it in scratch runs of the schematic; it is not drawn yet
+     - Row s21_low_fingers_mc (signoff/lna_fingers.toml, 10 samples at ss_cold), on signoff/pending;
+       ``make mc`` (sweeps/mc_fingers.toml)
+   * - R19: high-mode power with mismatch at zero DC resistance, 2 of 30 samples above 10 mW at tt
+     - high
+     - Open with R18: the same bias spread, and the replica's sense resistor to be centred between zero
+       and the coils' RF loss
+     - Row power_high_dc0_mc (signoff/lna.toml, 10 samples at tt); ``make mc`` (sweeps/mc.toml)
+   * - R20: the sizing script referred the drain noise through Rs + Zin, four times the channel term at a
+       lossless match, and its test derived the answer with the same algebra
+     - medium
+     - The drain noise solved through the gate loop; the pick is the least NF at the budget current (176
+       fingers, as drawn)
+     - ``tests/test_acm.py``: the lossless closed form and ngspice ``.noise`` of the same network within
+       0.1 dB at two inversion levels

@@ -84,6 +84,36 @@ wire parasitics in the logic).
 `.ci/run` on that clean clone took 14.6 min on 8 cores and 79.7 CPU-minutes (user and sys), within
 the 120 that a 2-core machine allows.
 
+## Sizing
+
+The core is sized with the ACM all-region model on the kit's lv NMOS parameters at tt
+(`sizing/acm_params.txt`). For each inversion level i_f, `python3 sizing/acm.py` finds the M1 width of
+least noise figure with Ls = Rs/ωT, Lg at resonance at 2.44 GHz and Cin = 3 pF. It refers the drain
+noise to the input through the gate loop, so that the part which the source degeneration returns is
+counted: at a lossless match F − 1 = γ·gm·Rs·(ω0/ωT)², a quarter of what the first version of the script
+gave. Its tests compare it with that closed form and with ngspice `.noise` of the same network (within
+0.1 dB at i_f = 2 and 10). Every figure below is per side and comes from the ACM model, not from a
+simulation of the circuit.
+
+| i_f | gm/ID (1/V) | fT (GHz) | W at least NF (µm) | ID (mA) | Ls (nH) | Lg (nH) | NF (dB) |
+|---|---|---|---|---|---|---|---|
+| 1.10 | 22.7 | 3.8 | 320 | 0.32 | 3.94 | 4.20 | 2.77 |
+| 1.98 | 20.3 | 5.9 | 370 | 0.67 | 2.42 | 4.75 | 2.22 |
+| 3.18 | 18.2 | 8.2 | 420 | 1.22 | 1.68 | 4.74 | 1.89 |
+| 5.10 | 16.0 | 11.1 | 480 | 2.24 | 1.19 | 4.52 | 1.63 |
+| 7.27 | 14.3 | 13.9 | 530 | 3.53 | 0.94 | 4.30 | 1.47 |
+| 10.37 | 12.7 | 17.2 | 580 | 5.51 | 0.74 | 4.10 | 1.33 |
+| 18.71 | 10.2 | 24.2 | 670 | 11.48 | 0.51 | 3.77 | 1.14 |
+| 30.00 | 8.4 | 31.6 | 760 | 20.89 | 0.39 | 3.48 | 1.01 |
+
+Each level's own optimum draws a different current, so the script picks the width of least noise figure
+at the budget current of 3.2 mA a side: 1.43 dB at W = 360 µm (i_f = 9.7), rounded to 176 fingers of
+2 µm (352 µm), the drawn core. Matched in both modes on the script's own network (Ls 1.0 nH, Lg 5.3 nH,
+Cin 3 pF), the model gives 1.34 dB in high mode and 1.77 dB in low mode. The extracted die's `.noise`
+gives 1.66 dB at tt and 2.00 dB at ss_hot in high mode (`signoff/lna.toml`, merged form, clean-clone
+`.ci/run` of commit f879082). The model leaves out the trunks' resistance, the induced gate noise and the
+cascode's noise.
+
 ## Commands
 
 - `make wake`: the main job, the wake-up transient of the whole circuit at tt (transistors with the

@@ -381,3 +381,35 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   a 5 nH tail (1.0021 at that crossing; 6 nH also 1.0021), with which Lg 5.8 nH holds mu at least 1.0008 at
   every corner and package on both forms and every crossing; S11 at most -9.05 dB finger by finger
   (ff_cold) and -10.21 dB merged, low-mode S21 6.33 dB finger by finger at ss_cold.
+
+## Bias matching (R18, R19)
+
+- **The bias current's spread fails low-mode gain at ss_cold** (`signoff sim signoff/lna_fingers.toml
+  sparam --corner ss_cold --samples 4` on the die of ff8423b: low-mode S21 4.81 to 6.42 dB, 2 of 4 samples
+  under 6 dB, the worst with 1.10 mA of low-mode supply current against 1.39 mA). Cause, from operating
+  points of the sparam harness on the schematic with each device split into its fingers, the kit's
+  mismatch on one group at a time (mm_ok = 0 on the rest), 40 to 60 fixed seeds at ss_cold, sigma of the
+  core current in high / low mode: reference PMOS pair 5.0 / 5.0% (MPA 2.1%, MPB 3.3%: MPB is both the
+  loop's diode and the mirror's reference), replica 3.5 / 5.1%, reference NMOS pair 2.2 / 2.3%, the core's
+  own fingers 0.8 / 1.1%, mirror units 0.7 / 1.0%, the resistors 0.5%; all together 6.5 / 7.7%.
+- **The replica sets the floor.** Its offset moves the core current by (gm/ID)·sigma(VT), with sigma(VT) =
+  3.9 mV·um / sqrt(W·L) in the kit's card, and W fixed by the replica's current at M1's current density:
+  halving it takes four times the replica's current. In low mode gm/ID is highest, so the low mode spreads
+  most.
+- **The merged netlist form overstates the length mismatch.** The kit draws one channel-length offset
+  (sigma 2 nm) for each instance, whatever its width: a merged 176-finger M1 gets 1.5% of its length in one
+  draw, 2.1% sigma of the high-mode core current at ss_cold against 0.8% finger by finger, and the merged
+  11-finger replica likewise. The high-mode power at tt spreads 4.4% merged and 3.3% finger by finger
+  with the same devices.
+- **The diode replica runs more drain voltage than M1.** At ss_cold in high mode VB is 0.635 V while M1's
+  drain sits at 0.485 V (VCAS is held below VDD by the units' headroom): by DIBL the core carried 14.5%
+  less current than a cascoded copy gives at ss_cold and 9.4% less at tt, which is why the cold corners
+  have the least gain.
+- **Fix, not drawn yet** (scratch runs of the schematic, split into fingers): the reference at 46 uA a
+  branch with MNA/MNB at L = 4 um, MPA/MPB and the mirror units at L = 1 um with 2 um fingers, the replica
+  cascoded by a copy of M2 at VCAS, a second replica segment joined in low mode (twice the area at the same
+  density, the VB units at 139 uA), and the VCAS stack at W/44. At equal tt supply current (7.09 mA) the
+  low-mode core current spreads 3.8% at ss_cold (low-mode S21 sigma 0.22 dB over 30 seeds), low-mode S21 rises
+  0.15 dB there, the mode ratio is 0.351 at tt, and the bias start-up on the leaves takes 158.6 ns at
+  ss_cold. Its layout is not done, so the design still carries the first bias and both rows are open
+  (signoff/pending).
