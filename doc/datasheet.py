@@ -90,6 +90,37 @@ def config_table(run, name):
     return table(read_values(need_file(f"{run}/{name}/spec/values.csv")), read_rows(config, ROOT))
 
 
+def mc_tables(path):
+    """{"merged": {row: cells}, "fingers": {row: cells}} from doc/mc.md's two tables."""
+    tables, section = {}, None
+    for line in open(need_file(path)):
+        if line.startswith("## "):
+            section = "fingers" if "finger by finger" in line.lower() else "merged"
+            tables.setdefault(section, {})
+        elif line.startswith("| ") and section and not line.startswith("| row"):
+            cells = [cell.strip() for cell in line.split("|")]
+            if len(cells) != 10:
+                raise DatasheetError(f"{path}: unread row {line.strip()!r}")
+            tables[section][cells[1].split()[0]] = cells
+    for section, keys in (("merged", ("s21_high", "s21_low", "s11", "mode_ratio", "core_high", "power_high_dc0")),
+                          ("fingers", ("s21_high", "s21_low", "s11", "core_high", "core_low", "power_high_dc0"))):
+        missing = [k for k in keys if k not in tables.get(section, {})]
+        if missing:
+            raise DatasheetError(f"{path}: the {section} table has no row {' '.join(missing)}")
+    return tables
+
+
+def spread(cells):
+    """Sigma over mean of a table row, in per cent."""
+    return f"{100 * float(cells[6]) / float(cells[5]):.1f}%"
+
+
+def spread_power(cells):
+    mean, sigma = float(cells[5]), float(cells[6])
+    return (f"{mean:.2f} mW mean, σ {sigma:.3f} mW, {cells[4]} mW at most, {mean + 3 * sigma:.2f} mW at three "
+            "sigma")
+
+
 def fill(run_root, commit, sweep_commit):
     run = os.path.join(run_root, "build", "signoff")
     text = open(os.path.join(ROOT, "doc", "datasheet_template.md")).read()
@@ -178,11 +209,19 @@ def fill(run_root, commit, sweep_commit):
             raise DatasheetError(f"{path}: no row {key}")
         return [cell.strip() for cell in rows[0].split("|")]
 
-    mc = os.path.join(ROOT, "doc", "mc.md")
-    h, low, s11, ratio_row = (doc_row(mc, k) for k in ("s21_high", "s21_low", "s11", "mode_ratio"))
+    tables = mc_tables(os.path.join(ROOT, "doc", "mc.md"))
+    merged, fingers = tables["merged"], tables["fingers"]
+    h, low, s11, ratio_row = (merged[k] for k in ("s21_high", "s21_low", "s11", "mode_ratio"))
     values["MC_TEXT"] = (f"high-mode S21 {h[3]}–{h[4]} dB (σ {h[6]} dB), low-mode S21 {low[3]}–{low[4]} dB, S11 "
                          f"{s11[3]} to {s11[4]} dB, mode ratio at the operating point {ratio_row[3]}–{ratio_row[4]} "
-                         f"(σ {ratio_row[6]}); no sample misses a limit.")
+                         f"(σ {ratio_row[6]}), high-mode core current σ {spread(merged['core_high'])} of its mean, "
+                         f"high-mode power at zero DC resistance {spread_power(merged['power_high_dc0'])}.")
+    fh, fl = fingers["s21_high"], fingers["s21_low"]
+    values["MC_FINGERS_TEXT"] = (
+        f"high-mode S21 {fh[3]}–{fh[4]} dB (σ {fh[6]} dB), low-mode S21 {fl[3]}–{fl[4]} dB (σ {fl[6]} dB), S11 "
+        f"at most {fingers['s11'][4]} dB, core current σ {spread(fingers['core_high'])} in high mode and "
+        f"{spread(fingers['core_low'])} in low mode; at tt, high-mode power at zero DC resistance "
+        f"{spread_power(fingers['power_high_dc0'])}.")
     cross = os.path.join(ROOT, "doc", "crossings.md")
 
     def worst(key):

@@ -44,3 +44,28 @@ def test_missing_run_fails(tmp_path):
     print("datasheet: a run folder without reports fails")
     assert datasheet.main([str(tmp_path), "abc1234", "abc1234", "--out", str(tmp_path / "d.md")]) == 1
     assert not (tmp_path / "d.md").exists()
+
+
+def test_mc_tables_known_answer():
+    print("datasheet: both mismatch tables, spread and three-sigma power")
+    tables = datasheet.mc_tables("tests/cases/mc_doc.md")
+    assert tables["merged"]["mode_ratio"][3] == "0.3259"
+    assert tables["fingers"]["s21_low"][3] == "5.9"
+    assert datasheet.spread(tables["merged"]["core_high"]) == "3.0%"
+    assert datasheet.spread(tables["fingers"]["core_low"]) == "4.0%"
+    assert "9.60 mW at three sigma" in datasheet.spread_power(tables["merged"]["power_high_dc0"])
+    assert "9.85 mW at three sigma" in datasheet.spread_power(tables["fingers"]["power_high_dc0"])
+
+
+def test_mc_tables_garbled_or_missing(tmp_path):
+    print("datasheet: a missing table, a missing row or a garbled row fails")
+    text = open("tests/cases/mc_doc.md").read()
+    for bad in (text.split("## Finger by finger")[0],
+                text.replace("| core_low (mA) | 100 | 1.2 | 1.45 | 1.33 | 0.0532 | at least 0.0 | 0 |\n", ""),
+                text.replace("| 0.3259 | 0.3576 |", "| 0.3259 |")):
+        path = tmp_path / "mc.md"
+        path.write_text(bad)
+        with pytest.raises(datasheet.DatasheetError):
+            datasheet.mc_tables(str(path))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.mc_tables(str(tmp_path / "none.md"))

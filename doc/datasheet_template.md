@@ -181,8 +181,8 @@ switch's on-resistance on fast_charge.
 
 ## Mismatch and range crossings
 
-100 fixed-seed mismatch samples at tt (`make mc`, doc/mc.md, the extracted die, merged, on commit
-@@SWEEP_COMMIT@@): @@MC_TEXT@@
+100 fixed-seed mismatch samples (`make mc`, doc/mc.md, the extracted die, on commit @@SWEEP_COMMIT@@). At tt,
+merged: @@MC_TEXT@@ At ss_cold, finger by finger: @@MC_FINGERS_TEXT@@
 
 At the specification's range crossings (`make crossings`, doc/crossings.md, the extracted die and leaves,
 merged, on commit @@SWEEP_COMMIT@@: ss with best-case passives at −40 and 85 °C, ff with worst-case passives
