@@ -4,15 +4,17 @@
 * zero-current state) only leakage flows. FC and ENB have no device here: the interface carries them.
 .subckt bias_gen VDD VSS EN ENB MODE_Q FC VB BIAS_OK PGATE NGATE VCAS SCM
 
-* Reference, 23 uA a branch
-* K = 4, L = 2 um: strong inversion keeps DIBL in MNB low (17% over 1.02-1.26 V at ss_cold)
-XMNA NGATE NGATE VSS VSS sg13_lv_nmos w=2u l=2u ng=2
-XMNB PGATE NGATE NSRC VSS sg13_lv_nmos w=8u l=2u ng=8
-* 7.1 kOhm at tt: 17% more current than 8 kOhm, for the gain that the finger-by-finger netlist form needs
-XRREF NSRC VSS VSS rppd w=1u l=27.5u
-* Mirror's finger, 3 of 10: 75 uA a unit; L = 0.5 um keeps PGATE near 0.3 pF
-XMPA NGATE PGATE VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3
-XMPB PGATE PGATE VDD VDD sg13_lv_pmos w=3u l=0.5u ng=3
+* Reference, 46 uA a branch
+* K = 4 in strong inversion keeps DIBL in MNB low. W and L twice the first cut's at twice its current:
+* the pair's offset moved the core current by 2.2% sigma at 2 um x 2 um, 0.5% now
+XMNA NGATE NGATE VSS VSS sg13_lv_nmos w=8u l=4u ng=4
+XMNB PGATE NGATE NSRC VSS sg13_lv_nmos w=32u l=4u ng=16
+* 3.5 kOhm at tt; sets the core current, 3.3 mA a side at tt
+XRREF NSRC VSS VSS rppd w=2u l=27.5u
+* Mirror's reference, 6 fingers of 2 um at L = 1 um, the units' kind: four times the first cut's finger
+* area at twice its current took the pair from 5% to 1.8% sigma of the core current
+XMPA NGATE PGATE VDD VDD sg13_lv_pmos w=12u l=1u ng=6
+XMPB PGATE PGATE VDD VDD sg13_lv_pmos w=12u l=1u ng=6
 
 * Start-up
 * MDET against a 0.7-1.9 uA pull-up: VX falls once the reference carries a tenth of its current, so MST
@@ -27,33 +29,48 @@ XMEN NST EN VSS VSS sg13_lv_nmos w=1u l=0.13u
 XIOK BIAS_OK VX VDD VSS sg13g2_inv_1
 
 * Mirror into the replica
-* Unit 1 at 9 fingers centres the mode ratio: in low mode VB is lower and the units carry more (0.354-0.369
-* with three units of 10). Units 2 and 3 are switched at the gate, so no switch is in a unit's current path.
-XMU1 VB PGATE VDD VDD sg13_lv_pmos w=9u l=0.5u ng=9
-XMU2 VB PGS VDD VDD sg13_lv_pmos w=10u l=0.5u ng=10
-XMU3 VB PGS VDD VDD sg13_lv_pmos w=10u l=0.5u ng=10
+* 28 fingers in high mode, 18 in low (unit 1 alone, into two replica segments): the low mode's share is
+* the first cut's, and the high mode gives up 3.5% for the power's spread. Unit 2 is switched at the
+* gate, so no switch is in a unit's current path.
+XMU1 VB PGATE VDD VDD sg13_lv_pmos w=36u l=1u ng=18
+XMU2 VB PGS VDD VDD sg13_lv_pmos w=20u l=1u ng=10
 
-* Mode switch of units 2, 3, 5, 6
+* Mode switch of units 2, 5 and 6
 XIMQ MQB MODE_Q VDD VSS sg13g2_inv_1
 XMTN PGS MODE_Q PGATE VSS sg13_lv_nmos w=1u l=0.13u
 XMTP PGS MQB PGATE VDD sg13_lv_pmos w=1u l=0.13u
 XMOFF PGS MODE_Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * Replica of M1a
-* W/16 of M1a (11 fingers of 2 um): 224 / 75 uA give 3.6 / 1.2 mA per side
-XMREP VB VB SREP VSS sg13_lv_nmos w=22u l=0.13u ng=11
-* Sources return to the core's common source node SCM, so the tail's drop is no bias error whatever the
-* inductors' DC resistance. 40 Ohm = 16 x (Ls's 1.23 Ohm at its RF loss + the 1.3 Ohm source trunk).
-XRSREP SREP SCM VSS rsil w=1u l=4.5u
+* Segment 1 is W/16 of M1a (11 fingers of 2 um); segment 2 joins it in low mode, so the low mode's
+* replica has twice the area at the same current density: its offset was 5.1% sigma of the low-mode core
+* current with one segment.
+* Each segment has its cascode, a copy of M2 with its gate at VDD, so the replica's drain sits near M1's:
+* as a diode the replica ran 0.15 V more drain than M1 at ss_cold, 14% of current by DIBL. Gated at VCAS,
+* the cascodes let VB rise to 1.12 V while VCAS charged after EN, and the low-mode wake missed at ss_cold.
+XMR1 XR1 VB SR1 VSS sg13_lv_nmos w=22u l=0.13u ng=11
+XMRC1 VB VDD XR1 VSS sg13_lv_nmos w=22u l=0.13u ng=11
+XMR2 XR2 RG SR2 VSS sg13_lv_nmos w=22u l=0.13u ng=11
+XMRC2 VB MQB XR2 VSS sg13_lv_nmos w=22u l=0.13u ng=11
+* Sources return to the core's common source node SCM, so the tail's drop is no bias error. 30 Ohm =
+* 16 x (the 1.3 Ohm source trunk + half of Ls's 1.23 Ohm loss): a coil's DC resistance lies between zero
+* and its RF loss, and the core current is centred between the two.
+XRS1 SR1 SCM VSS rsil w=1u l=3.05u
+XRS2 SR2 SCM VSS rsil w=1u l=3.05u
+
+* Segment 2's gate
+* RG follows VB in low mode and sits at VSS in high mode; the cascode's gate is MQB
+XSRN RG MQB VB VSS sg13_lv_nmos w=1u l=0.13u
+XSRP RG MODE_Q VB VDD sg13_lv_pmos w=1u l=0.13u
+XSRD RG MODE_Q VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * Cascode bias
-* A stack of M1 and M2 copies at W/16 sets VCAS = VB + VGS(M2), so M1's drain sits at VB as the
-* replica's; with the cascode gate at VDD, DIBL gave M1 17% (high) and 39% (low) more current.
-* Near VDD (ss_cold) the units run short of headroom and VCAS stops a little below VDD.
-XMU4 VCAS PGATE VDD VDD sg13_lv_pmos w=9u l=0.5u ng=9
-XMU5 VCAS PGS VDD VDD sg13_lv_pmos w=10u l=0.5u ng=10
-XMU6 VCAS PGS VDD VDD sg13_lv_pmos w=10u l=0.5u ng=10
+* A stack of M1 and M2 copies at W/16 sets VCAS = VB + VGS(M2). Near VDD (ss_cold) the units run short of
+* headroom and VCAS stops a little below VDD. W/44, 31 uA in low mode, charged VCAS too slowly after EN.
+XMU4 VCAS PGATE VDD VDD sg13_lv_pmos w=18u l=1u ng=9
+XMU5 VCAS PGS VDD VDD sg13_lv_pmos w=20u l=1u ng=10
+XMU6 VCAS PGS VDD VDD sg13_lv_pmos w=20u l=1u ng=10
 XMC2 VCAS VCAS XC VSS sg13_lv_nmos w=22u l=0.13u ng=11
 XMC1 XC XC SC1 VSS sg13_lv_nmos w=22u l=0.13u ng=11
-XRSC1 SC1 SCM VSS rsil w=1u l=4.5u
+XRSC1 SC1 SCM VSS rsil w=1u l=3.05u
 .ends bias_gen

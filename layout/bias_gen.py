@@ -2,10 +2,13 @@
 
 import kit
 
-# Finger order of the mirror row: A = MU1, B = MU2/MU3 (into VB), C = MU4, D = MU5/MU6 (into VCAS).
-# Each half is one diffusion; the two drains at the inner ends stand alone, as 29 fingers per drain
-# net is odd. The order was searched so that the four centroids fall within 0.08 finger of the centre.
-MIRROR_ORDER = "CDBBDDBACDABBACDBBDDABDDDDBABCBBCCBADDDCDDBABABBBBCCDDDDBA"
+# Finger order of the mirror row: A = MU1, B = MU2 (into VB), C = MU4, D = MU5 and MU6 (into VCAS). The
+# row is two diffusions of 29 and 28 fingers; VCAS has an odd count (29), so its lone drain stands at the
+# left one's inner end. The order was searched so that the four centroids fall within 0.03 finger of the
+# centre, the gap between the diffusions counted.
+MIRROR_ORDER = "AABADDDCAABBDDBADCAAABDDCCDCCAADDCDDDBBDDCDBADDAAABCDABAA"
+MIRROR_LEFT = 29
+MIRROR_UNITS = {"A": 18, "B": 10, "C": 9, "D": 20}
 
 BUS_PITCH = 0.5
 BUS_WIDTH = 0.26
@@ -16,17 +19,26 @@ SEGMENT_GAP = 0.5
 # Replica group, left to right, of the core's kind (layout/lna_core.py): each device one PCell of fingers
 # of 2 um at L = 0.13 um in a diffusion of its own, 0.6 um from its neighbours, with 2-finger dummies
 # (every terminal on VSS) between the devices and at both ends.
-# (name, finger width, source, gate and drain): MC2 and MC1 are the VCAS stack's copies of M2 and M1,
-# MREP the replica of M1a, next to the SCM port at the right edge.
-REPLICA = [("MC2", 2.0, "XC", "VCAS"), ("MC1", 2.0, "SC1", "XC"), ("MREP", 2.0, "SREP", "VB")]
-REPLICA_FINGERS = 11
+# (name, finger width, fingers, source, gate, drain): MC2 and MC1 are the VCAS stack's copies of M2 and
+# M1; the two replica segments with their cascodes stand mirrored about their centre, MR2 next to the
+# SCM port at the right edge.
+REPLICA = [("MC2", 2.0, 11, "XC", "VCAS", "VCAS"), ("MC1", 2.0, 11, "SC1", "XC", "XC"),
+           ("MR1", 2.0, 11, "SR1", "VB", "XR1"), ("MRC1", 2.0, 11, "XR1", "VDD", "VB"),
+           ("MRC2", 2.0, 11, "XR2", "MQB", "VB"), ("MR2", 2.0, 11, "SR2", "RG", "XR2")]
 REPLICA_L = 0.13
 DUMMY_FINGERS = 2
 DUMMY_FINGER_W = 2.0
 GROUP_GAP = 0.60
-# Source resistors to SCM, each below its device (SC1 under MC1, SREP under MREP)
-RSIL_W = 1.0
-RSIL_L = 4.5
+# Nets joined inside the group on Metal2 bars across the diffusions, low in the row; the cascodes'
+# drains on a bar high in the row
+LOCAL_NETS = ("XC", "XR1", "XR2")
+LOWER_BAR = 0.5
+UPPER_BAR = 1.5
+# Source resistors to SCM, each below its device: w, l
+SOURCE_RSIL = {"SC1": (1.0, 3.05), "SR1": (1.0, 3.05), "SR2": (1.0, 3.05)}
+# Reference resistor, lying at the left end of the lower NMOS row
+RREF_W = 2.0
+RREF_L = 27.5
 
 
 class Block:
@@ -158,12 +170,12 @@ def dummy(l, wf, rail):
 
 def strap(block, ytop, gates, strips):
     """Poly strap over a PCell's gates above its diffusion, a contact on each gate, and a Metal1 bar that
-    the given strips join (a diode's drains, or every strip of a dummy)."""
+    the given strips join (a diode's drains, every strip of a dummy, or none)."""
     block.box("GatPoly", gates[0] - 0.165, ytop + 0.18, gates[-1] + 0.165, ytop + 0.58)
     for g in gates:
         kit.cut(block.top, "Cont", g, ytop + 0.38)
-    x1 = min(gates[0] - 0.165, min(strips) - 0.08)
-    x2 = max(gates[-1] + 0.165, max(strips) + 0.08)
+    x1 = min([gates[0] - 0.165] + [sx - 0.08 for sx in strips])
+    x2 = max([gates[-1] + 0.165] + [sx + 0.08 for sx in strips])
     block.box("Metal1", x1, ytop + 0.23, x2, ytop + 0.53)
     for sx in strips:
         block.box("Metal1", sx - 0.08, ytop - 0.1, sx + 0.08, ytop + 0.3)
@@ -177,20 +189,40 @@ def riser(block, x, ytop, net):
     block.touch("ngate", net, x)
 
 
+def bar(block, strips, y):
+    """Via1s on the strips at y and a Metal2 bar across them."""
+    for sx in strips:
+        kit.strip_pad(block.top, sx, y)
+    block.box("Metal2", min(strips) - 0.2, y - 0.2, max(strips) + 0.2, y + 0.2)
+
+
+def source_resistor(block, span, sources, y0, rsil_y, w, l):
+    """A device's source resistor centred below it at rsil_y, its top end and the sources on one Metal1
+    plate. Returns its lower terminal's left end and top, and a pad's left end and top right of it."""
+    rsil = kit.pcell(block.ly, "rsil", w=f"{w}u", l=f"{l}u")
+    bottom, top = sorted(kit.shape_boxes(rsil, "Metal1"), key=lambda b: b[1])
+    assert top[1] / 1000 > l and bottom[3] < 0
+    rx = kit.snap((span[0] + span[1]) / 2 - w / 2)
+    kit.place(block.top, rsil, rx, rsil_y)
+    block.box("Metal1", span[0] + 0.07, rsil_y + top[1] / 1000, span[1] - 0.07, y0 - 0.22)
+    for sx in sources:
+        block.box("Metal1", sx - 0.08, y0 - 0.25, sx + 0.08, y0 + 0.1)
+    return (rx + bottom[0] / 1000, rsil_y + bottom[3] / 1000, rx + w + 0.2,
+            rsil_y + top[1] / 1000 - 0.3)
+
+
 def draw_replica(block, x, y0, rsil_y):
     """The replica group from x on the NMOS row at y0, its source resistors below at rsil_y.
 
-    Each device is diode-connected: drains up to its gate strap's bar. Sources go down on one Metal1
-    plate to the top end of the device's resistor, or for MC2 (source XC) on a Metal2 bar to MC1's drains.
+    Gates go up to their straps, a diode's drains with them. A source to SCM goes down to its resistor;
+    the group's own nets run on Metal2 bars low in the row, and the cascodes' drains on a bar high in
+    the row, taken up to the VB bus on Metal3.
     Returns the group's right end and where SCM can be drawn: the left end of the resistors' lower
     terminals, their top, and a pad's left end and top right of the last resistor.
     """
     ly = block.ly
     dummy_cell = kit.pcell(ly, "nmos", w=f"{round(DUMMY_FINGER_W * DUMMY_FINGERS, 3)}u",
                            l=f"{REPLICA_L}u", ng=str(DUMMY_FINGERS))
-    rsil = kit.pcell(ly, "rsil", w=f"{RSIL_W}u", l=f"{RSIL_L}u")
-    bottom, top = sorted(kit.shape_boxes(rsil, "Metal1"), key=lambda b: b[1])
-    assert top[1] / 1000 > RSIL_L and bottom[3] < 0
 
     def place(cell):
         nonlocal x
@@ -213,52 +245,59 @@ def draw_replica(block, x, y0, rsil_y):
         strap(block, ytop, gates, strips)
         riser(block, strips[len(strips) // 2], ytop, "VSS")
 
-    xc_strips, scm_x, spans = [], None, {}
+    low, high, spans, ends = {}, {}, {}, []
     dummy()
-    for name, wf, source, gate in REPLICA:
-        cell = kit.pcell(ly, "nmos", w=f"{round(wf * REPLICA_FINGERS, 3)}u", l=f"{REPLICA_L}u",
-                         ng=str(REPLICA_FINGERS))
+    for name, wf, fingers, source, gate, drain in REPLICA:
+        cell = kit.pcell(ly, "nmos", w=f"{round(wf * fingers, 3)}u", l=f"{REPLICA_L}u", ng=str(fingers))
         strips, gates, ytop, span = place(cell)
         spans[name] = span
         sources, drains = strips[0::2], strips[1::2]
-        strap(block, ytop, gates, drains)
-        if gate == "XC":
-            xc_strips += drains
-        else:
+        diode = gate == drain
+        strap(block, ytop, gates, drains if diode else [])
+        if gate not in LOCAL_NETS:
             riser(block, gates[len(gates) // 2], ytop, gate)
-        if source == "XC":
-            xc_strips += sources
+        if drain in LOCAL_NETS:
+            low.setdefault(drain, []).extend(drains)
+        elif not diode:
+            high.setdefault(drain, []).extend(drains)
+        if source in LOCAL_NETS:
+            low.setdefault(source, []).extend(sources)
         else:
-            # The resistor centred below, its top end and the sources on one plate
-            rx = kit.snap((span[0] + span[1]) / 2 - RSIL_W / 2)
-            kit.place(block.top, rsil, rx, rsil_y)
-            block.box("Metal1", span[0] + 0.07, rsil_y + top[1] / 1000, span[1] - 0.07, y0 - 0.22)
-            for sx in sources:
-                block.box("Metal1", sx - 0.08, y0 - 0.25, sx + 0.08, y0 + 0.1)
-            scm_x = rx + bottom[0] / 1000 if scm_x is None else min(scm_x, rx + bottom[0] / 1000)
-            pad_x = rx + RSIL_W + 0.2
+            ends.append(source_resistor(block, span, sources, y0, rsil_y, *SOURCE_RSIL[source]))
         dummy()
 
-    # XC: MC2's sources and MC1's drains on one Metal2 bar across the diffusions
-    for sx in xc_strips:
-        kit.strip_pad(block.top, sx, y0 + 0.6, vias=2)
-    block.box("Metal2", min(xc_strips) - 0.2, y0 + 0.455, max(xc_strips) + 0.2, y0 + 1.155)
+    # Join the group's own nets low in the row
+    for net, strips in low.items():
+        bar(block, strips, y0 + LOWER_BAR)
+
+    # Cascodes' drains high in the row, up to their bus from the bar's middle
+    for net, strips in high.items():
+        bar(block, strips, y0 + UPPER_BAR)
+        xm = kit.snap((min(strips) + max(strips)) / 2)
+        kit.via2(block.top, xm, y0 + UPPER_BAR)
+        yb = block.bus_y("ngate", net)
+        block.box("Metal3", xm - 0.15, y0 + UPPER_BAR, xm + 0.15, yb)
+        kit.via2(block.top, xm, yb)
+        block.touch("ngate", net, xm)
     print("bias_gen: replica group " + ", ".join(
         f"{name} {a:.2f}-{b:.2f}" for name, (a, b) in spans.items()) + " um", flush=True)
     # SCM: from the lower terminals' left end, and a pad right of the last resistor, below its plate
-    scm = dict(x=scm_x, top=rsil_y + bottom[3] / 1000, pad_x=pad_x,
-               pad_top=rsil_y + top[1] / 1000 - 0.3)
+    left, top, pad_x, pad_top = zip(*ends)
+    scm = dict(x=min(left), top=top[-1], pad_x=pad_x[-1], pad_top=pad_top[-1])
     return x - GROUP_GAP, scm
 
 
 def reference_nmos_segments():
-    """MNA at a fifth of the row's fingers either side of centre inside MNB; MDET at the end."""
-    pair = (2.0, 1.0, ["NSRC", "PGATE", "NSRC"], ["NGATE"] * 2)
-    quad = (2.0, 1.0, ["NSRC", "PGATE", "NSRC", "PGATE", "NSRC"], ["NGATE"] * 4)
-    return [dummy(2.0, 1.0, "VSS"), pair,
-            (2.0, 1.0, ["NGATE", "VSS"], ["NGATE"]), quad,
-            (2.0, 1.0, ["VSS", "NGATE"], ["NGATE"]), pair,
-            (2.0, 1.0, ["VX", "VSS", "VSS"], ["NGATE", "VSS"])]
+    """MNA's two pairs placed symmetrically inside MNB (4, 2, 8, 2 and 4 fingers); dummies at the ends."""
+    quad = (4.0, 2.0, ["NSRC", "PGATE"] * 2 + ["NSRC"], ["NGATE"] * 4)
+    octet = (4.0, 2.0, ["NSRC", "PGATE"] * 4 + ["NSRC"], ["NGATE"] * 8)
+    pair = (4.0, 2.0, ["NGATE", "VSS", "NGATE"], ["NGATE"] * 2)
+    return [dummy(4.0, 2.0, "VSS"), quad, pair, octet, pair, quad, dummy(4.0, 2.0, "VSS")]
+
+
+def detector_segments():
+    # MDET in a diffusion of its own
+    return [(2.0, 1.0, ["VX", "VSS"], ["NGATE"])]
 
 
 def startup_segments():
@@ -266,40 +305,49 @@ def startup_segments():
     return [(0.13, 1.0, ["PGS", "PGATE", None, "VSS"], ["MODE_Q", "VX", "EN"])]
 
 
+def switch_segments():
+    # XSRN and XSRD share diffusion: VB | RG | VSS
+    return [(0.13, 1.0, ["VB", "RG", "VSS"], ["MQB", "MODE_Q"])]
+
+
 def mirror_segments():
     drain = {"A": "VB", "B": "VB", "C": "VCAS", "D": "VCAS"}
     gate = {"A": "PGATE", "B": "PGS", "C": "PGATE", "D": "PGS"}
-    assert len(MIRROR_ORDER) == 58
-    for unit, count in (("A", 9), ("B", 20), ("C", 9), ("D", 20)):
+    assert len(MIRROR_ORDER) == sum(MIRROR_UNITS.values())
+    for unit, count in MIRROR_UNITS.items():
         assert MIRROR_ORDER.count(unit) == count
-    left, right = MIRROR_ORDER[:29], MIRROR_ORDER[29:]
-    # Left half: VDD | pairs around shared drains | single drain at the inner end
+    left, right = MIRROR_ORDER[:MIRROR_LEFT], MIRROR_ORDER[MIRROR_LEFT:]
+    assert len(left) % 2 == 1 and len(right) % 2 == 0
+    # Left part: VDD | pairs around shared drains | single drain at the inner end
     strips, gates = ["VDD", "VDD"], ["VDD"]
     for index, unit in enumerate(left):
         strips.append(drain[unit] if index % 2 == 0 else "VDD")
         gates.append(gate[unit])
         if index % 2 == 1:
             assert drain[left[index - 1]] == drain[unit]
-    segments = [(0.5, 1.0, strips, gates)]
-    strips, gates = [drain[right[0]]], []
+    segments = [(1.0, 2.0, strips, gates)]
+
+    # Right part: pairs around shared drains | VDD
+    strips, gates = ["VDD"], []
     for index, unit in enumerate(right):
-        strips.append("VDD" if index % 2 == 0 else drain[unit])
+        strips.append(drain[unit] if index % 2 == 0 else "VDD")
         gates.append(gate[unit])
-        if index % 2 == 0 and index > 0:
+        if index % 2 == 1:
             assert drain[right[index - 1]] == drain[unit]
     strips.append("VDD")
     gates.append("VDD")
-    segments.append((0.5, 1.0, strips, gates))
+    segments.append((1.0, 2.0, strips, gates))
     return segments
 
 
 def reference_pmos_segments():
-    # MPA (drain NGATE) and MPB (drain PGATE) as A B B A A B
-    pair = (0.5, 1.0, ["NGATE", "VDD", "PGATE", "VDD", "NGATE", "VDD", "PGATE"], ["PGATE"] * 6)
-    return [dummy(0.5, 1.0, "VDD"), pair, dummy(0.5, 1.0, "VDD"),
+    # MPA (drain NGATE) and MPB (drain PGATE) as ABBA ABBA ABBA, then MPU, MTP, MOFF and XSRP
+    abba = ["NGATE", "VDD", "PGATE", "VDD"] * 3 + ["NGATE"]
+    return [dummy(1.0, 2.0, "VDD"), (1.0, 2.0, abba, ["PGATE"] * 12), dummy(1.0, 2.0, "VDD"),
             (5.0, 0.15, ["VX", "VDD"], ["VSS"]),
             (0.13, 1.0, ["PGS", "PGATE"], ["MQB"]),
-            (0.13, 0.5, ["PGS", "VDD"], ["MODE_Q"])]
+            (0.13, 0.5, ["PGS", "VDD"], ["MODE_Q"]),
+            (0.13, 1.0, ["VB", "RG"], ["MODE_Q"])]
 
 
 def draw(ly):
@@ -307,45 +355,63 @@ def draw(ly):
     top = block.top
 
     # Trunk columns on Metal3 at the left
-    nets = ["VSS", "VDD", "FC", "ENB", "EN", "MODE_Q", "MQB", "BIAS_OK", "VX", "NSRC",
-            "NGATE", "PGATE", "PGS", "VB", "VCAS"]
+    nets = ["VSS", "VDD", "FC", "ENB", "EN", "MODE_Q", "MQB", "BIAS_OK", "VX", "NGATE", "PGATE", "PGS",
+            "VB", "VCAS", "RG"]
     for index, net in enumerate(nets):
         block.trunk_x[net] = 0.5 + index * TRUNK_PITCH
     x0 = 0.5 + len(nets) * TRUNK_PITCH + 0.6
 
-    # NMOS row: strips below to the substrate tie strip, gates above. The replica's source resistors
-    # stand below it: their EXTBlock (0.53 um past the body) 0.31 um from the tie strip's pSD (EXTB.c,
-    # with 0.03 to spare) and from the ends of the row's gates (0.18 um below its diffusion).
+    # Lower NMOS row: strips below to the substrate tie strip, gates above. The replica's source
+    # resistors stand below it and the reference resistor at its left end: their EXTBlock 0.31 um from
+    # the tie strip's pSD (EXTB.c, with 0.03 to spare) and from the ends of the row's gates (0.18 um
+    # below its diffusion).
     ptap_y = 0.5
     rsil_y = ptap_y + 0.53 + 0.31 + 0.53 + 0.03
-    sd_nets = ["PGS", "NSRC", "VX", "PGATE", "NGATE"]
-    nrow_y = max(1.5 + len(sd_nets) * BUS_PITCH + 0.3, rsil_y + RSIL_L + 0.53 + 0.31 + 0.18)
+    sd_nets = ["PGS", "PGATE", "VX", "VB", "RG"]
+    longest = max(l for _, l in SOURCE_RSIL.values())
+    nrow_y = max(1.5 + len(sd_nets) * BUS_PITCH + 0.3, rsil_y + longest + 0.53 + 0.31 + 0.18)
     block.bus_region("nsd", sd_nets, nrow_y - 0.8 - (len(sd_nets) - 1) * BUS_PITCH, BUS_PITCH)
-    gate_nets = ["VB", "VCAS", "NGATE", "VSS", "VX", "EN", "MODE_Q", "NSRC", "BIAS_OK", "MQB"]
+    gate_nets = ["VB", "VCAS", "RG", "VDD", "VSS", "NGATE", "VX", "EN", "MODE_Q", "MQB", "BIAS_OK"]
     gate_y = nrow_y + 2.0 + 0.75
     block.bus_region("ngate", gate_nets, gate_y, BUS_PITCH)
-    segments = reference_nmos_segments() + startup_segments()
-    ref_end, _ = draw_row(block, "nmos", x0, nrow_y, segments, "ngate", "nsd", True, {"VSS": ptap_y})
-    replica_end, scm = draw_replica(block, ref_end - SEGMENT_GAP + GROUP_GAP, nrow_y, rsil_y)
-    nrow_end = replica_end + SEGMENT_GAP
-    y = gate_y + len(gate_nets) * BUS_PITCH
 
-    # Reference resistor, lying along the row
-    ntap_y = y + 4.5
-    res = kit.pcell(ly, "rppd", w="1u", l="27.5u")
+    # Upper NMOS row, the reference pair: strips below to buses over the lower row's, gates above
+    ref_sd_nets = ["NSRC", "PGATE", "NGATE", "VSS"]
+    ref_sd_y = gate_y + len(gate_nets) * BUS_PITCH + 0.1
+    block.bus_region("rsd", ref_sd_nets, ref_sd_y, BUS_PITCH)
+    rrow_y = ref_sd_y + (len(ref_sd_nets) - 1) * BUS_PITCH + 0.8
+    ref_gate_nets = ["NGATE", "VSS"]
+    ref_gate_y = rrow_y + 2.0 + 0.75
+    block.bus_region("rgate", ref_gate_nets, ref_gate_y, BUS_PITCH)
+
+    # Reference resistor at the lower row's left end, VSS end straight down to the tie strip
+    res = kit.pcell(ly, "rppd", w=f"{RREF_W}u", l=f"{RREF_L}u")
     rb = res.bbox()
-    res_y = y + 0.8
-    tx, ty = x0 + 0.7 + rb.top / 1000, res_y - rb.left / 1000
+    res_x, res_y = x0 + 0.7, rsil_y - 0.53
+    tx, ty = res_x + rb.top / 1000, res_y - rb.left / 1000
     kit.place(top, res, tx, ty, rotation=1)
     ends = sorted((tx - (b[1] + b[3]) / 2000, ty + (b[0] + b[2]) / 2000)
                   for b in kit.shape_boxes(res, "Metal1"))
-    block.pin_to_bus(ends[0][0], ends[0][1], "ngate", "NSRC")
-    block.pin_to_bus(ends[1][0], ends[1][1], "ngate", "VSS")
+    block.box("Metal1", ends[0][0] - 0.15, ptap_y, ends[0][0] + 0.15, ends[0][1])
+    block.pin_to_bus(ends[1][0], ends[1][1], "rsd", "NSRC")
+    res_end = res_x + (rb.top - rb.bottom) / 1000
 
-    # Inverters hang from the NWell's tie strip, their own tie abutting its lower edge
+    # Lower row: MDET, start-up and switches, then the replica group
+    segments = detector_segments() + startup_segments() + switch_segments()
+    seg_end, _ = draw_row(block, "nmos", kit.snap(res_end + 0.6), nrow_y, segments, "ngate", "nsd", True,
+                          {"VSS": ptap_y})
+    nrow_end, scm = draw_replica(block, seg_end - SEGMENT_GAP + GROUP_GAP, nrow_y, rsil_y)
+    nrow_end += SEGMENT_GAP
+
+    # Upper row: MNA inside MNB
+    rrow_end, _ = draw_row(block, "nmos", x0, rrow_y, reference_nmos_segments(), "rgate", "rsd", True, {})
+    ntap_y = ref_gate_y + len(ref_gate_nets) * BUS_PITCH + 0.5
+
+    # Inverters right of the upper row, hanging from the NWell's tie strip, their own tie abutting its
+    # lower edge
     inv = kit.stdcell(ly, "sg13g2_inv_1")
     inv_y = ntap_y - 4.13
-    inv_x = x0 + 34.0
+    inv_x = kit.snap(rrow_end + 1.0, 0.01)
     for index, (a_net, y_net) in enumerate((("VX", "BIAS_OK"), ("MODE_Q", "MQB"))):
         ix = inv_x + index * 1.44
         kit.place(top, inv, ix, inv_y)
@@ -355,12 +421,12 @@ def draw(ly):
     block.pin_to_bus(inv_x - 0.35, inv_y, "ngate", "VSS")
 
     # PMOS reference row: strips below, gates above
-    psd_nets = ["PGS", "VX", "PGATE", "NGATE"]
+    psd_nets = ["PGS", "VX", "PGATE", "NGATE", "VB", "RG"]
     y = ntap_y + 0.5 + 0.5
     block.bus_region("psd", psd_nets, y, BUS_PITCH)
     prow_y = y + len(psd_nets) * BUS_PITCH + 0.3
     pgate_nets = ["PGATE", "VDD", "MQB", "MODE_Q", "VSS"]
-    pgate_y = prow_y + 1.0 + 0.75
+    pgate_y = prow_y + 2.0 + 0.75
     block.bus_region("pgate", pgate_nets, pgate_y, BUS_PITCH)
     prow_end, _ = draw_row(block, "pmos", x0, prow_y, reference_pmos_segments(), "pgate", "psd",
                            True, {"VDD": ntap_y})
@@ -371,15 +437,15 @@ def draw(ly):
     block.bus_region("mgate", mgate_nets, mgate_y, BUS_PITCH)
     mrow_y = mgate_y + (len(mgate_nets) - 1) * BUS_PITCH + 0.75
     msd_nets = ["VB", "VCAS"]
-    msd_y = mrow_y + 1.0 + 0.55
+    msd_y = mrow_y + 2.0 + 0.55
     block.bus_region("msd", msd_nets, msd_y, BUS_PITCH)
     top_tap_y = msd_y + len(msd_nets) * BUS_PITCH + 0.3
     mrow_end, _ = draw_row(block, "pmos", x0, mrow_y, mirror_segments(), "mgate", "msd", False,
                            {"VDD": top_tap_y + 0.5})
 
     # Tie strips over the full width, the NWell's lower one broken for the inverters' own tie
-    width = kit.snap(max(nrow_end, prow_end, mrow_end, x0 + 40.0) + 0.3, 0.01)
     gap = (inv_x - 0.3, inv_x + 2 * 1.44 + 0.3)
+    width = kit.snap(max(nrow_end, rrow_end, prow_end, mrow_end, gap[1] + 1.2) + 0.3, 0.01)
     for name, yy, x1, x2 in (("ptap1", ptap_y, 0, width), ("ntap1", ntap_y, 0, gap[0]),
                              ("ntap1", ntap_y, gap[1], width),
                              ("ntap1", top_tap_y + 0.5, 0, width)):
@@ -403,10 +469,11 @@ def draw(ly):
     pad_x, pad_top = kit.snap(scm["pad_x"], 0.01), kit.snap(scm["pad_top"], 0.01)
     scm_bottom = ptap_y + 0.47 + kit.M1_WIDE_SPACE_UM + 0.03
     block.box("Metal1", scm_x, scm_bottom, width, scm_top)
-    kit.cut_array(top, "Via1", scm_x, scm_bottom, pad_x, scm_top)
+    # Stop the bar's vias short of the pad's: the arrays are centred in their boxes each
+    kit.cut_array(top, "Via1", scm_x, scm_bottom, pad_x - 0.12, scm_top)
     for metal in ("Metal2", "Metal3"):
         block.box(metal, scm_x, ptap_y - 0.3, width, scm_top)
-    kit.cut_array(top, "Via2", scm_x, ptap_y - 0.3, pad_x, scm_top)
+    kit.cut_array(top, "Via2", scm_x, ptap_y - 0.3, pad_x - 0.12, scm_top)
     for metal in ("Metal1", "Metal2", "Metal3"):
         block.box(metal, pad_x, scm_bottom, width, pad_top)
     kit.cut_array(top, "Via1", pad_x, scm_bottom, width, pad_top)
@@ -430,5 +497,6 @@ def draw(ly):
     kit.port(top, "SCM", "Metal3", pad_x, ptap_y - 0.3, width, pad_top)
     print(f"bias_gen: SCM on Metal3 at x {pad_x:.2f}-{width:.2f}, y {ptap_y - 0.3:.2f}-{pad_top:.2f} um "
           f"(right edge)", flush=True)
-    print(f"bias_gen: rows end at {nrow_end:.2f}, {prow_end:.2f}, {mrow_end:.2f} um", flush=True)
+    print(f"bias_gen: rows end at {nrow_end:.2f}, {rrow_end:.2f}, {prow_end:.2f}, {mrow_end:.2f} um; "
+          f"{width:.2f} x {top_tap_y + 1.24:.2f} um", flush=True)
     return top

@@ -45,6 +45,19 @@ RVC = (2.0, 4.0)
 RDEC = (2.0, 7.5)
 
 
+def port_centres(cell):
+    """The centre (um) of each port label in a cell's top."""
+    ly = cell.layout()
+    centres = {}
+    for index in ly.layer_indexes():
+        if ly.get_info(index).datatype == kit.TEXT_DATATYPE:
+            for shape in cell.shapes(index).each():
+                if shape.is_text():
+                    point = shape.text_pos.to_dtype(ly.dbu)
+                    centres[shape.text_string] = (point.x, point.y)
+    return centres
+
+
 class Die:
     def __init__(self, ly):
         self.ly = ly
@@ -149,7 +162,9 @@ def draw(ly):
     place(top, lna_core.draw(ly), *CORE)
     place(top, fast_charge.draw(ly), *FAST)
     place(top, power_down.draw(ly), *PDOWN)
-    place(top, bias_gen.draw(ly), BIAS[0], BIAS[1], rotation=2, mirror=True)
+    bias = bias_gen.draw(ly)
+    place(top, bias, BIAS[0], BIAS[1], rotation=2, mirror=True)
+    bias_ports = port_centres(bias)
     inv = kit.stdcell(ly, "sg13g2_inv_1")
     inv_x = [INV[0] + 1.44 * i for i in range(6)]
     for x in inv_x:
@@ -160,8 +175,9 @@ def draw(ly):
         a, b = CORE[0] + x1, CORE[0] + x2
         return (a, b) if sign < 0 else (-b, -a)
 
-    def bias_pin(x, y):
-        """A bias_gen port (its own coordinates) in the die's."""
+    def bias_pin(name):
+        """A bias_gen port's centre in the die's coordinates."""
+        x, y = bias_ports[name]
         return BIAS[0] - x, BIAS[1] + y
 
     # ---- RF path: the P side, mirrored for the N side ----
@@ -361,7 +377,7 @@ def draw(ly):
     die.box("TopMetal2", inv_x[0] - 1.3, 5.0, -SPINE_X + SPINE_W / 2, 7.8)
 
     # Digital pins on the bottom edge, straight below the buffers' inputs and bias_gen's BIAS_OK
-    bias_ok = bias_pin(4.7, 14.12)
+    bias_ok = bias_pin("BIAS_OK")
     for name, x, y in (("EN", ax[0], a_y), ("FC", ax[2], a_y), ("MODE_Q", ax[4], a_y),
                        ("BIAS_OK", bias_ok[0], bias_ok[1])):
         die.m4_line(x, 0.15, x, y)
@@ -372,12 +388,12 @@ def draw(ly):
     left = [-33.3 - 0.8 * k for k in range(9)]
     bank = {"EN_I": left[0], "ENB_I": left[1], "FC_I": left[2], "FCB_I": left[3], "MQ_I": left[4],
             "PGATE": left[5], "NGATE": left[6], "VB": left[7], "VCAS": left[8]}
-    # bias_gen's ports (its own coordinates), the turn's height above it
-    ports = {"FC_I": ((1.7, 0.6), 46.4), "ENB_I": ((2.3, 0.6), 47.2), "EN_I": ((2.9, 12.62), 48.0),
-             "MQ_I": ((3.5, 26.17), 48.8), "NGATE": ((6.5, 22.12), 49.6), "PGATE": ((7.1, 28.17), 50.4),
-             "VB": ((8.3, 30.47), 51.2), "VCAS": ((8.9, 30.97), 52.0)}
-    for net, ((px, py), turn) in ports.items():
-        x, y = bias_pin(px, py)
+    # bias_gen's ports, each with the height where its line turns, above the port
+    ports = {"FC_I": ("FC", 46.4), "ENB_I": ("ENB", 47.2), "EN_I": ("EN", 48.0), "MQ_I": ("MODE_Q", 48.8),
+             "NGATE": ("NGATE", 49.6), "PGATE": ("PGATE", 50.4), "VB": ("VB", 51.2), "VCAS": ("VCAS", 52.0)}
+    for net, (name, turn) in ports.items():
+        x, y = bias_pin(name)
+        assert y < turn, f"bias_gen's {name} at {y:.2f} um is above its turn"
         die.via34(x, y)
         die.via34(bank[net], turn)
         die.m4_line(bank[net], turn, x, turn)
@@ -412,21 +428,21 @@ def draw(ly):
     die.via34(3.56, 63.5)
 
     # ---- the source return and VSS at the bottom ----
-    scm = bias_pin(74.0, 0.5)
+    scm = bias_pin("SCM")
     die.box("Metal3", scm[0] - 0.15, 0.85, scm[0] + 0.15, scm[1] + 0.5)
     die.box("Metal3", scm[0] - 0.15, 0.85, 0.0, 1.15)
     die.stack(0.0, 1.0, "Metal3", "TopMetal2")
     die.pin("S_CM", "TopMetal2", -PIN / 2, 0.0, PIN / 2, PIN)
     die.via34(-46.74, BIAS[1] + 0.5)
     die.m4_line(-46.74, BIAS[1] + 0.5, -46.74, 9.4)
-    bias_vss = bias_pin(11.1, 0.5)
+    bias_vss = bias_pin("VSS")
     die.stack(*bias_vss, "Metal1", "Metal4")
     die.m4_line(-121.0, bias_vss[1], bias_vss[0], bias_vss[1])
 
     # bias_gen's VDD from the left spine
-    bias_vdd = bias_pin(11.1, 32.32)
+    bias_vdd = bias_pin("VDD")
     die.stack(*bias_vdd, "Metal1", "TopMetal2")
-    die.box("TopMetal2", bias_vdd[0] - 1.0, 43.0, -SPINE_X, 45.5)
+    die.box("TopMetal2", bias_vdd[0] - 1.0, bias_vdd[1] - 1.3, -SPINE_X, bias_vdd[1] + 1.2)
 
     # ---- top: the common-mode load from VDD to the coils' joint ----
     vdd_end, ldc_end = die.resistor("rsil", RLDC[0], RLDC[1], -RLDC[1] / 2, 233.0, across=True)

@@ -405,11 +405,26 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   drain sits at 0.485 V (VCAS is held below VDD by the units' headroom): by DIBL the core carried 14.5%
   less current than a cascoded copy gives at ss_cold and 9.4% less at tt, which is why the cold corners
   have the least gain.
-- **Fix, not drawn yet** (scratch runs of the schematic, split into fingers): the reference at 46 uA a
-  branch with MNA/MNB at L = 4 um, MPA/MPB and the mirror units at L = 1 um with 2 um fingers, the replica
-  cascoded by a copy of M2 at VCAS, a second replica segment joined in low mode (twice the area at the same
-  density, the VB units at 139 uA), and the VCAS stack at W/44. At equal tt supply current (7.09 mA) the
-  low-mode core current spreads 3.8% at ss_cold (low-mode S21 sigma 0.22 dB over 30 seeds), low-mode S21 rises
-  0.15 dB there, the mode ratio is 0.351 at tt, and the bias start-up on the leaves takes 158.6 ns at
-  ss_cold. Its layout is not done, so the design still carries the first bias and both rows are open
-  (signoff/pending).
+- **The cascodes first took their gates from VCAS** (`signoff sim signoff/lna.toml wake --schematic` at
+  ss_cold: low-mode wake 560 ns, the run's length, and 15.5 dB of low-mode gain after READY). Cause: VCAS
+  charges after EN from its own units, and until it is up the replica cannot sink the units' current, so VB
+  rose to 1.12 V while FC joined it to the gates; with the VCAS stack at W/44 (31 uA in low mode) that took
+  longer than the hold. Fix: the cascodes' gates at VDD (segment 2's at MQB, high in low mode) and the VCAS
+  stack back at W/16: wake 220 ns at ss_cold on the schematic.
+- **Fix, drawn** (`cells/bias_gen.spice`, `layout/bias_gen.py`): the reference at 46 uA a branch with
+  MNA/MNB at L = 4 um, MPA/MPB and the mirror units at L = 1 um with 2 um fingers, the replica cascoded by
+  copies of M2 with their gates at VDD, a second replica segment joined in low mode (twice the replica's
+  area at the same current density), the high mode on 28 unit fingers and the low mode on 18, and the
+  replica's sense resistor at 30 Ohm, centred between zero and the coils' RF loss. In the scratch runs (40
+  seeds, each device split into its fingers) the core current spreads 4.4% in high mode and 4.1% in low
+  mode at ss_cold, against 6.5% and 7.7%, and the high-mode supply current at tt with zero DC resistance
+  3.2% (4.1% with the fingers merged). On the extracted
+  die (`signoff sim` of the two rows): low-mode S21 at ss_cold finger by finger 6.48 dB nominal (6.32 dB
+  before) and 6.17 to 6.82 dB over the 10 samples of row s21_low_fingers_mc; high-mode power at tt with
+  zero DC resistance 8.35 to 9.36 mW over the 10 samples of row power_high_dc0_mc.
+- **No 1 dB of low-mode margin.** The low mode's gain at a matched input is fixed by its gm and the tank's
+  load, and the tap is already at the low mode's optimum (the cascode's output resistance is far above
+  the tank's 570 Ohm, so the best tap is the same in both modes, and Rd at 11.7 kOhm loads the tank
+  little). More gm needs more low-mode current, which the mode ratio (at most 0.37, now 0.358 at tt and
+  0.362 at ff_hot in the scratch runs) and the power leave no room for. The margin at ss_cold finger by
+  finger stays near 0.5 dB.
