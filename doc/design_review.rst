@@ -138,15 +138,16 @@ Design review
        over 20 samples, 5 under 6 dB); the reference PMOS pair, the replica and the reference NMOS pair
        carry most of the spread
      - high
-     - Open: the spread by group was measured (doc/notes.md, bias matching), and a resized bias_gen with a
-       two-segment cascoded replica met it in scratch runs of the schematic; it is not drawn yet
-     - Row s21_low_fingers_mc (signoff/lna_fingers.toml, 10 samples at ss_cold), on signoff/pending;
-       ``make mc`` (sweeps/mc_fingers.toml)
+     - Reference at 46 uA a branch on longer devices, the mirror at L = 1 um, the replica cascoded and
+       doubled in low mode: the low-mode core current spreads about 4% at ss_cold (doc/notes.md, bias
+       matching)
+     - Row s21_low_fingers_mc (signoff/lna_fingers.toml, 10 samples at ss_cold); ``make mc``
+       (sweeps/mc_fingers.toml, 100 samples)
    * - R19: high-mode power with mismatch at zero DC resistance, 2 of 30 samples above 10 mW at tt
      - high
-     - Open with R18: the same bias spread, and the replica's sense resistor to be centred between zero
-       and the coils' RF loss
-     - Row power_high_dc0_mc (signoff/lna.toml, 10 samples at tt); ``make mc`` (sweeps/mc.toml)
+     - The bias spread of R18, the high mode on 28 unit fingers in place of 29 with the low mode's
+       current kept, and the replica's sense resistor centred between zero and the coils' RF loss
+     - Row power_high_dc0_mc (signoff/lna.toml, 10 samples at tt); ``make mc`` (100 samples, both forms)
    * - R20: the sizing script referred the drain noise through Rs + Zin, four times the channel term at a
        lossless match, and its test derived the answer with the same algebra
      - medium
