@@ -7,10 +7,10 @@ VENS ens 0 pwl(0 0 40n 0 40.1n {vdd})
 VMODES modes 0 pwl(0 {vdd} 446n {vdd} 446.1n 0)
 .control
 set num_threads=1
-* Integrate by trapezoids at reltol 1e-4: gear's figures to 0.002% in three quarters of its time. At
-* reltol 1e-3 they stopped at the supply bondwire at some corners (doc/notes.md).
+* Integrate by trapezoids at reltol 1e-4, steps of at most 0.5 ns: gear's figures in less of its time.
+* At 1 ns steps they stopped at the supply bondwire just after EN at some corners (doc/notes.md).
 option method=trap
-tran 100p 817.5n 0 1n
+tran 100p 817.5n 0 0.5n
 
 * Print nothing if the transient stopped short: gear at reltol 1e-3 once ended at 44 ns with no error, and
 * its windows then read zero

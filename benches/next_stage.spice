@@ -24,11 +24,9 @@ XRSP S_P S_PC Rparasitic r=1.3
 XRSN S_N S_NC Rparasitic r=1.3
 XLSP S_PC S_CM ind_q10 l=0.8n
 XLSN S_NC S_CM ind_q10 l=0.8n
-XLCM S_CM VSS ind_q10 l=5n
+XLCM S_CM VSS ind_q10 l=6n
 * Drain loads
 XLDP LDC D_P ind_q10 l=3.7n
 XLDN LDC D_N ind_q10 l=3.7n
 XRLDC VDD LDC VSS rsil w=20u l=50u
-XRDP VDD D_P VSS rppd w=1u l=45u
-XRDN VDD D_N VSS rppd w=1u l=45u
 .ends next_stage

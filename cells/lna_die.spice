@@ -2,7 +2,7 @@
 * Everything of lna_rf but its lumped inductors, as drawn by layout/lna_die.py. Lg, Ls, Ld and the
 * common-mode tail connect at LG, S, S_CM, D and LDC.
 .subckt lna_die VDD VSS LG_P LG_N S_P S_N S_CM LDC D_P D_N RFOUT_P RFOUT_N EN FC MODE_Q BIAS_OK
-+ cin_s=55u cex_s=8u cd1_s=25u cd2_s=34u rd_l=45u
++ cin_s=55u cex_s=8u cd1_s=25u cd2_s=34u
 
 * Digital line buffers
 XIEN1 ENB_I EN VDD VSS sg13g2_inv_1
@@ -41,9 +41,9 @@ XCEXN G_N S_N cap_cmim w={cex_s} l={cex_s}
 * Output load
 * Common-mode load: the coils' joint reaches VDD through 18 Ohm, which the differential signal does not
 * see. It damps the common mode near 2-3 GHz, which the replicas' Kelvin return made unstable.
+* The tank has no Rd: an 11.7 kOhm rppd from each drain to VDD took a twentieth of the load beside Ld's
+* loss and the tapped port, and 0.34 dB of low-mode gain at ss_cold.
 XRLDC VDD LDC VSS rsil w=20u l=50u
-XRDP VDD D_P VSS rppd w=1u l={rd_l}
-XRDN VDD D_N VSS rppd w=1u l={rd_l}
 
 * Capacitive tap
 * Cd1 0.94 pF, Cd2 1.73 pF: the most low-mode gain at ss_cold finger by finger, with S11 below -9 dB

@@ -1,6 +1,6 @@
 * RF path of Cerulean-wake
 .subckt lna_rf VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N EN FC MODE_Q BIAS_OK
-+ lg=5.8n ls=0.8n lcm=5n ld=3.7n rdc=1
++ lg=5.8n ls=0.8n lcm=6n ld=3.7n rdc=1
 
 * Die
 XDIE VDD VSS LG_PT LG_NT S_PT S_NT S_CM LDC D_P D_N RFOUT_P RFOUT_N EN FC MODE_Q BIAS_OK lna_die
@@ -30,7 +30,8 @@ XLSN S_N S_CM ind_q10 l={ls} rdc={rdc}
 * The package's VSS bondwire made the pair's common mode unstable (mu < 0 near 0.9 GHz). The tail carries
 * no differential current and lowers the common-mode gain: 4 nH held mu above 1 with 0.5 to 2 nH in each
 * supply bondwire, where 2 nH did only up to about 1.2 nH. Loss in the tail made it worse. The drawn die
-* needs 5 nH: with 4 nH the common mode fell to mu 0.992 at 1.8 GHz at the ff, 1.14 V, hot crossing.
+* needed 5 nH (4 nH: mu 0.992 at 1.8 GHz at the ff, 1.14 V, hot crossing), and 6 nH since the matched bias
+* runs more current at ss_hot (5 nH: mu 0.995 at 1.34 GHz there with 2 nH supply bondwires).
 XLCM S_CM VSS ind_q10 l={lcm} rdc={rdc}
 
 * Output tank

@@ -3,12 +3,12 @@
 import kit
 
 # Finger order of the mirror row: A = MU1, B = MU2 (into VB), C = MU4, D = MU5 and MU6 (into VCAS). The
-# row is two diffusions of 29 and 28 fingers; VCAS has an odd count (29), so its lone drain stands at the
-# left one's inner end. The order was searched so that the four centroids fall within 0.03 finger of the
-# centre, the gap between the diffusions counted.
-MIRROR_ORDER = "AABADDDCAABBDDBADCAAABDDCCDCCAADDCDDDBBDDCDBADDAAABCDABAA"
-MIRROR_LEFT = 29
-MIRROR_UNITS = {"A": 18, "B": 10, "C": 9, "D": 20}
+# row is two diffusions of 43 and 41 fingers; each drain net has an odd count (55 and 29), so VCAS's lone
+# drain stands at the left one's inner end and VB's at the right one's. The order was searched so that the
+# four centroids fall within 0.03 finger of the centre, the gap between the diffusions counted.
+MIRROR_ORDER = "BBABABDDABABBBCCABBABADDDCBBDDBBBADDBBBACDDABABBDCDDCCBBDDBBDDCCABABBBABABBBAADDBBAB"
+MIRROR_LEFT = 43
+MIRROR_UNITS = {"A": 18, "B": 37, "C": 9, "D": 20}
 
 BUS_PITCH = 0.5
 BUS_WIDTH = 0.26
@@ -20,11 +20,11 @@ SEGMENT_GAP = 0.5
 # of 2 um at L = 0.13 um in a diffusion of its own, 0.6 um from its neighbours, with 2-finger dummies
 # (every terminal on VSS) between the devices and at both ends.
 # (name, finger width, fingers, source, gate, drain): MC2 and MC1 are the VCAS stack's copies of M2 and
-# M1; the two replica segments with their cascodes stand mirrored about their centre, MR2 next to the
+# M1; the replica's two segments with their cascodes stand mirrored about their centre, MR2 next to the
 # SCM port at the right edge.
 REPLICA = [("MC2", 2.0, 11, "XC", "VCAS", "VCAS"), ("MC1", 2.0, 11, "SC1", "XC", "XC"),
            ("MR1", 2.0, 11, "SR1", "VB", "XR1"), ("MRC1", 2.0, 11, "XR1", "VDD", "VB"),
-           ("MRC2", 2.0, 11, "XR2", "MQB", "VB"), ("MR2", 2.0, 11, "SR2", "RG", "XR2")]
+           ("MRC2", 2.0, 11, "XR2", "VDD", "VB"), ("MR2", 2.0, 11, "SR2", "VB", "XR2")]
 REPLICA_L = 0.13
 DUMMY_FINGERS = 2
 DUMMY_FINGER_W = 2.0
@@ -38,7 +38,7 @@ UPPER_BAR = 1.5
 SOURCE_RSIL = {"SC1": (1.0, 3.05), "SR1": (1.0, 3.05), "SR2": (1.0, 3.05)}
 # Reference resistor, lying at the left end of the lower NMOS row
 RREF_W = 2.0
-RREF_L = 27.5
+RREF_L = 27.75
 
 
 class Block:
@@ -301,13 +301,9 @@ def detector_segments():
 
 
 def startup_segments():
-    # MTN, MST and MEN share diffusion: PGS | PGATE | NST | VSS
-    return [(0.13, 1.0, ["PGS", "PGATE", None, "VSS"], ["MODE_Q", "VX", "EN"])]
-
-
-def switch_segments():
-    # XSRN and XSRD share diffusion: VB | RG | VSS
-    return [(0.13, 1.0, ["VB", "RG", "VSS"], ["MQB", "MODE_Q"])]
+    # MTN's eight fingers, then MST and MEN sharing diffusion: PGATE | NST | VSS
+    return [(0.13, 1.0, ["PGS", "PGATE"] * 4 + ["PGS"], ["MODE_Q"] * 8),
+            (0.13, 1.0, ["PGATE", None, "VSS"], ["VX", "EN"])]
 
 
 def mirror_segments():
@@ -317,7 +313,7 @@ def mirror_segments():
     for unit, count in MIRROR_UNITS.items():
         assert MIRROR_ORDER.count(unit) == count
     left, right = MIRROR_ORDER[:MIRROR_LEFT], MIRROR_ORDER[MIRROR_LEFT:]
-    assert len(left) % 2 == 1 and len(right) % 2 == 0
+    assert len(left) % 2 == 1 and len(right) % 2 == 1
     # Left part: VDD | pairs around shared drains | single drain at the inner end
     strips, gates = ["VDD", "VDD"], ["VDD"]
     for index, unit in enumerate(left):
@@ -327,12 +323,12 @@ def mirror_segments():
             assert drain[left[index - 1]] == drain[unit]
     segments = [(1.0, 2.0, strips, gates)]
 
-    # Right part: pairs around shared drains | VDD
-    strips, gates = ["VDD"], []
+    # Right part: single drain at the inner end | pairs around shared drains | VDD
+    strips, gates = [drain[right[0]]], []
     for index, unit in enumerate(right):
-        strips.append(drain[unit] if index % 2 == 0 else "VDD")
+        strips.append("VDD" if index % 2 == 0 else drain[unit])
         gates.append(gate[unit])
-        if index % 2 == 1:
+        if index % 2 == 0 and index > 0:
             assert drain[right[index - 1]] == drain[unit]
     strips.append("VDD")
     gates.append("VDD")
@@ -341,13 +337,12 @@ def mirror_segments():
 
 
 def reference_pmos_segments():
-    # MPA (drain NGATE) and MPB (drain PGATE) as ABBA ABBA ABBA, then MPU, MTP, MOFF and XSRP
+    # MPA (drain NGATE) and MPB (drain PGATE) as ABBA ABBA ABBA, then MPU, MTP and MOFF
     abba = ["NGATE", "VDD", "PGATE", "VDD"] * 3 + ["NGATE"]
     return [dummy(1.0, 2.0, "VDD"), (1.0, 2.0, abba, ["PGATE"] * 12), dummy(1.0, 2.0, "VDD"),
             (5.0, 0.15, ["VX", "VDD"], ["VSS"]),
-            (0.13, 1.0, ["PGS", "PGATE"], ["MQB"]),
-            (0.13, 0.5, ["PGS", "VDD"], ["MODE_Q"]),
-            (0.13, 1.0, ["VB", "RG"], ["MODE_Q"])]
+            (0.13, 1.0, ["PGS", "PGATE"] * 4 + ["PGS"], ["MQB"] * 8),
+            (0.13, 0.5, ["PGS", "VDD"], ["MODE_Q"])]
 
 
 def draw(ly):
@@ -356,7 +351,7 @@ def draw(ly):
 
     # Trunk columns on Metal3 at the left
     nets = ["VSS", "VDD", "FC", "ENB", "EN", "MODE_Q", "MQB", "BIAS_OK", "VX", "NGATE", "PGATE", "PGS",
-            "VB", "VCAS", "RG"]
+            "VB", "VCAS"]
     for index, net in enumerate(nets):
         block.trunk_x[net] = 0.5 + index * TRUNK_PITCH
     x0 = 0.5 + len(nets) * TRUNK_PITCH + 0.6
@@ -367,11 +362,11 @@ def draw(ly):
     # below its diffusion).
     ptap_y = 0.5
     rsil_y = ptap_y + 0.53 + 0.31 + 0.53 + 0.03
-    sd_nets = ["PGS", "PGATE", "VX", "VB", "RG"]
+    sd_nets = ["PGS", "PGATE", "VX"]
     longest = max(l for _, l in SOURCE_RSIL.values())
     nrow_y = max(1.5 + len(sd_nets) * BUS_PITCH + 0.3, rsil_y + longest + 0.53 + 0.31 + 0.18)
     block.bus_region("nsd", sd_nets, nrow_y - 0.8 - (len(sd_nets) - 1) * BUS_PITCH, BUS_PITCH)
-    gate_nets = ["VB", "VCAS", "RG", "VDD", "VSS", "NGATE", "VX", "EN", "MODE_Q", "MQB", "BIAS_OK"]
+    gate_nets = ["VB", "VCAS", "VDD", "VSS", "NGATE", "VX", "EN", "MODE_Q", "MQB", "BIAS_OK"]
     gate_y = nrow_y + 2.0 + 0.75
     block.bus_region("ngate", gate_nets, gate_y, BUS_PITCH)
 
@@ -397,7 +392,7 @@ def draw(ly):
     res_end = res_x + (rb.top - rb.bottom) / 1000
 
     # Lower row: MDET, start-up and switches, then the replica group
-    segments = detector_segments() + startup_segments() + switch_segments()
+    segments = detector_segments() + startup_segments()
     seg_end, _ = draw_row(block, "nmos", kit.snap(res_end + 0.6), nrow_y, segments, "ngate", "nsd", True,
                           {"VSS": ptap_y})
     nrow_end, scm = draw_replica(block, seg_end - SEGMENT_GAP + GROUP_GAP, nrow_y, rsil_y)
@@ -421,7 +416,7 @@ def draw(ly):
     block.pin_to_bus(inv_x - 0.35, inv_y, "ngate", "VSS")
 
     # PMOS reference row: strips below, gates above
-    psd_nets = ["PGS", "VX", "PGATE", "NGATE", "VB", "RG"]
+    psd_nets = ["PGS", "VX", "PGATE", "NGATE"]
     y = ntap_y + 0.5 + 0.5
     block.bus_region("psd", psd_nets, y, BUS_PITCH)
     prow_y = y + len(psd_nets) * BUS_PITCH + 0.3

@@ -39,7 +39,6 @@ CD2 = 34.0
 CDEC = (40.0, 80.0)       # the kit allows 5625 um2 a MIM: each 80 um square site holds two
 CDEC_Y = 115.0
 CVCAS = (15.0, 30.0)
-RD = (1.0, 45.0)
 RLDC = (20.0, 50.0)
 RVC = (2.0, 4.0)
 RDEC = (2.0, 7.5)
@@ -238,13 +237,6 @@ def draw(ly):
         lane = span(LANE_X - LANE_W / 2, LANE_X + LANE_W / 2)
         die.box("TopMetal2", lane[0], 61.0, lane[1], TOP)
         die.pin(f"D_{side}", "TopMetal2", sx(LANE_X - PIN / 2), TOP - PIN, sx(LANE_X + PIN / 2), TOP)
-
-        # Drain resistor under the VDD spine, from VDD at its top
-        low, high = die.resistor("rppd", RD[0], RD[1], sx(SPINE_X) - RD[0] / 2, 175.0)
-        die.stack(high[0], high[1], "Metal1", "TopMetal2")
-        die.stack(low[0], low[1], "Metal1", "TopMetal1")
-        die.box("TopMetal1", low[0], low[1] - 1.0, sx(LANE_X), low[1] + 1.0)
-        die.stack(sx(LANE_X), low[1], "TopMetal1", "TopMetal2")
 
         # Capacitive tap: Cd1 from the lane, Cd2 from the output pin to VSS
         m5, tm1 = die.mim(span(66.0, 41.0)[0], 226.0, CD1, CD1)

@@ -11,17 +11,17 @@ is simulated as a transient of the whole circuit, transistors and sequencer toge
 ```
  PKG_P ─ 1 nH bondwire ─┤RFIN_P├─ Lg ─ Cin ─┬─ G_P ─ 3 Ω trunk ─┐              VDD ─ 18 Ω ─ coils' joint
  (bench port, 100 Ω                         │                   │                               │
-  differential)               fast_charge: Rb (rppd 30 kΩ)   ┌──┴─────────┐                   Ld ∥ Rd
+  differential)               fast_charge: Rb (rppd 30 kΩ)   ┌──┴─────────┐                     Ld
                               + switch across Rb  ◄── FC     │ lna_core   ├─ D_P ─ Cd1 ─┬─┤RFOUT_P├─ mixer
                                             │                │ M1 CS      │            Cd2
                                             VB    VCAS ─ MIM │ M2 cascode │             │
                                             │        18 Ω ─► │            │            VSS
                                             │                └──┬─────────┘
-                                            │  Cex (G_P–S_P), 1.3 Ω trunk, Ls ─ S_CM ─ 5 nH tail ─ VSS
+                                            │  Cex (G_P–S_P), 1.3 Ω trunk, Ls ─ S_CM ─ 6 nH tail ─ VSS
  VDD ─ 15 Ω ─ 38.4 pF ─ VSS (damped decoupling, two halves); the package puts 1 nH + 0.2 Ω in VDD and VSS too
- bias_gen: β-multiplier + start-up → PMOS mirror (3 units, 2 off in low mode) → replica M1/16 → VB,
-           replica stack M1/16 + M2/16 → VCAS (M1's drain at VB, as the replica's); both replicas return
-           to S_CM (SCM), each through 16 × the Ls and source-trunk resistance   ──► BIAS_OK
+ bias_gen: β-multiplier + start-up → PMOS mirror (55 unit fingers, 18 in low mode) → replica M1/8 in
+           two segments, each under an M2 copy → VB; replica stack M1/16 + M2/16 → VCAS; each returns to
+           S_CM (SCM) through a copy of the source trunk and half of Ls's loss   ──► BIAS_OK
  power_down: EN = 0 pulls G, VB, VCAS and the reference's gate lines to their off rails
  lna_seq (SystemVerilog): EN MODE CLK CNT[3:0] BIAS_OK ──► FC, MODE_Q, READY
  lna_die = the four blocks + passives + kit-cell buffers, drawn;  lna_rf = lna_die + Lg, Ls, Ld, tail

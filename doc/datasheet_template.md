@@ -27,21 +27,23 @@ One side of the pair; the other mirrors it. Everything between the die's pins (�
  PKG_P ─ 1 nH bondwire ─ RFIN_P ─ Lg 5.8 nH ─┤LG_P├─ Cin 4.5 pF ─┬─ G_P ──────┐      VDD ─ 18 Ω ─┤LDC├─ Ld 3.7 nH ─┐
                                                                 │            │                                  │
                              fast_charge: Rb (rppd) + switch ◄── FC     ┌────┴───────┐                          │
-                                                                │       │ lna_core   ├─ D_P ─ Rd to VDD ───┤D_P├┘
+                                                                │       │ lna_core   ├─ D_P ──────────────┤D_P├┘
                                           VB      VCAS ─ 1.35 pF ─ 18 Ω ─► M2        │   └─ Cd1 ─┬─┤RFOUT_P├
                                                                         └────┬───────┘          Cd2 ─ VSS
-                                  Cex 0.1 pF (G_P–S_P)                     ┤S_P├─ Ls 0.8 nH ─ S_CM ─ 5 nH tail ─ VSS
+                                  Cex 0.1 pF (G_P–S_P)                     ┤S_P├─ Ls 0.8 nH ─ S_CM ─ 6 nH tail ─ VSS
  VDD ─ 2 × 30 Ω ─ 2 × 19.2 pF ─ VSS: damped on-chip decoupling
- bias_gen: β-multiplier with start-up → PMOS mirror (3 units; 2 off in low mode) → replica M1/16 → VB;
-           replica stack M1/16 + M2/16 → VCAS; both return to the S_CM pin; BIAS_OK = reference running
+ bias_gen: β-multiplier with start-up → PMOS mirror (55 unit fingers; 18 in low mode) → cascoded replica
+           M1/8 in two segments → VB; replica stack M1/16 + M2/16 → VCAS; all return to the S_CM pin;
+           BIAS_OK = reference running
  power_down: EN = 0 pulls the gates, VB and VCAS low and the reference into its zero-current state
  six kit inverters buffer EN, FC and MODE_Q on the die
  lna_seq (off the die): EN MODE CLK CNT[3:0] BIAS_OK ──► FC, MODE_Q, READY
 ```
 
 The two output coils join VDD through 18 Ω, which the differential signal does not see: it damps the
-common mode. The replicas sense S_CM itself, so the core's current does not depend on the tail's or the
-coils' DC resistance.
+common mode. The replicas sense S_CM itself, so the core's current does not depend on the tail's DC
+resistance. Their sense resistors copy the source trunk and half of Ls's RF loss, which centres the core
+current between coils with no DC resistance and coils whose DC resistance equals their RF loss.
 
 ## Pins
 
@@ -80,7 +82,7 @@ Connect the inductors at these pins:
 |---|---|---|
 | Lg, each side | RFIN_x (the package lead) and LG_x, on the side edges | 5.8 nH, Q 10 |
 | Ls, each side | S_x and S_CM, on the bottom edge | 0.8 nH, Q 10 |
-| common-mode tail | S_CM and VSS | 5 nH, Q 10 |
+| common-mode tail | S_CM and VSS | 6 nH, Q 10 |
 | Ld, each side | D_x and LDC, on the top edge | 3.7 nH, Q 10 |
 
 The differential current of Ls and of Ld flows through the joint of each pair (S_CM, LDC), so join the two
@@ -231,7 +233,7 @@ Layouts of the four leaves (`make layout-png`), each drawn into the die as it is
 - **Decoupling.** On the die, 38.4 pF of MIM behind 15 Ω of rsil (two halves of 19.2 pF behind 30 Ω) damp
   the supply bondwires' resonance. Add package decoupling as usual; the stability figures were taken
   without it.
-- **Common mode.** The pair is pseudo-differential with a 5 nH common-mode tail and an 18 Ω common-mode load
+- **Common mode.** The pair is pseudo-differential with a 6 nH common-mode tail and an 18 Ω common-mode load
   at the output coils' joint. μ of the common-mode two-port is taken with 25 Ω common-mode terminations; a
   balun or antenna presenting a lossless common mode was not simulated.
 - **Density.** Add fill for the kit's density rules around the die; the die was checked without them.
@@ -260,8 +262,8 @@ and ngspice's devices are silent in a transient.
 - The finger-by-finger form is the tighter one: @@TIGHT_TEXT@@
 - Inductors are lumped with a Q of 10; the kit has no inductor model. The current bench runs their DC
   resistance at their RF loss and at zero.
-- The replica and the VCAS stack's copies are each 11 fingers in a diffusion of their own, with dummies,
-  against the core's 22; the kit's model has no diffusion-edge parameters, so no simulation shows the
+- The replica segments, their cascodes and the VCAS stack's copies are each 11 fingers in a diffusion of
+  their own, with dummies, against the core's 22; the kit's model has no diffusion-edge parameters, so no simulation shows the
   systematic error that this puts on the 16:1 ratio.
 - The bias generator's 1 µm wide sense resistors and the cascode gate's rsil run above the resistor model's
   default current density (ngspice warns); the kit sets no limit of its own.

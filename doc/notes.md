@@ -409,22 +409,50 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   ss_cold: low-mode wake 560 ns, the run's length, and 15.5 dB of low-mode gain after READY). Cause: VCAS
   charges after EN from its own units, and until it is up the replica cannot sink the units' current, so VB
   rose to 1.12 V while FC joined it to the gates; with the VCAS stack at W/44 (31 uA in low mode) that took
-  longer than the hold. Fix: the cascodes' gates at VDD (segment 2's at MQB, high in low mode) and the VCAS
-  stack back at W/16: wake 220 ns at ss_cold on the schematic.
-- **Fix, drawn** (`cells/bias_gen.spice`, `layout/bias_gen.py`): the reference at 46 uA a branch with
-  MNA/MNB at L = 4 um, MPA/MPB and the mirror units at L = 1 um with 2 um fingers, the replica cascoded by
-  copies of M2 with their gates at VDD, a second replica segment joined in low mode (twice the replica's
-  area at the same current density), the high mode on 28 unit fingers and the low mode on 18, and the
-  replica's sense resistor at 30 Ohm, centred between zero and the coils' RF loss. In the scratch runs (40
-  seeds, each device split into its fingers) the core current spreads 4.4% in high mode and 4.1% in low
-  mode at ss_cold, against 6.5% and 7.7%, and the high-mode supply current at tt with zero DC resistance
-  3.2% (4.1% with the fingers merged). On the extracted
-  die (`signoff sim` of the two rows): low-mode S21 at ss_cold finger by finger 6.48 dB nominal (6.32 dB
-  before) and 6.17 to 6.82 dB over the 10 samples of row s21_low_fingers_mc; high-mode power at tt with
-  zero DC resistance 8.35 to 9.36 mW over the 10 samples of row power_high_dc0_mc.
+  longer than the hold. Fix: the cascodes' gates at VDD and the VCAS stack back at W/16: wake 220 ns at
+  ss_cold on the schematic.
+- **A second replica segment joined only in low mode spread the mode ratio** (clean-clone `.ci/run` of
+  5951c89, row mode_ratio_mismatch: 0.371 and 0.373 in two of ten samples at tt, the nominal 0.359). Cause:
+  with one segment in high mode and two in low mode, each mode has a replica of its own and their offsets
+  no longer cancel in the ratio: 0.008 sigma at tt in the scratch runs (40 seeds, merged), against 0.003
+  with the same replica in both modes. The ratio had also been raised to 0.358 by taking the high mode
+  down to 28 unit fingers to centre its power. Fix: the replica at W/8, both segments in both modes, with
+  the VB units at 55 fingers in high mode; the larger replica also narrows the high-mode power's spread
+  (2.6% sigma at tt merged against 3.9%), which centres the power at a mode ratio of 0.353.
+- **The mode switch held the larger units back** (`signoff sim signoff/lna.toml current` at ss_cold,
+  W/8 replica: 4.22 mW in high mode 340 ns after EN against 5.0 mW settled, and 13.05 dB of high-mode gain
+  in `wake` against 14.0 dB before). Cause: the 1 um transmission gate between PGATE and PGS conducts little
+  near PGATE at ss_cold, and with 57 unit fingers on PGS the switched units followed PGATE 100 ns late,
+  so VB was still 7 mV low when FC opened and the gates then crept up through Rb. Fix: the gate's halves at
+  8 um (a rerun of that deck: VB 2.5 mV from its value at 400 ns after EN already at 210 ns, against
+  15.5 mV with the 1 um gate).
+- **The matched bias made the common mode unstable with 2 nH supply bondwires** (clean-clone `.ci/run` of
+  5951c89, row stability_package: high-mode common-mode mu 0.995 at 1.34 GHz, ss_hot, merged). Cause: the
+  cascoded replica no longer loses current to DIBL, so at ss_hot the core runs 7% more current than before,
+  with more common-mode gain. Fix: the tail at 6 nH (`signoff sim ... stability` at every corner and
+  package on both forms: mu at least 1.0008); Lg 5.9 nH left it at 0.9957.
+- **The current transient stopped at the supply bondwire again** (same run: "timestep too small" at
+  xsup.bvdd 11 ns after EN, at ss_cold and in one tt sample). Fix: steps of at most 0.5 ns; at ss_cold that
+  took 316 s of CPU against 394 s with gear at the same tolerance, with the same figures to 0.01%.
+- **The fix as drawn** (`cells/bias_gen.spice`, `layout/bias_gen.py`): the reference at 46 uA a branch
+  with MNA/MNB at L = 4 um, MPA/MPB and the mirror units at L = 1 um with 2 um fingers, the replica at W/8
+  in two segments, each cascoded by a copy of M2 with its gate at VDD, the high mode on 55 unit fingers and
+  the low mode on 18, and the replica's sense resistors centred between zero and the coils' RF loss.
+  On the extracted die after Rd went (`signoff sim` of sparam and stability on both forms, every
+  corner): low-mode S21 at ss_cold finger by finger 6.60 dB nominal and 6.25 to 7.00 dB over the 10
+  samples of row s21_low_fingers_mc; high-mode power at tt with zero DC resistance 8.78 to 9.23 mW over
+  the 10 samples of row power_high_dc0_mc; mu at least 1.0009.
+- **Ten mismatch samples still reached 5.80 dB** (`signoff sim signoff/lna_fingers.toml sparam --corner
+  ss_cold --samples 10` on the die with the W/8 replica: low-mode S21 6.40 dB nominal, 5.80 to 6.71 dB over
+  the samples). Cause: at a low-mode current sigma near 4.5% the gain spreads about 0.27 dB, and two sigma
+  took 0.6 dB off a margin of 0.4 dB. Fix: the drain resistors Rd (rppd 1 x 45 um, 11.7 kOhm from each
+  drain to VDD) removed. Beside Ld's 570 Ohm of loss and the tapped port they took a twentieth of the
+  tank's load and 0.34 dB of low-mode gain at ss_cold (schematic, split into fingers), and with them or
+  without, mu stays at its least, 1.0009 at ff_cold (schematic).
 - **No 1 dB of low-mode margin.** The low mode's gain at a matched input is fixed by its gm and the tank's
   load, and the tap is already at the low mode's optimum (the cascode's output resistance is far above
-  the tank's 570 Ohm, so the best tap is the same in both modes, and Rd at 11.7 kOhm loads the tank
-  little). More gm needs more low-mode current, which the mode ratio (at most 0.37, now 0.358 at tt and
-  0.362 at ff_hot in the scratch runs) and the power leave no room for. The margin at ss_cold finger by
-  finger stays near 0.5 dB.
+  the tank's 570 Ohm, so the best tap is the same in both modes). Past removing Rd, more gm needs more
+  low-mode current, and the low-mode supply current is bounded by the mode
+  ratio (at most 0.37, with the ratio's spread and corners to keep clear) times the high-mode current,
+  which the power's three-sigma bound fixes. The margin of low-mode S21 at ss_cold finger by finger is
+  0.6 dB.
