@@ -55,24 +55,18 @@ XIB7 bokbb bokb vddb 0 sg13g2_inv_1
 * the next stage, its drains on the core's ammeter
 XNSB gpb gnb vcasb scmb vdcb 0 next_stage
 
-* Calibration copy of the replica's source resistor (rsil 1u x 3.05u) at 100 uA: the replica current is
-* (V(SR1) - V(SCM)) / R, SR1 read by net name because the extracted bias_gen renumbers its devices.
-ICAL 0 rcal 100u
-XRCAL rcal 0 0 rsil w=1u l=3.05u
-
 .csparam vddc = {vdd}
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(xbga.sr1) v(xbgb.sr1) v(scma) v(scmb) v(rcal) i(viba) i(vibb) i(vdda) i(vida) v(vddb) v(ena_s)
+save i(viba) i(vibb) i(vdda) i(vida) i(vidb) v(vddb) v(ena_s)
 tran 0.1n 1500n 0 0.5n
 let tend = 1500
-* Design replica current, high mode, at tt. A final current outside half to twice of it prints the run's
-* length: a start-up that settles far above its design is no start-up either.
-let idesign = 224e-6
+* Design current of the core, both sides, high mode, at tt. A final current outside half to twice of it
+* prints the run's length: a start-up that settles far above its design is no start-up either.
+let idesign = 6.4e-3
 * ---- case a ----
-let rrep = v(rcal)[0]/100e-6
-let ia = (v(xbga.sr1) - v(scma))/rrep
+let ia = i(vida)
 let fina = -1
 meas tran fina avg ia from=1450n to=1500n
 let pda = -1
@@ -93,7 +87,7 @@ echo time_ns = $&ta
 let pdua = (-pda - pdca)*1e6
 echo i_pd_ua = $&pdua
 * ---- case b ----
-let ib = (v(xbgb.sr1) - v(scmb))/rrep
+let ib = i(vidb)
 let finb = -1
 meas tran finb avg ib from=1450n to=1500n
 let t90 = -1
@@ -106,8 +100,8 @@ if (finb > 0.5*idesign) & (finb < 2*idesign)
   end
 end
 echo time_ns = $&tb
-let ireps_ua = fina*1e6
-echo irep_ua = $&ireps_ua
+let icore_ma = fina*1e3
+echo icore_ma = $&icore_ma
 let ibias = -1
 meas tran ibias avg i(viba) from=1450n to=1500n
 let ibias_ua = ibias*1e6

@@ -35,25 +35,19 @@ XPOB 0 rfout_pb rfout_nb rfport noisy=0
 XMIXB rfout_pb rfout_nb ifpb ifnb vddb vssb vssb mixer_load
 XIB7 bokbb bokb vddb vssb sg13g2_inv_1
 
-* Calibration copy of the replica's source resistor (rsil 1u x 3.05u) at 100 uA: the replica current is
-* (V(SR1) - V(S_CM)) / R, SR1 read by net name because the extracted bias_gen renumbers its devices.
-ICAL 0 rcal 100u
-XRCAL rcal 0 0 rsil w=1u l=3.05u
-
 .csparam vddc = {vdd}
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(xduta.xdie.xbias_sr1) v(xdutb.xdie.xbias_sr1) v(xduta.s_cm) v(xdutb.s_cm) v(rcal) v(vddb_pkg) v(ena_s)
+save l.xduta.xlsp.l1#branch l.xduta.xlsn.l1#branch l.xdutb.xlsp.l1#branch l.xdutb.xlsn.l1#branch v(vddb_pkg) v(ena_s)
 tran 0.1n 1500n 0 0.5n
 let tend = 1500
-* Design replica current, high mode, at tt. A final current outside half to twice of it prints the run's
-* length: a start-up that settles far above its design is no start-up either.
-let idesign = 224e-6
-let rrep = v(rcal)[0]/100e-6
+* Design current of the core, both sides, high mode, at tt. A final current outside half to twice of it
+* prints the run's length: a start-up that settles far above its design is no start-up either.
+let idesign = 6.4e-3
 
 * Judge case a from EN's midpoint
-let ia = (v(xduta.xdie.xbias_sr1) - v(xduta.s_cm))/rrep
+let ia = l.xduta.xlsp.l1#branch + l.xduta.xlsn.l1#branch
 let fina = -1
 meas tran fina avg ia from=1450n to=1500n
 let tea = -1
@@ -68,7 +62,7 @@ end
 echo time_ns = $&ta
 
 * Judge case b from the supply's 90% point
-let ib = (v(xdutb.xdie.xbias_sr1) - v(xdutb.s_cm))/rrep
+let ib = l.xdutb.xlsp.l1#branch + l.xdutb.xlsn.l1#branch
 let finb = -1
 meas tran finb avg ib from=1450n to=1500n
 let t90 = -1
@@ -81,7 +75,7 @@ if (finb > 0.5*idesign) & (finb < 2*idesign)
   end
 end
 echo time_ns = $&tb
-let ireps_ua = fina*1e6
-echo irep_ua = $&ireps_ua
+let icore_ma = fina*1e3
+echo icore_ma = $&icore_ma
 .endc
 .end

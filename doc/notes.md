@@ -456,3 +456,9 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   ratio (at most 0.37, with the ratio's spread and corners to keep clear) times the high-mode current,
   which the power's three-sigma bound fixes. The margin of low-mode S21 at ss_cold finger by finger is
   0.6 dB.
+- **The start-up benches lost the replica's current** (`make crossings` on da13ef8: row startup not
+  measured, "no such vector" xbga.sr1). Cause: with both replica segments alike in both modes, SR1 and SR2
+  are interchangeable, so the extraction gives their nets no names to read. The VCAS stack's source, which
+  keeps its name, runs short of headroom at ss_cold and carried 23 uA there. Fix: the benches judge the
+  core's own current (its drains' ammeter on the leaves, the Ls coils' current on the die), against its
+  design of 6.4 mA at tt in high mode: at most 73.5 ns on the die (`signoff sim signoff/lna.toml startup`).
