@@ -120,9 +120,10 @@ signoff: all
 
 # Sweeps outside CI: the table is written whatever the verdict, and the verdict goes in with it
 crossings: all
-	signoff run sweeps/crossings.toml --only spec > build/crossings.log 2>&1 || true
-	{ echo "# Range crossings"; echo; \
-	  echo "Written by \`make crossings\` (\`signoff run sweeps/crossings.toml --only spec\`) on commit $$(git describe --always --dirty 2>/dev/null || echo unknown), on the extracted die, and the leaves for the bias start-up and the switch."; \
+	commit=$$(git describe --always --dirty 2>/dev/null || echo unknown); \
+	  signoff run sweeps/crossings.toml --only spec > build/crossings.log 2>&1; \
+	  { echo "# Range crossings"; echo; \
+	  echo "Written by \`make crossings\` (\`signoff run sweeps/crossings.toml --only spec\`) on commit $$commit, on the extracted die, and the leaves for the bias start-up and the switch."; \
 	  echo "Verdict: \`$$(tail -n 1 build/crossings.log)\`"; echo; \
 	  cat build/signoff/crossings/spec/table.md; } > doc/crossings.md
 
