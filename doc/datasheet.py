@@ -110,6 +110,14 @@ def mc_tables(path):
     return tables
 
 
+def run_commit(path):
+    """The commit that a sweep's table names in its header ("on commit X")."""
+    match = re.search(r"on commit ([0-9a-f]{7,40}(?:-dirty)?)\b", open(need_file(path)).read())
+    if not match:
+        raise DatasheetError(f"{path}: no commit in its header")
+    return match.group(1)
+
+
 def spread(cells):
     """Sigma over mean of a table row, in per cent."""
     return f"{100 * float(cells[6]) / float(cells[5]):.1f}%"
@@ -210,6 +218,8 @@ def fill(run_root, commit, sweep_commit):
         return [cell.strip() for cell in rows[0].split("|")]
 
     tables = mc_tables(os.path.join(ROOT, "doc", "mc.md"))
+    values["MC_COMMIT"] = run_commit(os.path.join(ROOT, "doc", "mc.md"))
+    values["CROSS_COMMIT"] = run_commit(os.path.join(ROOT, "doc", "crossings.md"))
     merged, fingers = tables["merged"], tables["fingers"]
     h, low, s11, ratio_row = (merged[k] for k in ("s21_high", "s21_low", "s11", "mode_ratio"))
     values["MC_TEXT"] = (f"high-mode S21 {h[3]}–{h[4]} dB (σ {h[6]} dB), low-mode S21 {low[3]}–{low[4]} dB, S11 "

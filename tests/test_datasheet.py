@@ -69,3 +69,14 @@ def test_mc_tables_garbled_or_missing(tmp_path):
             datasheet.mc_tables(str(path))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.mc_tables(str(tmp_path / "none.md"))
+
+
+def test_run_commit_from_header(tmp_path):
+    print("datasheet: a sweep table's commit, and a header without one fails")
+    assert datasheet.run_commit("tests/cases/mc_doc.md") == "abc1234"
+    path = tmp_path / "mc.md"
+    path.write_text("# Mismatch\n\nWritten by `make mc` on commit 0e8b2fb-dirty, on the extracted die.\n")
+    assert datasheet.run_commit(str(path)) == "0e8b2fb-dirty"
+    path.write_text("# Mismatch\n\nWritten by `make mc`, on the extracted die.\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.run_commit(str(path))

@@ -183,11 +183,11 @@ switch's on-resistance on fast_charge.
 
 ## Mismatch and range crossings
 
-100 fixed-seed mismatch samples (`make mc`, doc/mc.md, the extracted die, on commit @@SWEEP_COMMIT@@). At tt,
+100 fixed-seed mismatch samples (`make mc`, doc/mc.md, the extracted die, on commit @@MC_COMMIT@@). At tt,
 merged: @@MC_TEXT@@ At ss_cold, finger by finger: @@MC_FINGERS_TEXT@@
 
 At the specification's range crossings (`make crossings`, doc/crossings.md, the extracted die and leaves,
-merged, on commit @@SWEEP_COMMIT@@: ss with best-case passives at −40 and 85 °C, ff with worst-case passives
+merged, on commit @@CROSS_COMMIT@@: ss with best-case passives at −40 and 85 °C, ff with worst-case passives
 at 85 °C and 1.14 V and at −40 °C and 1.26 V) every row of the blocks' shortest benches is met:
 @@CROSS_TEXT@@
 
