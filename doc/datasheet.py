@@ -228,7 +228,8 @@ def fill(run_root, commit, sweep_commit):
                          f"high-mode power at zero DC resistance {spread_power(merged['power_high_dc0'])}.")
     fh, fl = fingers["s21_high"], fingers["s21_low"]
     values["MC_FINGERS_TEXT"] = (
-        f"high-mode S21 {fh[3]}–{fh[4]} dB (σ {fh[6]} dB), low-mode S21 {fl[3]}–{fl[4]} dB (σ {fl[6]} dB), S11 "
+        f"high-mode S21 {fh[3]}–{fh[4]} dB (σ {fh[6]} dB), low-mode S21 {fl[3]}–{fl[4]} dB (σ {fl[6]} dB, "
+        f"{fl[8]} of {fl[2]} samples under its {fl[7].split()[-1]} dB limit), S11 "
         f"at most {fingers['s11'][4]} dB, core current σ {spread(fingers['core_high'])} in high mode and "
         f"{spread(fingers['core_low'])} in low mode; at tt, high-mode power at zero DC resistance "
         f"{spread_power(fingers['power_high_dc0'])}.")

@@ -43,7 +43,7 @@ is simulated as a transient of the whole circuit, transistors and sequencer toge
 
 ## Results (the extracted die, kit models, ngspice)
 
-Worst figure over the five locked corners, from the clean-clone `.ci/run` of commit f879082, where
+Worst figure over the five locked corners, from the clean-clone `.ci/run` of commit 8c227a3, where
 `signoff run` ended SIGNOFF PASS for all four configurations. The whole die, `lna_die` (every block but the
 inductors), is drawn by `layout/lna_die.py` (doc/layout_lna_die.png) and simulated as signoff extracts it
 (Magic, capacitance), with Lg, Ls, Ld and the tail lumped off the die and the core's trunk resistance
@@ -54,35 +54,48 @@ transistors and the curves are in the datasheet, doc/datasheet.md.
 
 | figure | limit | merged | finger by finger |
 |---|---|---|---|
-| high-mode S21, least in 2.40–2.48 GHz | ≥ 10 dB | 13.36 dB (ff_cold) | 11.76 dB (ss_cold) |
-| low-mode S21, least in band | ≥ 6 dB | 8.19 dB (ss_cold) | 6.32 dB (ss_cold) |
-| S11, greatest in band, either mode (die_s11 on both forms) | ≤ −8 dB | −10.21 dB (ff_cold) | −9.05 dB (ff_cold) |
-| high-mode NF at 2.44 GHz (.noise) | ≤ 4 dB | 2.00 dB (ss_hot) | 2.33 dB (ss_hot) |
-| least μ, both two-ports, 0.1–40 GHz, 0.5, 1 and 2 nH supply bondwires | ≥ 1 | 1.0009 (ff_cold) | 1.0008 (ff_cold, 0.5 nH) |
-| high-mode supply power, inductors' DC resistance at their loss, at zero | ≤ 10 mW at tt | 8.52, 9.28 mW | |
-| mode current ratio, corners, 10 mismatch samples, DC resistance at zero | 0.30–0.37 | 0.331–0.348, 0.317 at zero | |
-| power-down current | ≤ 2 µA | 0.81 µA (ff_hot) | |
+| high-mode S21, least in 2.40–2.48 GHz | ≥ 10 dB | 13.00 dB (ff_cold) | 12.08 dB (ss_cold) |
+| low-mode S21, least in band | ≥ 6 dB | 7.90 dB (ff_cold) | 6.60 dB (ss_cold) |
+| low-mode S21, 10 mismatch samples at ss_cold | ≥ 6 dB | | 6.25 dB |
+| S11, greatest in band, either mode (die_s11 on both forms) | ≤ −8 dB | −10.04 dB (ff_cold) | −9.01 dB (ff_cold) |
+| high-mode NF at 2.44 GHz (.noise) | ≤ 4 dB | 1.98 dB (ss_hot) | 2.30 dB (ss_hot) |
+| least μ, both two-ports, 0.1–40 GHz, 0.5, 1 and 2 nH supply bondwires | ≥ 1 | 1.0009 (ff_cold) | 1.0009 (ff_cold) |
+| high-mode supply power, inductors' DC resistance at their loss, at zero | ≤ 10 mW at tt | 8.36, 8.96 mW | |
+| high-mode power at zero DC resistance, 10 mismatch samples at tt | ≤ 10 mW | 9.23 mW | |
+| mode current ratio, corners, 10 mismatch samples, DC resistance at zero | 0.30–0.37 | 0.350–0.359, 0.364, 0.337 at zero | |
+| power-down current | ≤ 2 µA | 0.92 µA (ff_hot) | |
 | wake-up, EN to S21 within 1 dB and READY | ≤ 500 ns | 220 ns (every corner) | |
 | MODE change to READY with the new gain | ≤ 500 ns | 230 ns (every corner) | |
-| bias start-up | ≤ 300 ns | 61.7 ns (ss_cold) | 65.1 ns (ss_cold) |
-| model S21 against the transistors | ≤ 1 dB | 0.009 dB (ss_hot) | |
+| bias start-up, the core's current within 5% | ≤ 300 ns | 73.5 ns (ss_cold) | 74.6 ns (ff_cold) |
+| model S21 against the transistors | ≤ 1 dB | 0.006 dB (ff_hot) | |
 | sequencer bench failures, reset unknowns | 0 | 0, 0 (RTL) | |
 | routed sequencer: setup, hold slack (5% derate), violations | ≥ 0, ≥ 0, 0 | 23.4 ns, 0.10 ns, 0 | |
 
 The die is 416 × 264 µm (0.110 mm²); DRC finds nothing, LVS matches, its LEF abstract passes signoff's
 check, and the planted wiring slip fails LVS (`signoff/lna_die.toml`).
 
-Outside CI: every range crossing is met (`make crossings`, doc/crossings.md), 100 mismatch samples at tt miss
-nothing (`make mc`, doc/mc.md), and the model with the sequencer's RTL never raises READY early over every
-CNT, mode and EN phase (`make model-sweep`, doc/model_sweep.md), each run on the extracted die of commit
-18e3523. During a supply ramp with EN tied high, READY rises 152 ns before the gain is within 1 dB (`make
-supply-ramp`, doc/supply_ramp.md, extracted leaves, commit 018973e): hold EN low until the supply is up; this
-stays on `signoff/pending`. With the sequencer as the stock flow routed it, high-mode power was 8.59 mW at tt
-and the power-down current 0.995 µA at ff_hot (`make current-routed` on commit 018973e, extracted leaves, no
-wire parasitics in the logic).
+The bias generator is matched for yield. At ss_cold on the finger-by-finger form, 100 fixed-seed mismatch
+samples spread the core current by 3.2% (high mode) and 4.1% (low mode) sigma, down from 6.5% and 7.7% with
+the first bias, and low-mode S21 by 0.24 dB sigma (`make mc`, doc/mc.md, the extracted die of commit
+da13ef8). Two of those 100 samples fall under 6 dB (5.73 dB at worst), while the ten samples of the row
+s21_low_fingers_mc all pass. At tt, high-mode power with the inductors' DC resistance at zero is 8.94 mW on
+average with 0.27 mW sigma (merged), so a part three sigma high draws 9.75 mW, and the mode ratio spreads
+0.0037 sigma between 0.342 and 0.361. The low-mode S21 margin at ss_cold, finger by finger, is 0.6 dB:
+the mode ratio's ceiling and the power's bound leave no current to give it more (doc/notes.md).
 
-`.ci/run` on that clean clone took 14.6 min on 8 cores and 79.7 CPU-minutes (user and sys), within
-the 120 that a 2-core machine allows.
+Outside CI: every range crossing is met (`make crossings`, doc/crossings.md, commit 0e8b2fb), and the model with the
+sequencer's RTL never raises READY early over every CNT, mode and EN phase (`make model-sweep`,
+doc/model_sweep.md, on the parameters of commit 8c227a3). During a supply ramp with EN tied high, READY
+rises 152 ns before the gain is within 1 dB (`make supply-ramp`, doc/supply_ramp.md, extracted leaves,
+commit 018973e): hold EN low until the supply is up; this stays on `signoff/pending`. With the sequencer as
+the stock flow routed it, high-mode power was 8.59 mW at tt and the power-down current 0.995 µA at ff_hot
+(`make current-routed` on commit 018973e, extracted leaves, no wire parasitics in the logic). Neither of
+those two runs was repeated on the matched bias.
+
+`.ci/run` on that clean clone took 20.2 min on 8 cores, with the mismatch sweeps running beside it for
+its first minutes, and 104.3 CPU-minutes (user and sys), within the 120 that a 2-core machine allows. The
+current transient is the largest share: its 20 runs at steps of at most 0.5 ns took about 64 minutes
+between them, by their run folders' times.
 
 ## Sizing
 
@@ -110,8 +123,8 @@ Each level's own optimum draws a different current, so the script picks the widt
 at the budget current of 3.2 mA a side: 1.43 dB at W = 360 µm (i_f = 9.7), rounded to 176 fingers of
 2 µm (352 µm), the drawn core. Matched in both modes on the script's own network (Ls 1.0 nH, Lg 5.3 nH,
 Cin 3 pF), the model gives 1.34 dB in high mode and 1.77 dB in low mode. The extracted die's `.noise`
-gives 1.66 dB at tt and 2.00 dB at ss_hot in high mode (`signoff/lna.toml`, merged form, clean-clone
-`.ci/run` of commit f879082). The model leaves out the trunks' resistance, the induced gate noise and the
+gives 1.68 dB at tt and 1.98 dB at ss_hot in high mode (`signoff/lna.toml`, merged form, clean-clone
+`.ci/run` of commit 8c227a3). The model leaves out the trunks' resistance, the induced gate noise and the
 cascode's noise.
 
 ## Commands

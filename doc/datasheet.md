@@ -27,21 +27,23 @@ One side of the pair; the other mirrors it. Everything between the die's pins (�
  PKG_P ─ 1 nH bondwire ─ RFIN_P ─ Lg 5.8 nH ─┤LG_P├─ Cin 4.5 pF ─┬─ G_P ──────┐      VDD ─ 18 Ω ─┤LDC├─ Ld 3.7 nH ─┐
                                                                 │            │                                  │
                              fast_charge: Rb (rppd) + switch ◄── FC     ┌────┴───────┐                          │
-                                                                │       │ lna_core   ├─ D_P ─ Rd to VDD ───┤D_P├┘
+                                                                │       │ lna_core   ├─ D_P ──────────────┤D_P├┘
                                           VB      VCAS ─ 1.35 pF ─ 18 Ω ─► M2        │   └─ Cd1 ─┬─┤RFOUT_P├
                                                                         └────┬───────┘          Cd2 ─ VSS
-                                  Cex 0.1 pF (G_P–S_P)                     ┤S_P├─ Ls 0.8 nH ─ S_CM ─ 5 nH tail ─ VSS
+                                  Cex 0.1 pF (G_P–S_P)                     ┤S_P├─ Ls 0.8 nH ─ S_CM ─ 6 nH tail ─ VSS
  VDD ─ 2 × 30 Ω ─ 2 × 19.2 pF ─ VSS: damped on-chip decoupling
- bias_gen: β-multiplier with start-up → PMOS mirror (3 units; 2 off in low mode) → replica M1/16 → VB;
-           replica stack M1/16 + M2/16 → VCAS; both return to the S_CM pin; BIAS_OK = reference running
+ bias_gen: β-multiplier with start-up → PMOS mirror (55 unit fingers; 18 in low mode) → cascoded replica
+           M1/8 in two segments → VB; replica stack M1/16 + M2/16 → VCAS; all return to the S_CM pin;
+           BIAS_OK = reference running
  power_down: EN = 0 pulls the gates, VB and VCAS low and the reference into its zero-current state
  six kit inverters buffer EN, FC and MODE_Q on the die
  lna_seq (off the die): EN MODE CLK CNT[3:0] BIAS_OK ──► FC, MODE_Q, READY
 ```
 
 The two output coils join VDD through 18 Ω, which the differential signal does not see: it damps the
-common mode. The replicas sense S_CM itself, so the core's current does not depend on the tail's or the
-coils' DC resistance.
+common mode. The replicas sense S_CM itself, so the core's current does not depend on the tail's DC
+resistance. Their sense resistors copy the source trunk and half of Ls's RF loss, which centres the core
+current between coils with no DC resistance and coils whose DC resistance equals their RF loss.
 
 ## Pins
 
@@ -68,7 +70,7 @@ stands beside the core with its Lg pin on the side edge, and the decoupling fill
 runs of the two halves are mirror images about the axis, wire for wire. bias_gen and the line buffers sit at
 the lower left and their lines rise in a Metal3 bank beside the P side's lane, so more of them cross under
 the P side's gate run than under the N side's:
-the merged extraction gives G_P 121.3 fF of wiring and G_N 119.7 fF, 1.3% apart.
+the merged extraction gives G_P 121.4 fF of wiring and G_N 119.7 fF, 1.4% apart.
 The LEF abstract is `make lef` (build/lef/lna_die.lef); the table below is
 `python3 doc/pins.py build/gds/lna_die.gds lna_die`, with coordinates from the die's lower-left corner.
 
@@ -99,7 +101,7 @@ Connect the inductors at these pins:
 |---|---|---|
 | Lg, each side | RFIN_x (the package lead) and LG_x, on the side edges | 5.8 nH, Q 10 |
 | Ls, each side | S_x and S_CM, on the bottom edge | 0.8 nH, Q 10 |
-| common-mode tail | S_CM and VSS | 5 nH, Q 10 |
+| common-mode tail | S_CM and VSS | 6 nH, Q 10 |
 | Ld, each side | D_x and LDC, on the top edge | 3.7 nH, Q 10 |
 
 The differential current of Ls and of Ld flows through the joint of each pair (S_CM, LDC), so join the two
@@ -121,7 +123,7 @@ decoupling named under Integration.
 
 EN rising closes the fast-charge switches (FC = 1) before any clock edge and starts the bias. The bias
 reference reports BIAS_OK once it carries about a tenth of its current, about 4 ns after EN (the model's
-block run at tt: 4.6 ns). After two synchroniser stages the sequencer counts CNT cycles, opens the
+block run at tt: 11.5 ns). After two synchroniser stages the sequencer counts CNT cycles, opens the
 switches (FC = 0) and raises READY one cycle later. The cycle between FC falling and READY rising lets the
 gates settle after the switches' charge injection.
 
@@ -149,7 +151,7 @@ ss_cold in low mode while VB was still rising, and the gates then recovered thro
 
 ## Results
 
-From the clean-clone `.ci/run` of commit f879082, where `signoff run` ended SIGNOFF PASS for all four configurations. Each cell is
+From the clean-clone `.ci/run` of commit 8c227a3, where `signoff run` ended SIGNOFF PASS for all four configurations. Each cell is
 the worst value at that corner (a row printed per mode, per wake-up or per package gives its worst); the
 tables are written by `python3 doc/corners.py build/signoff/NAME/spec/values.csv signoff/NAME.toml`. Corners:
 tt 1.20 V 27 °C; ss_hot 1.14 V 85 °C and ss_cold 1.14 V −40 °C with worst-case passives; ff_hot 1.26 V 85 °C
@@ -164,37 +166,37 @@ the inductors' DC resistance at their RF loss, the rows ending in _dc0 at zero.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| s21_high | >= 10.0 dB | 14.161 | 14.519 | 13.582 | 14.314 | 13.362 |
-| nf_high | <= 4.0 dB | 1.6594 | 2.0044 | 1.4442 | 1.8443 | 1.2831 |
-| s11 | <= -8.0 dB | -10.446 | -11.097 | -10.511 | -10.515 | -10.212 |
-| s21_low | >= 6.0 dB | 9.2293 | 9.7442 | 8.1948 | 9.7649 | 8.2024 |
+| s21_high | >= 10.0 dB | 14.048 | 14.738 | 13.801 | 14.127 | 13.002 |
+| nf_high | <= 4.0 dB | 1.6756 | 1.9837 | 1.4254 | 1.8658 | 1.3174 |
+| s11 | <= -8.0 dB | -10.354 | -11.101 | -10.504 | -10.407 | -10.042 |
+| s21_low | >= 6.0 dB | 9.1658 | 9.9317 | 8.3702 | 9.6661 | 7.9004 |
 | stability | >= 1.0  | 1.0014 | 1.0022 | 1.0016 | 1.0012 | 1.0009 |
-| power_high | <= 10.0 mW | 8.5247 |  |  |  |  |
-| mode_ratio | 0.3 to 0.37  | 0.34109 | 0.34653 | 0.34515 | 0.33849 | 0.33135 |
-| pd_current | <= 2.0 uA | 0.021028 | 0.023003 | 0.0012394 | 0.80558 | 0.031161 |
-| wake | <= 500.0 ns | 220.01 | 220.03 | 220.03 | 220.02 | 220.01 |
-| startup | <= 300.0 ns | 19.094 | 60.241 | 61.728 | 30.591 | 34.678 |
-| function_tt | >= 10.0 dB | 14.786 |  |  |  |  |
-| function | >= 10.0 dB | 14.786 | 14.843 | 14.013 | 15.037 | 14.187 |
-| model_s21 | <= 1.0 dB | 0.007 | 0.009 | 0.005 | 0.009 | 0.005 |
+| power_high | <= 10.0 mW | 8.3602 |  |  |  |  |
+| mode_ratio | 0.3 to 0.37  | 0.35698 | 0.3511 | 0.35641 | 0.35869 | 0.35017 |
+| pd_current | <= 2.0 uA | 0.027175 | 0.041508 | 0.0013694 | 0.92486 | 0.036777 |
+| wake | <= 500.0 ns | 220.01 | 220.03 | 220.03 | 220.02 | 220.02 |
+| startup | <= 300.0 ns | 70.873 | 56.947 | 73.467 | 54.233 | 72.808 |
+| function_tt | >= 10.0 dB | 14.658 |  |  |  |  |
+| function | >= 10.0 dB | 14.658 | 15.009 | 14.044 | 14.863 | 13.836 |
+| model_s21 | <= 1.0 dB | 0.002 | 0.003 | 0.003 | 0.006 | 0.003 |
 | seq_bench | <= 0  | 0 |  |  |  |  |
 | seq_reset | <= 0  | 0 |  |  |  |  |
 | flow_setup | >= 0.0 ns | 23.404 |  |  |  |  |
 | flow_hold | >= 0.0 ns | 0.103 |  |  |  |  |
 | flow_route | <= 0  | 0 |  |  |  |  |
-| iip3_high | >= -10.0 dBm | -0.38 |  |  |  |  |
-| s11_stretch | <= -10.0 dB | -10.446 | -11.097 | -10.511 | -10.515 | -10.212 |
+| iip3_high | >= -10.0 dBm | -0.52 |  |  |  |  |
+| s11_stretch | <= -10.0 dB | -10.354 | -11.101 | -10.504 | -10.407 | -10.042 |
 | ka_r100_s11 | <= -40.0 dB | -240 | -240 | -240 | -240 | -240 |
 | ka_r100_s22 | <= -40.0 dB | -240 | -240 | -240 | -240 | -240 |
 | ka_pad_s21 | -3.05 to -2.95 dB | -3.0001 | -3.0001 | -3.0001 | -3.0001 | -3.0001 |
 | ka_pad_nf | 2.95 to 3.05 dB | 3.0001 | 3.0001 | 3.0001 | 3.0001 | 3.0001 |
-| mode_change | <= 500.0 ns | 230.27 | 230.26 | 230.27 | 230.27 | 230.27 |
+| mode_change | <= 500.0 ns | 230.27 | 230.26 | 230.26 | 230.27 | 230.27 |
 | stability_package | >= 1.0  | 1.0014 | 1.0021 | 1.0016 | 1.0011 | 1.0009 |
-| power_high_dc0 | <= 10.0 mW | 9.2809 |  |  |  |  |
-| mode_ratio_dc0 | 0.3 to 0.37  | 0.32258 | 0.32706 | 0.33023 | 0.31774 | 0.31681 |
-| model_power_high | <= 10.0 mW | 8.531 |  |  |  |  |
+| power_high_dc0 | <= 10.0 mW | 8.9573 |  |  |  |  |
+| mode_ratio_dc0 | 0.3 to 0.37  | 0.34216 | 0.34 | 0.34307 | 0.33913 | 0.33682 |
+| model_power_high | <= 10.0 mW | 8.435 |  |  |  |  |
 
-Mismatch in the same run (10 fixed-seed samples at tt): high-mode S21 13.79–14.42 dB, mode ratio 0.334–0.348. The planted faults (replica finger width, start-up branch open, the model's power, the count compare) each failed their row.
+Mismatch in the same run (10 fixed-seed samples at tt): high-mode S21 13.93–14.14 dB, mode ratio 0.354–0.364. The planted faults (replica finger width, start-up branch open, the model's power, the count compare) each failed their row.
 
 S-parameters at the package plane (S11, S12) and the output pins (S21, S22), the worst over 2.40–2.48 GHz,
 from the `sparam` runs of the same configuration. S22 and S12 are printed figures with no row. S22 is taken
@@ -204,11 +206,11 @@ mixer to it with these figures.
 
 | corner | S21 high / low (dB) | S11 high / low (dB) | S22 high / low (dB) | S12 high / low (dB) |
 |---|---|---|---|---|
-| tt | 14.16 / 9.23 | -13.71 / -10.45 | -5.93 / -4.99 | -33.93 / -34.25 |
-| ss_hot | 14.52 / 9.74 | -14.93 / -11.10 | -9.73 / -8.38 | -33.14 / -33.22 |
-| ss_cold | 13.58 / 8.19 | -13.73 / -10.51 | -8.49 / -7.76 | -35.39 / -34.03 |
-| ff_hot | 14.31 / 9.76 | -12.74 / -10.52 | -4.25 / -3.34 | -33.55 / -35.20 |
-| ff_cold | 13.36 / 8.20 | -13.13 / -10.21 | -3.64 / -3.09 | -36.14 / -36.24 |
+| tt | 14.05 / 9.17 | -13.46 / -10.35 | -5.67 / -4.72 | -33.74 / -34.10 |
+| ss_hot | 14.74 / 9.93 | -14.95 / -11.10 | -9.45 / -8.00 | -32.96 / -33.05 |
+| ss_cold | 13.80 / 8.37 | -13.76 / -10.50 | -8.11 / -7.34 | -35.26 / -33.89 |
+| ff_hot | 14.13 / 9.67 | -12.56 / -10.41 | -4.05 / -3.15 | -33.40 / -35.09 |
+| ff_cold | 13.00 / 7.90 | -12.81 / -10.04 | -3.43 / -2.88 | -35.94 / -36.12 |
 
 ### The die
 
@@ -218,7 +220,7 @@ failed lvs.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| die_s11 | <= -8.0 dB | -10.446 | -11.097 | -10.511 | -10.515 | -10.212 |
+| die_s11 | <= -8.0 dB | -10.354 | -11.101 | -10.504 | -10.407 | -10.042 |
 
 ### The whole circuit, finger by finger
 
@@ -227,14 +229,14 @@ whole circuit's RF rows and the bias start-up.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| die_s11 | <= -8.0 dB | -9.5203 | -10.083 | -9.3476 | -9.8254 | -9.051 |
-| s21_high_fingers | >= 10.0 dB | 12.926 | 12.416 | 11.759 | 13.431 | 12.616 |
-| s21_low_fingers | >= 6.0 dB | 7.9809 | 7.778 | 6.3159 | 8.8975 | 7.3076 |
-| s11_fingers | <= -8.0 dB | -9.5203 | -10.083 | -9.3476 | -9.8254 | -9.051 |
-| nf_high_fingers | <= 4.0 dB | 1.9268 | 2.3255 | 1.7707 | 2.0593 | 1.4995 |
+| die_s11 | <= -8.0 dB | -9.4718 | -10.037 | -9.3054 | -9.7447 | -9.0117 |
+| s21_high_fingers | >= 10.0 dB | 12.849 | 12.705 | 12.081 | 13.269 | 12.269 |
+| s21_low_fingers | >= 6.0 dB | 7.9709 | 8.0574 | 6.6039 | 8.8415 | 7.0498 |
+| s11_fingers | <= -8.0 dB | -9.4718 | -10.037 | -9.3054 | -9.7447 | -9.0117 |
+| nf_high_fingers | <= 4.0 dB | 1.9517 | 2.2951 | 1.7424 | 2.0915 | 1.5517 |
 | stability_fingers | >= 1.0  | 1.0014 | 1.0021 | 1.0016 | 1.0011 | 1.0009 |
-| stability_package_fingers | >= 1.0  | 1.0013 | 1.002 | 1.0016 | 1.001 | 1.0008 |
-| startup_fingers | <= 300.0 ns | 18.024 | 60.041 | 65.068 | 30.662 | 34.973 |
+| stability_package_fingers | >= 1.0  | 1.0013 | 1.002 | 1.0016 | 1.0011 | 1.0009 |
+| startup_fingers | <= 300.0 ns | 71.24 | 56.456 | 72.913 | 54.473 | 74.582 |
 
 ### The drawn leaves, merged
 
@@ -243,23 +245,23 @@ switch's on-resistance on fast_charge.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| core_s21_high | >= 10.0 dB | 13.976 | 14.494 | 13.51 | 14.038 | 13.066 |
-| gate_network_nf | <= 4.0 dB | 1.6579 | 1.9987 | 1.4302 | 1.8525 | 1.2823 |
-| mirror_startup | <= 300.0 ns | 22.136 | 60.659 | 65.382 | 28.617 | 29.428 |
-| power_down_current | <= 2.0 uA | 0.0032415 | 0.0086882 | 8.1795e-05 | 0.12601 | 0.0018857 |
-| fc_ron | <= 1000.0 ohm | 118.74 | 265.25 | 474.1 | 49.826 | 55.714 |
+| core_s21_high | >= 10.0 dB | 13.878 | 14.715 | 13.731 | 13.873 | 12.735 |
+| gate_network_nf | <= 4.0 dB | 1.6737 | 1.9783 | 1.4119 | 1.8735 | 1.3159 |
+| mirror_startup | <= 300.0 ns | 68.771 | 56.048 | 69.805 | 53.547 | 71.21 |
+| power_down_current | <= 2.0 uA | 0.0095236 | 0.027267 | 0.00029961 | 0.24576 | 0.0077199 |
+| fc_ron | <= 1000.0 ohm | 122.57 | 261.44 | 433.41 | 50.865 | 55.4 |
 
-Supply current in the same run (`current`, the extracted die, merged, the gate-level sequencer on the same supply): high mode 7.10 mA (tt), 4.06 mA (ss_cold), 11.34 mA (ff_hot); low mode 2.42 mA (tt), 1.40 mA (ss_cold), 3.84 mA (ff_hot); power-down 0.81 µA at ff_hot. With the inductors' DC resistance at zero, high mode 7.73 mA (tt), 4.36 mA (ss_cold), 12.50 mA (ff_hot). NF in low mode (printed, no row) is 2.34 dB at tt and 2.79 dB at ss_hot. Power-down is averaged over one CLK cycle from the forced-off operating point with CLK running, before EN rises; high and low mode over two cycles each, 340 ns after EN and 309 ns after MODE.
+Supply current in the same run (`current`, the extracted die, merged, the gate-level sequencer on the same supply): high mode 6.97 mA (tt), 4.17 mA (ss_cold), 10.94 mA (ff_hot); low mode 2.49 mA (tt), 1.49 mA (ss_cold), 3.92 mA (ff_hot); power-down 0.92 µA at ff_hot. With the inductors' DC resistance at zero, high mode 7.46 mA (tt), 4.42 mA (ss_cold), 11.94 mA (ff_hot). NF in low mode (printed, no row) is 2.36 dB at tt and 2.76 dB at ss_hot. Power-down is averaged over one CLK cycle from the forced-off operating point with CLK running, before EN rises; high and low mode over two cycles each, 340 ns after EN and 309 ns after MODE.
 
 ## Mismatch and range crossings
 
-100 fixed-seed mismatch samples at tt (`make mc`, doc/mc.md, the extracted die, merged, on commit
-18e3523): high-mode S21 13.65–14.61 dB (σ 0.183 dB), low-mode S21 8.363–10.11 dB, S11 -14.15 to -10.09 dB, mode ratio at the operating point 0.3259–0.3576 (σ 0.00614); no sample misses a limit.
+100 fixed-seed mismatch samples (`make mc`, doc/mc.md, the extracted die, on commit da13ef8). At tt,
+merged: high-mode S21 13.69–14.21 dB (σ 0.112 dB), low-mode S21 8.446–9.548 dB, S11 -13.86 to -9.998 dB, mode ratio at the operating point 0.3419–0.3609 (σ 0.00369), high-mode core current σ 3.1% of its mean, high-mode power at zero DC resistance 8.94 mW mean, σ 0.270 mW, 9.473 mW at most, 9.75 mW at three sigma. At ss_cold, finger by finger: high-mode S21 11.54–12.36 dB (σ 0.14 dB), low-mode S21 5.727–7.048 dB (σ 0.235 dB, 2 of 100 samples under its 6.0 dB limit), S11 at most -9.242 dB, core current σ 3.2% in high mode and 4.1% in low mode; at tt, high-mode power at zero DC resistance 8.96 mW mean, σ 0.200 mW, 9.406 mW at most, 9.56 mW at three sigma.
 
 At the specification's range crossings (`make crossings`, doc/crossings.md, the extracted die and leaves,
-merged, on commit 18e3523: ss with best-case passives at −40 and 85 °C, ff with worst-case passives
+merged, on commit 0e8b2fb: ss with best-case passives at −40 and 85 °C, ff with worst-case passives
 at 85 °C and 1.14 V and at −40 °C and 1.26 V) every row of the blocks' shortest benches is met:
-S21 ≥ 12.868 / 7.7526 dB, S11 ≤ -9.8415 dB, NF ≤ 1.962 dB, μ ≥ 1.0009, start-up ≤ 77.623 ns, bias-path power-down current ≤ 0.11933 µA, switch on-resistance ≤ 376.55 Ω.
+S21 ≥ 13.122 / 8.0127 dB, S11 ≤ -9.8951 dB, NF ≤ 1.9897 dB, μ ≥ 1.0009, start-up ≤ 82.719 ns, bias-path power-down current ≤ 0.23041 µA, switch on-resistance ≤ 328.6 Ω.
 
 ## The model beside the transistors
 
@@ -271,20 +273,20 @@ same command. Same CI run, merged:
 
 | corner | S21 high, model / transistors (dB) | S21 low, model / transistors (dB) | NF high, model (dB) | high-mode current, model (mA) | wake, model (ns) |
 |---|---|---|---|---|---|
-| tt | 14.59 / 14.59 | 9.77 / 9.77 | 1.65 | 7.11 | 218 |
-| ss_hot | 14.78 / 14.77 | 10.12 / 10.12 | 2.00 | 7.01 | 218 |
-| ss_cold | 13.93 / 13.92 | 8.62 / 8.62 | 1.45 | 4.08 | 218 |
-| ff_hot | 14.80 / 14.79 | 10.34 / 10.34 | 1.82 | 11.36 | 218 |
-| ff_cold | 13.89 / 13.89 | 8.80 / 8.80 | 1.27 | 6.81 | 218 |
+| tt | 14.50 / 14.50 | 9.73 / 9.73 | 1.66 | 7.03 | 218 |
+| ss_hot | 15.01 / 15.01 | 10.34 / 10.34 | 1.98 | 7.50 | 218 |
+| ss_cold | 14.17 / 14.17 | 8.82 / 8.82 | 1.43 | 4.34 | 218 |
+| ff_hot | 14.63 / 14.62 | 10.26 / 10.26 | 1.84 | 10.99 | 218 |
+| ff_cold | 13.55 / 13.55 | 8.51 / 8.52 | 1.30 | 6.39 | 218 |
 
-The S21 error is at most 0.009 dB (row model_s21, limit 1 dB). The model's noise figure, solved through the same matrix, is within 0.03 dB of the transistors' .noise (noise bench) at every corner; no row compares it. Over every CNT, both modes and 32 phases of EN against the clock, the model with the
+The S21 error is at most 0.006 dB (row model_s21, limit 1 dB). The model's noise figure, solved through the same matrix, is within 0.02 dB of the transistors' .noise (noise bench) at every corner; no row compares it. Over every CNT, both modes and 32 phases of EN against the clock, the model with the
 sequencer's RTL never lets READY rise before the gain is within 1 dB (`make model-sweep`,
-doc/model_sweep.md, on the parameters of commit 18e3523).
+doc/model_sweep.md, on the parameters of commit 8c227a3).
 
 ## Curves
 
 From the tt runs of the same CI run (the extracted die, merged), drawn by
-`python3 doc/plots.py build/signoff/lna "CI run of f879082"`:
+`python3 doc/plots.py build/signoff/lna "CI run of 8c227a3"`:
 
 ![S21, S11 and S22 in band](sparams.png)
 
@@ -309,7 +311,7 @@ Layouts of the four leaves (`make layout-png`), each drawn into the die as it is
 - **Decoupling.** On the die, 38.4 pF of MIM behind 15 Ω of rsil (two halves of 19.2 pF behind 30 Ω) damp
   the supply bondwires' resonance. Add package decoupling as usual; the stability figures were taken
   without it.
-- **Common mode.** The pair is pseudo-differential with a 5 nH common-mode tail and an 18 Ω common-mode load
+- **Common mode.** The pair is pseudo-differential with a 6 nH common-mode tail and an 18 Ω common-mode load
   at the output coils' joint. μ of the common-mode two-port is taken with 25 Ω common-mode terminations; a
   balun or antenna presenting a lossless common mode was not simulated.
 - **Density.** Add fill for the kit's density rules around the die; the die was checked without them.
@@ -335,12 +337,12 @@ and ngspice's devices are silent in a transient.
 - The extraction has no inductance and no resistance. The drain lanes' inductance is left to Ld (above), the
   trunks' resistance is estimated, and the runs to AC grounds (VB, VCAS, the SCM sense) were held at 0.3 nH
   each only on the schematic wiring before the die was drawn (clean-clone CI of 37aaff8).
-- The finger-by-finger form is the tighter one: its low-mode S21 at ss_cold (6.32 dB against 6 dB) is the least margin of any RF row (finger-by-finger table above).
+- The finger-by-finger form is the tighter one: its low-mode S21 at ss_cold (6.60 dB against 6 dB) is the least margin of any RF row (finger-by-finger table above).
 - Inductors are lumped with a Q of 10; the kit has no inductor model. The current bench runs their DC
   resistance at their RF loss and at zero.
-- The replica and the VCAS stack's copies are each 11 fingers in a diffusion of their own, with dummies,
-  against the core's 22; the kit's model has no diffusion-edge parameters, so no simulation shows the
-  systematic error that this puts on the 16:1 ratio.
+- The replica segments, their cascodes and the VCAS stack's copies are each 11 fingers in a diffusion of
+  their own, with dummies, against the core's 22; the kit's model has no diffusion-edge parameters, so no simulation shows the
+  systematic error that this puts on the replica's 8:1 and the VCAS stack's 16:1 ratios.
 - The bias generator's 1 µm wide sense resistors and the cascode gate's rsil run above the resistor model's
   default current density (ngspice warns); the kit sets no limit of its own.
 

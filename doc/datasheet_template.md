@@ -264,7 +264,7 @@ and ngspice's devices are silent in a transient.
   resistance at their RF loss and at zero.
 - The replica segments, their cascodes and the VCAS stack's copies are each 11 fingers in a diffusion of
   their own, with dummies, against the core's 22; the kit's model has no diffusion-edge parameters, so no simulation shows the
-  systematic error that this puts on the 16:1 ratio.
+  systematic error that this puts on the replica's 8:1 and the VCAS stack's 16:1 ratios.
 - The bias generator's 1 µm wide sense resistors and the cascode gate's rsil run above the resistor model's
   default current density (ngspice warns); the kit sets no limit of its own.
 
