@@ -6,7 +6,7 @@
 
 * Reference, 46 uA a branch
 * K = 4 in strong inversion keeps DIBL in MNB low. W and L twice the first cut's at twice its current:
-* the pair's offset moved the core current by 2.2% sigma at 2 um x 2 um, 0.5% now
+* the pair's offset moved the core current by 2.2% sigma at 2 um x 2 um, under 1% now
 XMNA NGATE NGATE VSS VSS sg13_lv_nmos w=8u l=4u ng=4
 XMNB PGATE NGATE NSRC VSS sg13_lv_nmos w=32u l=4u ng=16
 * 3.6 kOhm at tt; sets the core current, 3.2 mA a side at tt

@@ -403,8 +403,8 @@ Each entry: what failed, where it was seen (the run), its cause, and the fix.
   with the same devices.
 - **The diode replica runs more drain voltage than M1.** At ss_cold in high mode VB is 0.635 V while M1's
   drain sits at 0.485 V (VCAS is held below VDD by the units' headroom): by DIBL the core carried 14.5%
-  less current than a cascoded copy gives at ss_cold and 9.4% less at tt, which is why the cold corners
-  have the least gain.
+  less current than a cascoded copy gives at ss_cold and 9.4% less at tt, so the slow cold corner lost
+  the most gain.
 - **The cascodes first took their gates from VCAS** (`signoff sim signoff/lna.toml wake --schematic` at
   ss_cold: low-mode wake 560 ns, the run's length, and 15.5 dB of low-mode gain after READY). Cause: VCAS
   charges after EN from its own units, and until it is up the replica cannot sink the units' current, so VB
