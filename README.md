@@ -95,7 +95,8 @@ those two runs was repeated on the matched bias.
 `.ci/run` on that clean clone took 20.2 min on 8 cores, with the mismatch sweeps running beside it for
 its first minutes, and 104.3 CPU-minutes (user and sys), within the 120 that a 2-core machine allows. The
 current transient is the largest share: its 20 runs at steps of at most 0.5 ns took about 64 minutes
-between them, by their run folders' times.
+between them, by their run folders' times. The final clean-clone run, of commit 8d29067 with nothing running
+beside it, took 16.3 min and 92.0 CPU-minutes, and ended SIGNOFF PASS for all four configurations.
 
 ## Sizing
 
