@@ -391,7 +391,7 @@ def draw(ly):
     block.pin_to_bus(ends[1][0], ends[1][1], "rsd", "NSRC")
     res_end = res_x + (rb.top - rb.bottom) / 1000
 
-    # Lower row: MDET, start-up and switches, then the replica group
+    # Lower row: MDET, the mode switch and the start-up, then the replica group
     segments = detector_segments() + startup_segments()
     seg_end, _ = draw_row(block, "nmos", kit.snap(res_end + 0.6), nrow_y, segments, "ngate", "nsd", True,
                           {"VSS": ptap_y})

@@ -34,7 +34,7 @@ DESIGN = dict(
     l_bw=1.0e-9,            # bondwire per side
     r_bw=0.2,               # bondwire loss
     id_high=3.2e-3,         # core current per side, high mode
-    id_low=1.07e-3,         # low mode (one of 3 mirror units)
+    id_low=1.07e-3,         # low mode, a third of the high mode
     lg_max=7.0e-9,          # Lg ceiling (loss budget)
     c_par_gate=0.12e-12,    # fast-charge switch (about 0.1 pF) + wire on the gate node
     miller=2.0,             # Cgd multiplier: cascode node gain about -gm1/gm2 = -1
