@@ -155,3 +155,7 @@ Design review
        fingers, as drawn)
      - ``tests/test_acm.py``: the lossless closed form and ngspice ``.noise`` of the same network within
        0.1 dB at two inversion levels
+   * - R21: datasheet put BIAS_OK 4 ns after EN; CNT comment said 0 means 1
+     - low
+     - The model's 11.5 ns at tt; values below 4 count 4
+     - t_startup_ns of the model's tt run; the RTL's max(CNT, 4)

@@ -5,7 +5,7 @@ module lna_seq (
     input  logic       EN,       // 1 = on; 0 = asynchronous reset and clock stop
     input  logic       MODE,     // 1 = high sensitivity, 0 = low power (asynchronous)
     input  logic       CLK,      // bench clock, 32 MHz
-    input  logic [3:0] CNT,      // hold after the bias is up, in CLK cycles (0 means 1)
+    input  logic [3:0] CNT,      // hold after the bias is up, in CLK cycles (values below 4 count 4)
     input  logic       BIAS_OK,  // from bias_gen: reference running (asynchronous)
     output logic       FC,       // fast-charge switches closed
     output logic       MODE_Q,   // mode applied to bias_gen

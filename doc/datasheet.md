@@ -122,15 +122,15 @@ decoupling named under Integration.
 ## Wake-up and mode change
 
 EN rising closes the fast-charge switches (FC = 1) before any clock edge and starts the bias. The bias
-reference reports BIAS_OK once it carries about a tenth of its current, about 4 ns after EN (the model's
-block run at tt: 11.5 ns). After two synchroniser stages the sequencer counts CNT cycles, opens the
+reference reports BIAS_OK once it carries about a tenth of its current, 11.5 ns after EN at tt
+(the model's block run). After two synchroniser stages the sequencer counts CNT cycles, opens the
 switches (FC = 0) and raises READY one cycle later. The cycle between FC falling and READY rising lets the
 gates settle after the switches' charge injection.
 
 ```
  CLK    _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_
  EN     __|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
- BIAS_OK ___|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   (about 4 ns after EN)
+ BIAS_OK ___|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   (11.5 ns after EN at tt)
  FC     __|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|__________   (2 sync edges + CNT edges)
  READY  _______________________________|‾‾‾‾‾‾‾‾   (one edge after FC falls)
  gain   ............................/‾‾‾‾‾‾‾‾‾‾‾‾   (within 1 dB before READY)
